@@ -1,0 +1,86 @@
+# ==============================================================================
+# Makefile  Twiline build, benches and checks
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  ?= signoff/twiline.toml
+CORNER  ?= typical
+VDD     ?=
+TEMP    ?=
+BUILD   := build
+
+# corner names as customers type them
+corner_typical := tt
+corner_slow    := ss
+corner_fast    := ff
+corner_tt      := tt
+corner_ss      := ss
+corner_ff      := ff
+corner_sf      := sf
+corner_fs      := fs
+process        := $(corner_$(CORNER))
+vdd_default    := $(if $(filter ss sf fs,$(process)),1.08,$(if $(filter ff,$(process)),1.32,1.2))
+temp_default   := $(if $(filter ss,$(process)),-40,$(if $(filter ff sf fs,$(process)),125,27))
+at             := --at vdd=$(or $(VDD),$(vdd_default)) --at temp=$(or $(TEMP),$(temp_default))
+
+RTL_SOURCES := rtl/twiline_ctrl.sv
+SEQ_SOURCES := benches/twiline_seq.sv
+
+.PHONY: all netlists rtl logic pattern fit test check tile model datasheet clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) scripts/gen_array.py --out cells
+
+rtl: $(BUILD)/rtl/pattern_seq.vvp $(BUILD)/rtl/access_seq.vvp $(BUILD)/rtl/power_seq.vvp
+
+$(BUILD)/rtl/%_seq.vvp: benches/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL_SOURCES) $(SEQ_SOURCES) $<
+
+$(BUILD)/rtl/twiline_ctrl_tb.vvp: tests/rtl/twiline_ctrl_tb.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL_SOURCES) $<
+
+logic: $(BUILD)/rtl/twiline_ctrl_tb.vvp
+	@vvp -n $<
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+pattern: netlists rtl
+	@test -n "$(process)" || { echo "unknown CORNER '$(CORNER)' (typical, slow, fast, tt, ss, ff, sf, fs)"; exit 2; }
+	signoff sim $(CONFIG) pattern --corner $(process) $(at)
+
+fit:
+	@test -n "$(TEMP)" || { echo "usage: make fit TEMP=125"; exit 2; }
+	$(PYTHON) -m twiline.fit --temp $(TEMP)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Not built yet
+# ------------------------------------------------------------------------------
+
+tile model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,193 @@
+// =============================================================================
+// twiline_seq.sv  Bench host that drives and checks the macro
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module twiline_seq #(
+    parameter int PROGRAM = 0    // 0 checkerboard, 1 read access, 2 power
+) (
+    input  logic [19:0] in_vec,
+    output logic [31:0] out_vec
+);
+
+    // -------------------------------------------------------------------------
+    // Vectors
+    // -------------------------------------------------------------------------
+    // d_cosim maps the first node of a vector to its most significant bit.
+
+    logic        clk;
+    logic        rst_n;
+    logic [1:0]  report_select;
+    logic [15:0] sa_out;
+    logic [6:0]  report;
+
+    logic        req;
+    logic        write;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic        ready;
+    logic [15:0] rdata;
+    logic        rdata_valid;
+    logic        pre_n;
+    logic        wl_en;
+    logic        we;
+    logic        lo;
+    logic        sae;
+    logic [3:0]  row_addr;
+    logic [15:0] din;
+
+    assign {clk, rst_n, report_select, sa_out} = in_vec;
+    assign out_vec = {pre_n, wl_en, we, lo, sae, row_addr, din, report};
+
+    twiline_ctrl ctrl (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .req         (req),
+        .write       (write),
+        .addr        (addr),
+        .wdata       (wdata),
+        .ready       (ready),
+        .rdata       (rdata),
+        .rdata_valid (rdata_valid),
+        .sa_out      (sa_out),
+        .pre_n       (pre_n),
+        .wl_en       (wl_en),
+        .we          (we),
+        .lo          (lo),
+        .sae         (sae),
+        .row_addr    (row_addr),
+        .din         (din)
+    );
+
+    // -------------------------------------------------------------------------
+    // Access programs
+    // -------------------------------------------------------------------------
+
+    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : 24;
+    localparam int READS  = LENGTH / 2;
+
+    function automatic logic [15:0] checkerboard(input int word, input bit inverse);
+        logic [15:0] value;
+        value = word[0] ? 16'h5555 : 16'hAAAA;
+        return inverse ? ~value : value;
+    endfunction
+
+    // Word 15 with column 15 at 0 and then at 1, the other columns all 0 and then all 1
+    function automatic logic [15:0] access_data(input int index);
+        case (index % 4)
+            0:       return 16'h0000;
+            1:       return 16'h7FFF;
+            2:       return 16'hFFFF;
+            default: return 16'h8000;
+        endcase
+    endfunction
+
+    // {write, addr, data} of access number index
+    function automatic logic [20:0] program_step(input int index);
+        int slot;
+
+        case (PROGRAM)
+            0: begin
+                slot = index % 32;
+                return {slot < 16, 4'(slot % 16),
+                        checkerboard(slot % 16, index >= 32)};
+            end
+            1: return {!index[0], 4'd15, access_data(index / 2)};
+            default: return {!index[0], 4'd15, index[1] ? 16'h5555 : 16'hAAAA};
+        endcase
+    endfunction
+
+    // Transistor cells: row 15, column 15, and columns 12 to 15 of rows 0 to 3.
+    function automatic logic [15:0] transistor_mask(input logic [3:0] word);
+        if (word == 4'd15)
+            return 16'hFFFF;
+        if (word <= 4'd3)
+            return 16'hF000;
+        return 16'h8000;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Requests
+    // -------------------------------------------------------------------------
+
+    int          requested;
+    logic [20:0] step;
+
+    assign step  = program_step(requested);
+    assign req   = requested < LENGTH;
+    assign write = step[20];
+    assign addr  = step[19:16];
+    assign wdata = step[15:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            requested <= 0;
+        else if (req && ready)
+            requested <= requested + 1;
+    end
+
+    // -------------------------------------------------------------------------
+    // Check
+    // -------------------------------------------------------------------------
+
+    logic [15:0] shadow [16];
+    logic [3:0]  read_word;
+    logic [15:0] wrong;
+    logic [15:0] mask;
+    int          reads_done;
+    int          bit_errors;
+    int          words_correct;
+    int          bits_checked;
+    logic        done;
+
+    assign mask  = transistor_mask(read_word);
+    assign wrong = (rdata ^ shadow[read_word]) & mask;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            read_word     <= 4'd0;
+            reads_done    <= 0;
+            bit_errors    <= 0;
+            words_correct <= 0;
+            bits_checked  <= 0;
+            done          <= 1'b0;
+            for (int w = 0; w < 16; w++)
+                shadow[w] <= 16'd0;
+        end else begin
+            if (req && ready) begin
+                if (write)
+                    shadow[addr] <= wdata;
+                else
+                    read_word <= addr;
+            end
+
+            if (rdata_valid) begin
+                reads_done    <= reads_done + 1;
+                bit_errors    <= bit_errors + $countones(wrong);
+                words_correct <= words_correct + (wrong == 16'd0);
+                bits_checked  <= bits_checked + $countones(mask);
+            end
+
+            done <= (requested == LENGTH) && (reads_done == READS) && ready;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Report
+    // -------------------------------------------------------------------------
+
+    function automatic logic [6:0] saturate(input int value);
+        return (value > 127) ? 7'd127 : 7'(value);
+    endfunction
+
+    always_comb begin
+        case (report_select)
+            2'd0:    report = {6'd0, done};
+            2'd1:    report = saturate(bit_errors);
+            2'd2:    report = saturate(words_correct);
+            default: report = saturate(bits_checked);
+        endcase
+    end
+
+endmodule

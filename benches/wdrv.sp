@@ -1,0 +1,104 @@
+twiline write driver settling
+* ==============================================================================
+* wdrv.sp  bitline and loop-gate settling of the write driver
+* ==============================================================================
+
+.csparam vsup={vdd}
+
+* ------------------------------------------------------------------------------
+* Supply and controls
+* ------------------------------------------------------------------------------
+VDD vdd 0 {vdd}
+
+* Write 0 at 2 ns from a precharged bitline, then write 1 at 12 ns from the
+* low bitline with precharge off. Edges are 50 ps through 300 Ohm.
+VDIN dins 0 pwl(0 0 9.5n 0 9.55n {vdd})
+VWE  wes  0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0 12n 0 12.05n {vdd} 17n {vdd} 17.05n 0)
+VLO  los  0 pwl(0 0 2n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 12n 0 12.05n {vdd} 14.5n {vdd} 14.55n 0)
+VPRE pres 0 pwl(0 0 2n 0 2.05n {vdd})
+RDIN dins din 300
+RWE  wes  we  300
+RLO  los  lo  300
+RPRE pres pre_n 300
+
+* boosted wordline of the one cell that fights the write of 1
+VWL wl 0 {1.2*vdd}
+
+* ------------------------------------------------------------------------------
+* Driver and column loads
+* ------------------------------------------------------------------------------
+XWD din we lo bl lc lc_n vdd 0 twiline_wdrv
+XPC bl pre_n vdd twiline_precharge
+XSA bl vref 0 sa_out vdd 0 twiline_sa
+VREF vref 0 {vdd-0.15}
+
+* bitline wire estimate and the access devices, one on and storing 0
+CBL bl 0 20f
+XFIGHT bl wl 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt bench_access BL
+XN BL 0 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends bench_access
+XA1  bl bench_access
+XA2  bl bench_access
+XA3  bl bench_access
+XA4  bl bench_access
+XA5  bl bench_access
+XA6  bl bench_access
+XA7  bl bench_access
+XA8  bl bench_access
+XA9  bl bench_access
+XA10 bl bench_access
+XA11 bl bench_access
+XA12 bl bench_access
+XA13 bl bench_access
+XA14 bl bench_access
+XA15 bl bench_access
+
+* loop-gate lines, 20 fF of wire each and 16 N6 and P7 gates
+.subckt bench_gates LC LC_N VDD
+XN0  0 LC 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN1  0 LC 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN2  0 LC 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN3  0 LC 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP0  VDD LC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP1  VDD LC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP2  VDD LC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP3  VDD LC_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends bench_gates
+CLC   lc   0 20f
+CLC_N lc_n 0 20f
+XG1 lc lc_n vdd bench_gates
+XG2 lc lc_n vdd bench_gates
+XG3 lc lc_n vdd bench_gates
+XG4 lc lc_n vdd bench_gates
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.control
+save v(we) v(lo) v(bl) v(lc) v(lc_n)
+tran 5p 20n
+
+let half = vsup / 2
+let low  = 0.1 * vsup
+let high = 0.9 * vsup
+meas tran bl_zero trig v(we) val=$&half rise=1 targ v(bl)   val=$&low  fall=1
+meas tran lc_off  trig v(lo) val=$&half rise=1 targ v(lc)   val=$&low  fall=1
+meas tran lcn_on  trig v(lo) val=$&half rise=1 targ v(lc_n) val=$&high rise=1
+meas tran lc_on   trig v(lo) val=$&half fall=1 targ v(lc)   val=$&high rise=1
+meas tran lcn_off trig v(lo) val=$&half fall=1 targ v(lc_n) val=$&low  fall=1
+meas tran bl_held find v(bl) at=16.9n
+
+* The fighting access device keeps BL below VDD, so the write of 1 is timed
+* to 90 % of the level that BL holds.
+let held = 0.9 * bl_held
+meas tran bl_one  trig v(we) val=$&half rise=2 targ v(bl)   val=$&held rise=1
+
+let wdrv_bl_ns   = max(bl_zero, bl_one) * 1e9
+let wdrv_lc_ns   = max(max(lc_off, lcn_on), max(lc_on, lcn_off)) * 1e9
+let bl_droop_mv  = (vsup - bl_held) * 1000
+echo "wdrv_bl_ns = $&wdrv_bl_ns"
+echo "wdrv_lc_ns = $&wdrv_lc_ns"
+echo "bl_droop_mv = $&bl_droop_mv"
+.endc
+.end

@@ -1,0 +1,56 @@
+* ==============================================================================
+* twiline_sa.spice  StrongARM latch sense amplifier
+* ==============================================================================
+
+.subckt twiline_sa BL VREF SAE OUT VDD VSS
+
+* ------------------------------------------------------------------------------
+* Local reference
+* ------------------------------------------------------------------------------
+* The reference side carries its own filter, matched to the bitline, so the
+* kickback of the latch moves both inputs alike and the 16 amplifiers do not
+* load the shared VREF line when they fire.
+XRREF VREF VR VSS rppd w=0.5u l=38u
+* 3.36 um square is 17.5 fF, and with the 1.9 fF at the near end of XRREF it
+* matches the 19.4 fF that cells, wire, precharge and write driver put on BL
+XCREF VR VSS cap_cmim w=3.36u l=3.36u
+
+* ------------------------------------------------------------------------------
+* Latch
+* ------------------------------------------------------------------------------
+* 2.2 um2 per device gives 3.7 mV of pair threshold sigma (5.5 mV um). The wide,
+* short shape keeps the pair near weak inversion, and its gain before the latch
+* commits is what divides the cross pair mismatch.
+XM1 X1 BL TAIL VSS sg13_lv_nmos w=12u l=0.18u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM2 X2 VR TAIL VSS sg13_lv_nmos w=12u l=0.18u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* 2 um tail resolves 200 mV within 0.3 ns at ss, a weaker one trades delay for offset
+XMT TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 1 um2 cross pair, its mismatch is referred to the input nearly one to one
+XM3 L R X1 VSS sg13_lv_nmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 R L X2 VSS sg13_lv_nmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* strong pull-ups hold L and R high until the input has decided, so OUT does not glitch
+XM5 L R VDD VDD sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 R L VDD VDD sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+* minimum devices restore all four nodes within the 2.5 ns reset phase
+XR1 L  SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XR2 R  SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XR3 X1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XR4 X2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+* L falls when BL is above VR, so OUT rises for a read of 1 and rests low in reset.
+* R gets an equal inverter to keep the latch loads balanced.
+* sized for one standard-cell input and its wire
+XNO OUT  L VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPO OUT  L VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XND OUTB R VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPD OUTB R VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+.ends twiline_sa

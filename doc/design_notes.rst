@@ -1,0 +1,212 @@
+.. ==============================================================================
+.. design_notes.rst  Design failures, causes and fixes
+.. ==============================================================================
+
+=====================
+Twiline design notes
+=====================
+
+Each note records a design failure met while the first cut was built, with its
+cause and its fix. Figures come from schematic runs of the named bench with
+``signoff sim``, unless the note says otherwise.
+
+1. Cell
+=======
+
+1.1 Write of 1 without the boost
+--------------------------------
+
+The write1 bench at ss, 1.08 V, -40 C was run once with the boost and once with
+the decoder's WE held low, so that the wordline stays at VDD. Without the boost
+the figure is +12.6 mV but the write fails: QB is still at 736 mV when the loop
+closes at edge 2, and Q falls back to 0. With the boost the margin is 202.4 mV
+and QB is within 1.1 mV of 0 V at edge 2. This confirms the first-round finding
+R1. Because a positive margin alone did not prove the write, the bench also
+prints QB at edge 2 and Q at the end, and the project row write1_settled holds
+QB below 100 mV.
+
+1.2 Loop-gate width
+-------------------
+
+The snm bench was run with 40 samples at fs and sf, 1.08 V, 125 C, for three
+widths of N6 and P7 (W6/W1 of 1, 2 and 3). The table gives the read SNM in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W6/W1
+     - fs mean
+     - fs sigma
+     - fs mean - 3 sigma
+     - sf mean
+     - sf sigma
+     - sf mean - 3 sigma
+   * - 1
+     - 124.5
+     - 15.1
+     - 79.2
+     - 197.7
+     - 14.0
+     - 155.6
+   * - 2
+     - 153.1
+     - 12.6
+     - 115.3
+     - 216.3
+     - 12.1
+     - 180.1
+   * - 3
+     - 163.6
+     - 11.8
+     - 128.3
+     - 222.5
+     - 11.5
+     - 187.9
+
+A minimum gate would meet the 60 mV row but miss the 90 mV stretch row at fs.
+The cell keeps W6/W1 = 2 (0.6 um), which passes both with 25 mV to spare on the
+stretch row.
+
+1.3 Pair chosen by the fit
+--------------------------
+
+``make fit TEMP=125`` picks wdrv = 0.30 um and wload = 0.15 um, the corner of
+the grid with the least hold power. With 40 samples at fs, 1.08 V, 125 C that
+pair gives 129.2 mV mean and 15.9 mV sigma, so 81.5 mV for mean - 3 sigma. It
+meets the binding row and misses the stretch row. The fit scores SNM at ss with
+nominal devices, while the binding corner is fs with mismatch, so the cell
+keeps wdrv = 0.6 um and wload = 0.2 um (115.3 mV at fs).
+
+2. Row decoder and boost
+========================
+
+2.1 Boost too low
+-----------------
+
+A 4.6 um square pump capacitor lifted the rail to only 1.14 x VDD, because the
+rail carries about 200 fF of driver and switch junctions, wire and the selected
+wordline. A 5.8 um capacitor reached 1.634 V at ss, 1.32 V, -40 C, too close to
+the 1.65 V limit. 5.2 um gives 1.28 V at 1.08 V and a peak below 1.65 V at
+1.32 V (section 2.3).
+
+2.2 Boost too late
+------------------
+
+A 0.5/0.25 um pump PMOS gave a 1 ns plate edge, so the boost was not complete
+at edge 2. A 1.0/0.13 um device completes the boost about 1.5 ns after edge 1
+at ss.
+
+2.3 Wordline load in the boost bench
+------------------------------------
+
+The boost bench first loaded each wordline with 25 fF of wire, more than the
+11 fF estimate of the array netlist. A lighter wordline takes less of the pump
+charge and lets the rail peak higher. With the array's estimate the rail peaks
+at 1.602 V at ss, 1.32 V, -40 C (48 mV below the limit), against 1.580 V with
+the heavier load. The bench now uses the array's estimate.
+
+2.4 Undershoot taken for a rail fault
+-------------------------------------
+
+The lowest wordline level over a whole write included the ordinary undershoot
+of about -32 mV as the driver switches. The window of that measure now starts
+when WE falls, where the rail's return to VDD is what is checked.
+
+3. Write driver
+===============
+
+A 3 um pull-up stack let the bitline sag 247 mV while an access device storing
+0 fought the write at ss, 1.08 V, -40 C. 5 um holds the sag to 130 mV.
+
+4. Sense amplifier
+==================
+
+4.1 Input pair in triode
+------------------------
+
+The first SA (4/0.5 um inputs, 1/0.25 um cross-coupled NMOS) had 14 mV of offset
+sigma. With one group of devices mismatched at a time, the cross-coupled NMOS
+alone gave 12.4 mV, so the input pair gave almost no gain. It ran at high
+overdrive and entered triode before the latch decided. A wide, short pair
+(12/0.18 um) with a 4/0.25 um cross-coupled NMOS and 2/0.25 um pull-ups gives
+4.6 mV at tt. The stronger pull-ups also removed a 0.3 to 0.5 V glitch on OUT.
+
+4.2 Tail too weak
+-----------------
+
+A 0.6 um tail lowered the offset but resolved in 0.6 ns at ss. The 2 um tail
+resolves in 0.28 ns.
+
+4.3 Reference capacitor larger than the bitline
+-----------------------------------------------
+
+The reference MIM was first sized to the 20 fF bitline estimate. A charge
+measurement at tt, 1.2 V gave 19.4 fF for the bitline outside the SA (16 cells,
+wire estimate, precharge and write driver), and the rppd adds about 1.9 fF at
+the reference node. The reference side was 2.5 fF too large, and kickback put
+about +11 mV of mean offset on the SA at tt (about -7 mV for each fF of
+difference). A 3.36 um square MIM (17.5 fF) matches the bitline, and the offset
+bench now carries 19.4 fF. The mean offset at tt went from +11.3 mV to -2.8 mV,
+and the sigma from 4.63 mV to 4.50 mV (40 samples).
+
+4.4 Energy per decision
+-----------------------
+
+The SA that meets the offset target takes 129 fJ a decision at tt, twice the
+65 fJ budget. The macro still meets the analog power row (232 uW at tt in the
+power bench), so the budget is kept as a stretch row and not yet met.
+
+5. Controller and co-simulation
+===============================
+
+5.1 Port width of d_cosim
+-------------------------
+
+A vector port wider than 32 bits hung ngspice, because the Icarus interface
+packs each port into one 32-bit word. The co-simulated module has one 20-bit
+input and one 32-bit output, and the three counts of the pattern run share a
+7-bit report field that the deck selects after the run.
+
+5.2 Run time of the pattern
+---------------------------
+
+ngspice lowers trtol from 7 to 1 when XSPICE devices are present. With gear and
+reltol = 1e-4 the pattern took 20 min 52 s at tt, over the 15 minute budget.
+``set xtrtol=7`` in the pattern and power decks restores the usual value, and
+the pattern deck sets reltol = 1e-3 for itself because it is a functional
+check. A comparison run moved the access timing by about 13 ps. The pattern now
+takes 9 to 11 minutes a corner.
+
+5.3 Icarus
+----------
+
+``within`` is a keyword in SystemVerilog, and Icarus wants a cast where an enum
+is assigned from ``?:``. Both were rewritten.
+
+6. Benches
+==========
+
+6.1 Supply inside the control block
+-----------------------------------
+
+A deck's ``{vdd}`` is not visible inside ``.control``. The decks copy it with
+``.csparam vsup={vdd}`` and use ``$&vsup``.
+
+6.2 Measures lost after a second analysis
+-----------------------------------------
+
+In write1, measures of the transient were no longer visible after the DC sweep
+that finds the trip point. Q at edge 2 is copied into a control variable before
+the sweep.
+
+6.3 Conditional in a let
+------------------------
+
+The ``?:`` operator inside ``let`` returned the wrong branch. The worst of two
+values is computed as (a + b + abs(a - b)) / 2.
+
+6.4 Vectors in the control language
+-----------------------------------
+
+``vector(4)`` returns 0 1 2 3 and not zeros, so the table of stored values in
+the access deck was wrong until it was multiplied by 0.

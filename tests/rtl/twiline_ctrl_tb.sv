@@ -1,0 +1,301 @@
+// =============================================================================
+// twiline_ctrl_tb.sv  Self-checking testbench for the access sequencer
+// =============================================================================
+
+`timescale 1ps / 1ps
+
+module twiline_ctrl_tb;
+
+    localparam int PERIOD = 2500;
+    localparam int SAMPLE = 200;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        req = 1'b0;
+    logic        write = 1'b0;
+    logic [3:0]  addr = 4'd0;
+    logic [15:0] wdata = 16'd0;
+    logic [15:0] sa_out = 16'd0;
+
+    logic        ready;
+    logic [15:0] rdata;
+    logic        rdata_valid;
+    logic        pre_n;
+    logic        wl_en;
+    logic        we;
+    logic        lo;
+    logic        sae;
+    logic [3:0]  row_addr;
+    logic [15:0] din;
+
+    twiline_ctrl dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .req         (req),
+        .write       (write),
+        .addr        (addr),
+        .wdata       (wdata),
+        .ready       (ready),
+        .rdata       (rdata),
+        .rdata_valid (rdata_valid),
+        .sa_out      (sa_out),
+        .pre_n       (pre_n),
+        .wl_en       (wl_en),
+        .we          (we),
+        .lo          (lo),
+        .sae         (sae),
+        .row_addr    (row_addr),
+        .din         (din)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Reference model
+    // -------------------------------------------------------------------------
+    // phase 0 idle, 1 address loaded, 2..4 after edges 1..3 of the access
+
+    int          failures = 0;
+    int          unknown_outputs = 0;
+    bit          reset_seen = 1'b0;
+    int          phase = 0;
+    bit          ref_write = 1'b0;
+    bit          ref_ready = 1'b0;
+    logic [3:0]  ref_addr = 4'd0;
+    logic [15:0] ref_din = 16'd0;
+    logic [15:0] ref_rdata = 16'd0;
+    bit          ref_valid = 1'b0;
+    int          accesses = 0;
+    int          reads_checked = 0;
+    int          last_start = -1;
+    int          edge_count = 0;
+    int          min_spacing = 1000;
+
+    wire [40:0] outputs_now = {ready, rdata, rdata_valid, pre_n, wl_en, we, lo, sae, row_addr, din};
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0t ps: %s", $time, what);
+    endtask
+
+    task automatic expect_bit(input string name, input logic got, input logic want);
+        if (got !== want)
+            fail($sformatf("%s is %b, expected %b (phase %0d)", name, got, want, phase));
+    endtask
+
+    task automatic check_outputs();
+        if ($isunknown(outputs_now)) begin
+            unknown_outputs++;
+            $display("UNKNOWN at %0t ps: outputs %b", $time, outputs_now);
+        end
+
+        expect_bit("ready", ready, ref_ready);
+        expect_bit("pre_n", pre_n, phase >= 2);
+        expect_bit("wl_en", wl_en, phase == 2 || phase == 3);
+        expect_bit("we", we, ref_write && (phase == 2 || phase == 3));
+        expect_bit("lo", lo, ref_write && phase == 2);
+        expect_bit("sae", sae, !ref_write && (phase == 3 || phase == 4));
+        expect_bit("rdata_valid", rdata_valid, ref_valid);
+        if (row_addr !== ref_addr)
+            fail($sformatf("row_addr is %h, expected %h", row_addr, ref_addr));
+        if (din !== ref_din)
+            fail($sformatf("din is %h, expected %h", din, ref_din));
+        if (rdata !== ref_rdata)
+            fail($sformatf("rdata is %h, expected %h", rdata, ref_rdata));
+    endtask
+
+    task automatic reference_reset();
+        phase     = 0;
+        ref_write = 1'b0;
+        ref_ready = 1'b0;
+        ref_addr  = 4'd0;
+        ref_din   = 16'd0;
+        ref_rdata = 16'd0;
+        ref_valid = 1'b0;
+    endtask
+
+    // Advance the model on every rising edge, from the inputs held before it.
+    always @(posedge clk) begin
+        bit take;
+
+        if (rst_n) begin
+            edge_count++;
+            take = req && ref_ready;
+            ref_valid = 1'b0;
+
+            case (phase)
+                1: phase = 2;
+                2: phase = 3;
+                3: begin
+                    phase = 4;
+                    if (!ref_write) begin
+                        ref_rdata = sa_out;
+                        ref_valid = 1'b1;
+                    end
+                end
+                default: phase = take ? 1 : 0;
+            endcase
+
+            if (take) begin
+                ref_write = write;
+                ref_addr  = addr;
+                if (write)
+                    ref_din = wdata;
+                accesses++;
+            end
+
+            if (phase == 2) begin
+                if (last_start >= 0 && edge_count - last_start < min_spacing)
+                    min_spacing = edge_count - last_start;
+                last_start = edge_count;
+            end
+
+            ref_ready = (phase == 0) || (phase == 4);
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Monitors
+    // -------------------------------------------------------------------------
+
+    always @(negedge rst_n) begin
+        reset_seen = 1'b1;
+        reference_reset();
+        #1;
+        check_outputs();
+    end
+
+    always @(posedge clk) begin
+        #(SAMPLE);
+        if (reset_seen)
+            check_outputs();
+        if (ref_valid && rdata_valid === 1'b1)
+            reads_checked++;
+    end
+
+    // Outputs may move only just after a clock edge or on reset.
+    time last_edge = 0;
+    always @(posedge clk) last_edge = $time;
+
+    always @(outputs_now) begin
+        if (reset_seen && rst_n && $time - last_edge > SAMPLE)
+            fail($sformatf("outputs changed %0t ps after the clock edge", $time - last_edge));
+    end
+
+    // Address and data may change only while the wordline is off.
+    always @(row_addr or din) begin
+        if (reset_seen && rst_n && (wl_en !== 1'b0 || we !== 1'b0))
+            fail("row_addr or din changed while wl_en or we was high");
+    end
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+
+    task automatic drive(input bit r, input bit w, input logic [3:0] a, input logic [15:0] d);
+        @(negedge clk);
+        req   = r;
+        write = w;
+        addr  = a;
+        wdata = d;
+        sa_out = $urandom;
+    endtask
+
+    task automatic wait_cycles(input int n);
+        repeat (n) begin
+            @(negedge clk);
+            sa_out = $urandom;
+        end
+    endtask
+
+    // One access, held until the controller takes it.
+    task automatic access(input bit w, input logic [3:0] a, input logic [15:0] d);
+        drive(1'b1, w, a, d);
+        while (!(ready === 1'b1))
+            drive(1'b1, w, a, d);
+        @(posedge clk);
+        #(SAMPLE);
+    endtask
+
+    int seed_value;
+    int spacing_before;
+
+    initial begin
+        seed_value = 7;
+        void'($urandom(seed_value));
+
+        // reset without a clock edge
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #(3 * PERIOD);
+
+        // reset held across edges, with a request pending
+        req = 1'b1;
+        write = 1'b1;
+        addr = 4'hF;
+        wdata = 16'hFFFF;
+        #(2 * PERIOD);
+        @(negedge clk);
+        req = 1'b0;
+        rst_n = 1'b1;
+
+        // idle
+        wait_cycles(6);
+        if (accesses != 0)
+            fail("an access started while req was low");
+
+        // single write, single read
+        access(1'b1, 4'd15, 16'hA5C3);
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        wait_cycles(6);
+        access(1'b0, 4'd15, 16'h0000);
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        wait_cycles(6);
+
+        // back to back, mixed
+        min_spacing = 1000;
+        last_start = -1;
+        for (int i = 0; i < 40; i++)
+            access(i[0], 4'(i * 7), 16'($urandom));
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        wait_cycles(6);
+        if (min_spacing != 4)
+            fail($sformatf("back-to-back accesses started %0d edges apart, expected 4", min_spacing));
+
+        // random requests
+        for (int i = 0; i < 400; i++)
+            drive(($urandom % 3) != 0, $urandom, $urandom, $urandom);
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        wait_cycles(6);
+
+        // reset in the middle of a read and of a write
+        access(1'b0, 4'd3, 16'd0);
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        #(PERIOD / 3);
+        rst_n = 1'b0;
+        wait_cycles(2);
+        rst_n = 1'b1;
+        wait_cycles(2);
+        access(1'b1, 4'd9, 16'h1234);
+        drive(1'b0, 1'b0, 4'd0, 16'd0);
+        #(PERIOD / 3);
+        rst_n = 1'b0;
+        wait_cycles(2);
+        rst_n = 1'b1;
+        wait_cycles(6);
+
+        if (accesses < 100)
+            fail($sformatf("only %0d accesses were made", accesses));
+        if (reads_checked < 20)
+            fail($sformatf("only %0d reads returned data", reads_checked));
+
+        $display("accesses = %0d", accesses);
+        $display("reads_checked = %0d", reads_checked);
+        $display("sequence_failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "twiline_ctrl bench failed");
+        $finish;
+    end
+
+endmodule
