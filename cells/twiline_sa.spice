@@ -18,13 +18,14 @@ XCREF VR VSS cap_cmim w=3.36u l=3.36u
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
-* 2.2 um2 per device gives 3.7 mV of pair threshold sigma (5.5 mV um). The wide,
+* 3.2 um2 per device gives 3.1 mV of pair threshold sigma (5.5 mV um). The wide,
 * short shape keeps the pair near weak inversion, and its gain before the latch
-* commits is what divides the cross pair mismatch.
-XM1 X1 BL TAIL VSS sg13_lv_nmos w=12u l=0.18u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM2 X2 VR TAIL VSS sg13_lv_nmos w=12u l=0.18u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* commits is what divides the cross pair mismatch. That gain is lowest at ff,
+* 1.32 V, 125 C, which sets the width.
+XM1 X1 BL TAIL VSS sg13_lv_nmos w=18u l=0.18u as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XM2 X2 VR TAIL VSS sg13_lv_nmos w=18u l=0.18u as=6.12p ad=6.12p ps=36.68u pd=36.68u
 
-* 2 um tail resolves 200 mV within 0.3 ns at ss, a weaker one trades delay for offset
+* 2 um tail: 3 and 4 um resolve faster but raise the offset sigma at ff
 XMT TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 1 um2 cross pair, its mismatch is referred to the input nearly one to one

@@ -149,11 +149,45 @@ difference). A 3.36 um square MIM (17.5 fF) matches the bitline, and the offset
 bench now carries 19.4 fF. The mean offset at tt went from +11.3 mV to -2.8 mV,
 and the sigma from 4.63 mV to 4.50 mV (40 samples).
 
-4.4 Energy per decision
+4.4 Offset at the fast corner
+-----------------------------
+
+The first sign-off run gave 6.47 mV of offset sigma at ff, 1.32 V, 125 C (40
+samples), over the 6 mV row, while tt, ss and sf stayed below 4.7 mV. The input
+pair loses gain at ff, so more of the cross pair mismatch reaches the input.
+Wider inputs at the same 0.18 um length help most. Longer inputs (16/0.25 um)
+gave 6.36 mV, a larger cross pair alone 6.27 mV, and a wider tail made it worse.
+The table lists the candidates run with the offset bench at ff and the sa bench
+at ss, 1.08 V, -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair
+     - Offset sigma at ff (mV)
+     - sa_read_ns at ss, -40 C
+   * - 12/0.18 um
+     - 6.47
+     - 0.279
+   * - 16/0.18 um
+     - 5.45
+     - 0.323
+   * - 18/0.18 um
+     - 5.07
+     - 0.348
+   * - 20/0.18 um
+     - 4.76
+     - 0.374
+
+The SA uses 18/0.18 um. It misses the 0.3 ns resolution budget of the plan,
+which stays in signoff/pending. The read access row keeps about 2 ns to spare,
+because sae fires 2.5 ns after the wordline edge whatever the SA speed.
+
+4.5 Energy per decision
 -----------------------
 
-The SA that meets the offset target takes 129 fJ a decision at tt, twice the
-65 fJ budget. The macro still meets the analog power row (232 uW at tt in the
+The SA with 12 um inputs took 129 fJ a decision at tt, twice the 65 fJ budget,
+and the wider pair of section 4.4 takes more. The macro still meets the analog power row (232 uW at tt in the
 power bench), so the budget is kept as a stretch row and not yet met.
 
 5. Controller and co-simulation
