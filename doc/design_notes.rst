@@ -187,8 +187,9 @@ because sae fires 2.5 ns after the wordline edge whatever the SA speed.
 -----------------------
 
 The SA with 12 um inputs took 129 fJ a decision at tt, twice the 65 fJ budget,
-and the wider pair of section 4.4 takes more. The macro still meets the analog power row (232 uW at tt in the
-power bench), so the budget is kept as a stretch row and not yet met.
+and the wider pair of section 4.4 takes 160 fJ (sa bench in the sign-off run).
+The macro still meets the analog power row with 259 uW at tt (power bench in
+the same run), so the budget is kept as a stretch row and not yet met.
 
 5. Controller and co-simulation
 ===============================

@@ -37,7 +37,8 @@ run that covers it. No limit of the specification was eased.
      - Every SA has its own reference node, a MIM capacitor behind a 20 kOhm
        rppd resistor.
      - access bench prints BL at sae and the reference minimum after sae,
-       with all 16 SAs on the 1 kOhm VREF.
+       with all 16 SAs on the 1 kOhm VREF (row bl_at_sae). The local
+       reference falls to about 0.57 V only after the latch has decided.
    * - R3
      - A stopped or slow clock loses data while the loop is open or the
        bitline floats.
@@ -58,8 +59,9 @@ run that covers it. No limit of the specification was eased.
      - medium
      - 65 fJ and 0.3 pF are budgeted. sae is driven by a buf_8 on the logic
        supply.
-     - sa bench prints the charge per decision (stretch row sa_charge, 129 fJ
-       at tt in the first cut, so the budget is missed). power bench at tt.
+     - sa bench prints the charge per decision (stretch row sa_charge, 160 fJ
+       at tt in the first cut, so the budget is missed). power bench at tt
+       (259 uW against the 300 uW limit).
    * - R6
      - A write into a load cell of the opposite value fights the write driver
        and adds power that a real cell would not draw.

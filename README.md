@@ -31,13 +31,31 @@ in four cycles of a 400 MHz clock.
 
 ## 2 Results
 
-The table gives the figures of the first cut. Every figure is from a
-schematic run of the named bench with `signoff sim`, with the kit's
-mismatch models where samples are given. No layout is drawn yet, so no figure
-comes from an extracted netlist, although the specification asks for extracted
-figures on several rows.
+The table gives the figures of the first cut, each from the named bench in the
+sign-off run of `make check` on this revision (`signoff run
+signoff/twiline.toml`, fixed seeds). Every figure comes from the schematic
+netlists. No layout is drawn yet, so no figure comes from an extracted
+netlist, although the specification asks for extracted figures on several
+rows. "Where" names the corner of the worst figure.
 
-RESULTS_TABLE
+| row | bench | limit | worst | where |
+|---|---|---|---|---|
+| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C | snm | >= 60 mV (stretch 90) | 115.3 mV | fs |
+| SA offset sigma, 40 runs | offset | <= 6 mV | 5.07 mV | ff |
+| read access, wordline edge to valid SA output | access | <= 4.5 ns | 2.59 ns | ss, -40 C |
+| checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
+| checkerboard and inverse, words correct | pattern | 32 | 32 | every corner |
+| hold leakage per bit | leakage | <= 40 nA (stretch 20) | 10.2 nA | ff |
+| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 259.2 uW | tt |
+| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 151.6 mV | sf, -40 C |
+| boosted rail peak at 1.32 V | boost | <= 1.65 V | 1.602 V | ss, -40 C |
+| bitline signal at sae, read of 0 | access | >= 400 mV | 1062 mV | ss, 125 C |
+| reads with VREF shifted 36 mV, 40 runs | margin | 0 errors | 0 | ss, ff, fs |
+| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.348 ns (missed) | ss, -40 C |
+| model against transistors on read access | model | <= 15 % | not built | |
+
+Every sign-off run prints the whole list of rows, with the stretch rows, and
+the items still open are kept in signoff/pending.
 
 ## 3 Use
 
@@ -48,7 +66,9 @@ default:
     make pattern
     make pattern CORNER=fast VDD=1.32 TEMP=-40
 
-One pattern run took PATTERN_TIMES on one thread.
+One pattern run took 11 min 19 s at ss (1.08 V, -40 C) and 9 min 16 s at ff
+(1.32 V, 125 C), each on one thread with `signoff sim`, so the bench allows 20
+minutes.
 
 The cell sizing fit sweeps the driver and load widths, fits the quadratic
 surfaces and re-simulates the chosen pair:
