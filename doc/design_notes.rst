@@ -153,12 +153,14 @@ and the sigma from 4.63 mV to 4.50 mV (40 samples).
 -----------------------------
 
 The first sign-off run gave 6.47 mV of offset sigma at ff, 1.32 V, 125 C (40
-samples), over the 6 mV row, while tt, ss and sf stayed below 4.7 mV. The input
+samples), over the 6 mV row, while the other four corners passed. The input
 pair loses gain at ff, so more of the cross pair mismatch reaches the input.
 Wider inputs at the same 0.18 um length help most. Longer inputs (16/0.25 um)
 gave 6.36 mV, a larger cross pair alone 6.27 mV, and a wider tail made it worse.
-The table lists the candidates run with the offset bench at ff and the sa bench
-at ss, 1.08 V, -40 C.
+The table lists the candidates, each run as a copy of the SA with the offset
+bench at ff (40 samples) and the sa bench at ss, 1.08 V, -40 C (nominal). The
+resolution time of the 12 um pair comes from an earlier sa run, made before the
+reference capacitor of section 4.3 was resized.
 
 .. list-table::
    :header-rows: 1
