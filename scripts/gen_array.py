@@ -36,9 +36,9 @@ def is_transistor(row, column):
     return row == CRITICAL_ROW or column == CRITICAL_COLUMN or is_tile(row, column)
 
 
-def cell_line(row, column):
+def cell_line(row, column, every_cell=False):
     ports = f"BL{column} WL{row} LC{column} LC_N{column}"
-    if is_transistor(row, column):
+    if every_cell or is_transistor(row, column):
         return (f"Xcell_{row}_{column} {ports} q_{row}_{column} qb_{row}_{column} "
                 "VDD VSS twiline_cell")
     return f"Xload_{row}_{column} {ports} VDD VSS twiline_cell_load"
@@ -66,13 +66,15 @@ def tile():
     return lines
 
 
-def array():
+def array(name="twiline_array", every_cell=False):
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     lc = " ".join(f"LC{c}" for c in range(COLUMNS))
     lc_n = " ".join(f"LC_N{c}" for c in range(COLUMNS))
-    lines = header("twiline_array", "cells outside the tile, with wire loads")
-    lines.append(".subckt twiline_array")
+    text = ("every cell outside the tile as transistors" if every_cell
+            else "cells outside the tile, with wire loads")
+    lines = header(name, text)
+    lines.append(f".subckt {name}")
     for group in (wordlines, bitlines, lc, lc_n):
         lines.append(f"+ {group}")
     lines.append("+ VDD VSS")
@@ -81,7 +83,7 @@ def array():
         lines.append(f"* column {column}")
         for row in range(ROWS):
             if not is_tile(row, column):
-                lines.append(cell_line(row, column))
+                lines.append(cell_line(row, column, every_cell))
         lines.append("")
 
     lines.append("* estimated wire loads, lumped at the far end")
@@ -94,19 +96,21 @@ def array():
     return lines
 
 
-def macro():
+def macro(name="twiline_macro", array_name="twiline_array"):
     din = " ".join(f"DIN{c}" for c in range(COLUMNS))
     out = " ".join(f"OUT{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     lc = " ".join(f"LC{c}" for c in range(COLUMNS))
     lc_n = " ".join(f"LC_N{c}" for c in range(COLUMNS))
-    lines = header("twiline_macro", "16 x 16 bit 7T SRAM macro")
-    lines.append(".include twiline_array.spice")
+    text = ("16 x 16 bit 7T SRAM macro" if name == "twiline_macro"
+            else "macro with every cell as transistors")
+    lines = header(name, text)
+    lines.append(f".include {array_name}.spice")
     lines.append(".include twiline_tile.spice")
     lines.append(".include twiline_column.spice")
     lines.append("")
-    lines.append(".subckt twiline_macro A0 A1 A2 A3 WLEN WE LO PRE_N SAE")
+    lines.append(f".subckt {name} A0 A1 A2 A3 WLEN WE LO PRE_N SAE")
     lines.append(f"+ {din}")
     lines.append(f"+ VREF {out} VDD VSS")
     lines.append("")
@@ -117,7 +121,7 @@ def macro():
     lines.append("Xarray")
     for group in (wordlines, bitlines, lc, lc_n):
         lines.append(f"+ {group}")
-    lines.append("+ VDD VSS twiline_array")
+    lines.append(f"+ VDD VSS {array_name}")
     lines.append("")
     lines.append("* tile")
     tile_columns = list(TILE_COLUMNS)
@@ -143,8 +147,14 @@ def main():
     parser.add_argument("--out", default="cells", help="output folder")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
-    for name, lines in (("twiline_tile", tile()), ("twiline_array", array()),
-                        ("twiline_macro", macro())):
+    # The hold variants serve the leakage bench, which needs every cell's own
+    # leakage and not a load cell's fixed storage level.
+    files = (("twiline_tile", tile()),
+             ("twiline_array", array()),
+             ("twiline_macro", macro()),
+             ("twiline_array_hold", array("twiline_array_hold", every_cell=True)),
+             ("twiline_macro_hold", macro("twiline_macro_hold", "twiline_array_hold")))
+    for name, lines in files:
         (out / f"{name}.spice").write_text("\n".join(lines) + "\n")
     count = sum(is_transistor(r, c) for r in range(ROWS) for c in range(COLUMNS))
     print(f"transistor cells: {count}")
