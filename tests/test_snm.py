@@ -57,6 +57,13 @@ def test_monostable_is_zero():
     assert result.stdout.strip() == "read_snm_mv = 0.00"
 
 
+# The tanh inverter reads 426.81 mV on a 0.1 mV grid of the same curve, so the
+# sweep steps of the bench and the coarsest step accepted must read the same.
+@pytest.mark.parametrize("name", ["smooth_2mv", "smooth_10mv"])
+def test_sweep_step_resolution(name):
+    assert lobes(name) == pytest.approx((0.42681, 0.42681), abs=0.3e-3)
+
+
 def test_curves_swapped_between_files():
     folder = CASES / "lower_smaller"
     forward = snm.read_curve(folder / snm.FORWARD_FILE)
@@ -74,6 +81,9 @@ def test_curves_swapped_between_files():
     ("short", "points"),
     ("unsorted", "strictly increasing"),
     ("rising", "falling transfer curve"),
+    ("truncated", "does not span the rails"),
+    ("coarse", "coarser than 20 mV"),
+    ("no_header", "not a header"),
 ])
 def test_bad_input_fails(name, message):
     result = run(CASES / name)

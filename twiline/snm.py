@@ -5,7 +5,7 @@
 
 The snm bench writes snm_q_to_qb.txt (Q forced, QB recorded) and
 snm_qb_to_q.txt (QB forced, Q recorded) into its run folder, two columns each
-with an optional header line.
+under a header line.
 
 Usage: python3 -m twiline.snm [RUN_FOLDER]   (default: $SIGNOFF_DIR)
 """
@@ -22,6 +22,13 @@ BACKWARD_FILE = "snm_qb_to_q.txt"
 MIN_POINTS = 10
 MAX_VOLTS = 10.0
 
+# Coarser sweeps cut the corners of the lobes and read low (11 points read
+# about 50 mV low on the cell). 10 mV steps read within 0.3 mV of 2 mV steps.
+MAX_STEP = 0.020
+# A sweep must start at 0 V and reach the highest recorded level, so that a
+# truncated run is refused rather than read as a small margin.
+RAIL_TOLERANCE = 0.005
+
 
 class CurveError(Exception):
     """A curve file that can't be read as a transfer curve."""
@@ -37,15 +44,19 @@ def read_curve(path):
     if not path.is_file():
         raise CurveError(f"{path}: missing")
     rows = []
+    header = False
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
         if not words:
             continue
+        if not header:
+            if any(is_number(word) for word in words):
+                raise CurveError(f"{path}:{number}: first line is not a header: {line.strip()[:60]!r}")
+            header = True
+            continue
         try:
             values = [float(word) for word in words]
         except ValueError:
-            if number == 1 and not rows:
-                continue
             raise CurveError(f"{path}:{number}: not a number in {line.strip()[:60]!r}")
         if len(values) != 2:
             raise CurveError(f"{path}:{number}: expected 2 columns, found {len(values)}")
@@ -58,7 +69,22 @@ def read_curve(path):
     forced, recorded = data[:, 0], data[:, 1]
     if numpy.any(numpy.diff(forced) <= 0):
         raise CurveError(f"{path}: forced voltage is not strictly increasing")
+    step = float(numpy.max(numpy.diff(forced)))
+    if step > MAX_STEP:
+        raise CurveError(f"{path}: sweep step of {step * 1000:.1f} mV is coarser than {MAX_STEP * 1000:.0f} mV")
+    top = float(numpy.max(recorded))
+    if abs(forced[0]) > RAIL_TOLERANCE or forced[-1] < top - RAIL_TOLERANCE:
+        raise CurveError(f"{path}: sweep from {forced[0]:.3f} V to {forced[-1]:.3f} V does not span the rails "
+                         f"(0 V to {top:.3f} V)")
     return forced, recorded
+
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 # ------------------------------------------------------------------------------
