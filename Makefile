@@ -26,9 +26,9 @@ at             := --at vdd=$(or $(VDD),$(vdd_default)) --at temp=$(or $(TEMP),$(
 RTL_SOURCES := rtl/twiline_ctrl.sv
 SEQ_SOURCES := benches/twiline_seq.sv
 
-.PHONY: all netlists rtl logic pattern fit test check tile model datasheet clean
+.PHONY: all netlists rtl logic pattern fit test check tile tile-image rules model datasheet clean
 
-all: netlists rtl
+all: netlists rtl tile
 
 # ------------------------------------------------------------------------------
 # Sources
@@ -69,17 +69,33 @@ fit:
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all test rules
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The drawing needs the klayout module, which the kit's Python has.
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+tile:
+	$(LAYOUT_PYTHON) layout/twiline_tile.py --out $(BUILD)/layout
+
+tile-image:
+	$(LAYOUT_PYTHON) layout/twiline_tile.py --out $(BUILD)/layout --png doc/twiline_tile.png
+
+rules: tile
+	$(PYTHON) -m twiline.rules $(BUILD)/layout/twiline_tile_cells.gds
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
 
-tile model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
