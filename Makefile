@@ -7,6 +7,7 @@ CONFIG  ?= signoff/twiline.toml
 CORNER  ?= typical
 VDD     ?=
 TEMP    ?=
+JOBS    ?=
 BUILD   := build
 
 # corner names as customers type them
@@ -26,7 +27,7 @@ at             := --at vdd=$(or $(VDD),$(vdd_default)) --at temp=$(or $(TEMP),$(
 RTL_SOURCES := rtl/twiline_ctrl.sv
 SEQ_SOURCES := benches/twiline_seq.sv
 
-.PHONY: all netlists rtl logic pattern fit test check tile tile-image rules model datasheet clean
+.PHONY: all netlists rtl logic pattern crossings slowclock fit test check tile tile-image rules model datasheet clean
 
 all: netlists rtl tile
 
@@ -37,7 +38,8 @@ all: netlists rtl tile
 netlists:
 	$(PYTHON) scripts/gen_array.py --out cells
 
-rtl: $(BUILD)/rtl/pattern_seq.vvp $(BUILD)/rtl/access_seq.vvp $(BUILD)/rtl/power_seq.vvp
+rtl: $(BUILD)/rtl/pattern_seq.vvp $(BUILD)/rtl/access_seq.vvp $(BUILD)/rtl/power_seq.vvp \
+     $(BUILD)/rtl/slowclock_seq.vvp
 
 $(BUILD)/rtl/%_seq.vvp: benches/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES)
 	@mkdir -p $(@D)
@@ -58,9 +60,28 @@ pattern: netlists rtl
 	@test -n "$(process)" || { echo "unknown CORNER '$(CORNER)' (typical, slow, fast, tt, ss, ff, sf, fs)"; exit 2; }
 	signoff sim $(CONFIG) pattern --corner $(process) $(at)
 
+crossings: netlists rtl
+	crossings/run_crossings.sh $(or $(JOBS),4)
+
+# Stretched first cycles at fs and ff, 125 C. STRETCH_WRITE and STRETCH_READ
+# are the lengths of the stretched cycles in seconds.
+STRETCH_WRITE ?= 5e-6
+STRETCH_READ  ?= 1e-6
+
+slowclock: netlists rtl
+	$(PYTHON) scripts/gen_slowclock.py --write-stretch $(STRETCH_WRITE) --read-stretch $(STRETCH_READ)
+	@mkdir -p results
+	@status=0; for corner in fs ff; do \
+	  command="signoff sim crossings/crossings.toml slowclock --corner $$corner --at temp=125 -j 1 --out $(BUILD)/slowclock/$$corner"; \
+	  echo "== $$command (write cycle $(STRETCH_WRITE) s, read cycle $(STRETCH_READ) s)" >> results/slowclock.txt; \
+	  $$command > $(BUILD)/slowclock/$$corner.log 2>&1 || status=1; \
+	  grep -E "^slowclock |^Error|SIGNOFF" $(BUILD)/slowclock/$$corner.log >> results/slowclock.txt || tail -n 5 $(BUILD)/slowclock/$$corner.log >> results/slowclock.txt; \
+	  echo >> results/slowclock.txt; \
+	done; tail -n 12 results/slowclock.txt; exit $$status
+
 fit:
 	@test -n "$(TEMP)" || { echo "usage: make fit TEMP=125"; exit 2; }
-	$(PYTHON) -m twiline.fit --temp $(TEMP)
+	$(PYTHON) -m twiline.fit --temp $(TEMP) $(if $(JOBS),--jobs $(JOBS))
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -90,6 +111,7 @@ tile-image:
 
 rules: tile
 	$(PYTHON) -m twiline.rules $(BUILD)/layout/twiline_tile_cells.gds
+	$(PYTHON) -m twiline.rules $(BUILD)/layout/twiline_tile.gds
 
 # ------------------------------------------------------------------------------
 # Not built yet

@@ -1,5 +1,5 @@
 # ==============================================================================
-# twiline_tile.py  7T cell and 4 x 4 cell tile layout
+# twiline_tile.py  7T cell, column periphery and tile layout
 # ==============================================================================
 
 import argparse
@@ -22,9 +22,20 @@ LAYERS = {
     "Metal2":     (10, 0),
     "pSD":        (14, 0),
     "Via1":       (19, 0),
+    "SalBlock":   (28, 0),
     "Via2":       (29, 0),
     "Metal3":     (30, 0),
     "NWell":      (31, 0),
+    "MIM":        (36, 0),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),
+    "Via4":       (66, 0),
+    "Metal5":     (67, 0),
+    "EXTBlock":   (111, 0),
+    "TopVia1":    (125, 0),
+    "TopMetal1":  (126, 0),
+    "PolyRes":    (128, 0),
+    "Vmim":       (129, 0),
     "prBoundary": (189, 4),
 }
 TEXT = 25
@@ -200,15 +211,631 @@ def draw_tile(layout, cell):
         label(tile, layout, "Metal2", strap, (x1 + x2) / 2, top / 2)
 
     # ports
+    cell_labels(tile, layout)
+    return tile
+
+
+def cell_labels(tile, layout):
     for row in range(ROWS):
         y = (row + 1) * HEIGHT - LEVEL1 if row % 2 else row * HEIGHT + LEVEL1
-        label(tile, layout, "Metal3", f"WL{row}", right / 2, y)
+        label(tile, layout, "Metal3", f"WL{row}", COLUMNS * WIDTH / 2, y)
     for column in range(COLUMNS):
         number = FIRST_COLUMN + column
         x = column * WIDTH
-        label(tile, layout, "Metal2", f"BL{number}", x + K0, top / 2)
-        label(tile, layout, "Metal2", f"LC{number}", x + GB, top / 2)
-        label(tile, layout, "Metal2", f"LC_N{number}", x + K3, top / 2)
+        label(tile, layout, "Metal2", f"BL{number}", x + K0, ROWS * HEIGHT / 2)
+        label(tile, layout, "Metal2", f"LC{number}", x + GB, ROWS * HEIGHT / 2)
+        label(tile, layout, "Metal2", f"LC_N{number}", x + K3, ROWS * HEIGHT / 2)
+
+
+# ------------------------------------------------------------------------------
+# Periphery devices (um)
+# ------------------------------------------------------------------------------
+# Widths follow the schematics in cells/. A device drawn in fingers keeps its
+# total width here, so a change is one edit.
+
+LENGTH             = 0.13
+
+PRECHARGE_WIDTH    = 1.0
+
+INVERTER_N         = 0.3
+NAND_N             = 1.0
+NAND_P             = 0.6    # XPU1, XPU2 and XPI, which share one stack
+PULLUP_WIDTH       = 5.0
+PULLUP_FINGERS     = 4
+PULLDOWN_WIDTH     = 1.5
+LOOP_N             = 0.3    # XNC1 and XNC3, which share one stack
+LOOP_P             = 0.6    # XPC1 and XPC3, which share one stack
+LOOP_INVERTER_N    = 0.3
+LOOP_INVERTER_P    = 0.6
+
+INPUT_WIDTH        = 22.0
+INPUT_LENGTH       = 0.18
+INPUT_FINGERS      = 8
+TAIL_WIDTH         = 2.0
+CROSS_N_WIDTH      = 6.0
+CROSS_N_FINGERS    = 3
+CROSS_P_WIDTH      = 3.0
+CROSS_P_FINGERS    = 2
+CROSS_LENGTH       = 0.25
+RESET_WIDTH        = 0.3
+OUTPUT_N           = 0.4
+OUTPUT_P           = 0.8
+SWITCH_WIDTH       = 0.5
+RESISTOR_WIDTH     = 0.5
+RESISTOR_LENGTH    = 38.0
+RESISTOR_SEGMENTS  = 4
+MIM_WIDTH          = 3.44
+MIM_LENGTH         = 3.44
+
+SA_WIDTH = 2 * WIDTH
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Sketch:
+    def __init__(self, layout, name, width):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.width = width
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box(self.cell, self.layout, layer, snap(min(x1, x2)), snap(min(y1, y2)),
+            snap(max(x1, x2)), snap(max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        label(self.cell, self.layout, layer, name, x, y)
+
+    def jog(self, y, *xs):
+        self.rect("Metal1", min(xs) - 0.145, y - 0.105, max(xs) + 0.145, y + 0.105)
+
+    def track(self, x, *ys, layer="Metal2"):
+        self.rect(layer, x - 0.10, min(ys) - 0.145, x + 0.10, max(ys) + 0.145)
+
+    def drop(self, x, y):
+        self.square("Via1", x, y, 0.19)
+
+    # Via1 and Via2 stack on a narrow upright Metal2 pad, so that the pad fits
+    # between two tracks at the minimum pitch.
+    def up(self, x, y, top="Metal3"):
+        self.square("Via1", x, y, 0.19)
+        self.rect("Metal2", x - 0.10, y - 0.37, x + 0.10, y + 0.37)
+        self.square("Via2", x, y, 0.19)
+        if top == "Metal4":
+            self.rect("Metal3", x - 0.10, y - 0.37, x + 0.10, y + 0.37)
+            self.square("Via3", x, y, 0.19)
+
+    def spine(self, x, *ys):
+        self.rect("GatPoly", x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+
+    def gate_contact(self, x, y):
+        self.square("GatPoly", x, y, 0.30)
+        self.square("Cont", x, y, 0.16)
+        self.square("Metal1", x, y, 0.31)
+
+    def line(self, name, y, layer="Metal3"):
+        self.rect(layer, 0, y - 0.10, self.width, y + 0.10)
+        self.text(layer, name, 0.20, y)
+
+    def tie(self, y, kind, offset=0.0):
+        self.rect("Activ", 0, y, self.width, y + 0.32)
+        if kind == "p":
+            self.rect("pSD", -0.03, y - 0.03, self.width + 0.03, y + 0.35)
+        x = 0.30 + offset
+        while x < self.width - 0.20:
+            self.square("Cont", x, y + 0.16, 0.16)
+            x += 0.80
+        self.rect("Metal1", 0, y, self.width, y + 0.31)
+        return y + 0.16
+
+
+class Stack:
+    """Fingers with horizontal gates, stacked in y, and their node rows."""
+
+    def __init__(self, sketch, x1, width, y0, nodes, sides, length=LENGTH, pmos=False,
+                 left=None, right=None):
+        pitch = length + 0.38
+        self.x1, self.x2 = x1, snap(x1 + width)
+        self.left = snap(x1 - 0.51) if left is None else left
+        self.right = snap(self.x2 + 0.51) if right is None else right
+        self.nodes = nodes
+        self.n = [snap(y0 + 0.15 + k * pitch) for k in range(len(nodes))]
+        self.g = [snap(y + pitch / 2) for y in self.n[:-1]]
+        self.bottom = y0
+        self.top = snap(self.n[-1] + 0.15)
+        sketch.rect("Activ", self.x1, y0, self.x2, self.top)
+
+        count = int((width - 0.30) / 0.34 + 1e-6) + 1
+        first = snap(x1 + width / 2 - (count - 1) * 0.17)
+        self.contacts = [snap(first + 0.34 * k) for k in range(count)]
+        for y in self.n:
+            for x in self.contacts:
+                sketch.square("Cont", x, y, 0.16)
+            reach = max((self.contacts[-1] - self.contacts[0]) / 2 + 0.13, 0.22)
+            sketch.rect("Metal1", self.middle - reach, y - 0.105, self.middle + reach, y + 0.105)
+
+        for y, side in zip(self.g, sides):
+            start = self.left - 0.15 if side == "L" else self.x1 - 0.18
+            end = self.right + 0.15 if side == "R" else self.x2 + 0.18
+            sketch.rect("GatPoly", start, y - length / 2, end, y + length / 2)
+        if pmos:
+            sketch.rect("pSD", self.x1 - 0.30, y0 - 0.18, self.x2 + 0.30, self.top + 0.18)
+
+    def rows(self, net):
+        return [y for y, name in zip(self.n, self.nodes) if name == net]
+
+    @property
+    def middle(self):
+        return snap((self.x1 + self.x2) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Precharge
+# ------------------------------------------------------------------------------
+
+def draw_precharge(layout):
+    s = Sketch(layout, "twiline_precharge", WIDTH)
+    rail = s.tie(0.24, "n")
+    device = Stack(s, 0.91, PRECHARGE_WIDTH, 0.77, ["VDD", "BL"], "R", pmos=True)
+    height = snap(device.top + 0.31)
+    s.rect("NWell", -0.24, 0, WIDTH + 0.24, height)
+    s.rect("prBoundary", 0, 0, WIDTH, height)
+
+    # source to rail, drain to BL
+    s.rect("Metal1", device.middle - 0.10, rail, device.middle + 0.10, device.n[0])
+    s.jog(device.n[1], K0, device.contacts[0])
+    s.drop(K0, device.n[1])
+    s.rect("Metal2", K0 - 0.10, 0, K0 + 0.10, height)
+
+    # gate from PRE_N
+    s.spine(device.right, device.n[0], device.g[0])
+    s.gate_contact(device.right, device.n[0])
+    s.up(device.right, device.n[0])
+    s.line("PRE_N", device.n[0])
+
+    s.text("Metal2", "BL", K0, height / 2)
+    s.text("Metal1", "VDD", WIDTH / 2, rail)
+    return s.cell, {"height": height, "rail": rail, "pre_n": device.n[0]}
+
+
+# ------------------------------------------------------------------------------
+# Write driver
+# ------------------------------------------------------------------------------
+# Drawn with VSS at y = 0, which faces the cells once the column mirrors it.
+# Loop-gate drivers sit next to the cells so that LC and LC_N stay short, the
+# bitline driver, its NAND and the data inverter follow.
+
+def draw_wdrv(layout):
+    s = Sketch(layout, "twiline_wdrv", WIDTH)
+    x1, left, right = 0.91, 0.40, 2.92
+    din_n, vdd, pu_n, vss = 0.69, 1.895, 2.70, 3.13
+
+    # loop-gate drivers
+    rail = s.tie(0, "p", offset=0.40)
+    n3 = Stack(s, x1, LOOP_N, 0.53, ["LC", "VSS", "LC_N"], "LR", left=left, right=right)
+    n4 = Stack(s, x1, LOOP_INVERTER_N, n3.top + 0.21, ["VSS", "LO_N"], "L", left=left, right=right)
+    lo = snap(n4.top + 0.31)
+    p4 = Stack(s, x1, LOOP_INVERTER_P, n4.top + 0.62, ["LO_N", "VDD"], "L", pmos=True,
+               left=left, right=right)
+    p3 = Stack(s, x1, LOOP_P, p4.top + 0.21, ["LC", "VDD", "LC_N"], "LR", pmos=True,
+               left=left, right=right)
+    tie = s.tie(p3.top + 0.25, "n")
+
+    # bitline pull-up, NAND and data inverter
+    pull = Stack(s, x1, PULLUP_WIDTH / PULLUP_FINGERS, tie + 0.16 + 0.25,
+                 ["VDD", "BL", "VDD", "BL", "VDD"][:PULLUP_FINGERS + 1], "R" * PULLUP_FINGERS,
+                 pmos=True, left=left, right=right)
+    gates = Stack(s, x1, NAND_P, pull.top + 0.21, ["DIN_N", "VDD", "PU_N", "VDD"], "LLR", pmos=True,
+                  left=left, right=right)
+    din = snap(gates.top + 0.31)
+    inverter = Stack(s, x1, INVERTER_N, gates.top + 0.62, ["DIN_N", "VSS"], "L", left=left, right=right)
+    nand = Stack(s, x1, NAND_N, inverter.top + 0.21, ["VSS", "MU", "PU_N"], "LR", left=left, right=right)
+    down = Stack(s, x1, PULLDOWN_WIDTH, nand.top + 0.21, ["VSS", "PD", "BL"], "LR", left=left, right=right)
+    we = snap(down.top + 0.40)
+    height = snap(down.top + 0.80)
+    s.rect("NWell", -0.24, lo, WIDTH + 0.24, din)
+    s.rect("prBoundary", 0, 0, WIDTH, height)
+
+    # LO and LO_N spines through the loop-gate drivers
+    s.spine(left, n3.g[0], p3.g[0])
+    s.gate_contact(left, lo)
+    s.jog(lo, left, 0.83)
+    s.up(0.83, lo)
+    s.line("LO", lo)
+    s.spine(right, n3.g[1], p3.g[1])
+    for stack in (n4, p4):
+        y = stack.rows("LO_N")[0]
+        s.gate_contact(right, y)
+        s.jog(y, stack.contacts[-1], right)
+
+    # PU_N into the pull-up
+    s.spine(right, pull.g[0], pull.g[-1])
+    s.gate_contact(right, pull.n[1])
+    s.jog(pull.n[1], right, pu_n)
+    s.drop(pu_n, pull.n[1])
+
+    # DIN and WE, and DIN_N into the pull-down
+    s.spine(left, gates.g[0], nand.g[0])
+    s.gate_contact(left, din)
+    s.jog(din, left, 1.30)
+    s.up(1.30, din)
+    s.rect("Metal3", 1.20, din - 0.37, 1.40, din + 0.37)
+    s.text("Metal3", "DIN", 1.30, din)
+    s.spine(right, gates.g[2], we)
+    s.gate_contact(right, we)
+    s.up(right, we)
+    s.line("WE", we)
+    s.spine(left, down.g[0], down.n[1])
+    s.gate_contact(left, down.n[1])
+    s.jog(down.n[1], left, din_n)
+    s.drop(din_n, down.n[1])
+
+    # node rows to tracks
+    connections = [
+        (n3, "LC", GB), (n3, "VSS", vss), (n3, "LC_N", K3), (n4, "VSS", vss),
+        (p4, "VDD", vdd), (p3, "VDD", vdd), (p3, "LC", GB), (p3, "LC_N", K3),
+        (pull, "VDD", vdd), (pull, "BL", K0),
+        (gates, "DIN_N", din_n), (gates, "VDD", vdd), (gates, "PU_N", pu_n),
+        (inverter, "DIN_N", din_n), (inverter, "VSS", vss),
+        (nand, "VSS", vss), (nand, "PU_N", pu_n),
+        (down, "VSS", vss), (down, "BL", K0),
+    ]
+    for stack, net, x in connections:
+        for y in stack.rows(net):
+            s.jog(y, x, min(stack.contacts, key=lambda c: abs(c - x)))
+            s.drop(x, y)
+    s.drop(vss, rail)
+    s.drop(vdd, tie)
+
+    s.rect("Metal2", K0 - 0.10, 0, K0 + 0.10, height)
+    s.rect("Metal2", GB - 0.10, 0, GB + 0.10, p3.rows("LC")[0] + 0.145)
+    s.rect("Metal2", K3 - 0.10, 0, K3 + 0.10, p3.rows("LC_N")[0] + 0.145)
+    s.track(vss, rail, down.n[0])
+    s.track(vdd, p4.n[1], gates.n[-1])
+    s.track(din_n, gates.n[0], down.n[1])
+    s.track(pu_n, pull.n[1], nand.n[-1])
+
+    s.text("Metal2", "BL", K0, 0.40)
+    s.text("Metal2", "LC", GB, 0.40)
+    s.text("Metal2", "LC_N", K3, 0.40)
+    s.text("Metal1", "VSS", WIDTH / 2, rail)
+    s.text("Metal1", "VDD", WIDTH / 2, tie)
+    return s.cell, {"height": height, "rail": rail, "tie": tie, "din": din, "lo": lo, "we": we}
+
+
+# ------------------------------------------------------------------------------
+# Sense amplifier
+# ------------------------------------------------------------------------------
+# Two column pitches wide and mirrored about its centre line: the BL side on
+# the left, the VR side on the right. The input pair is one stack of finger
+# pairs in ABBA order with a dummy at each end, so both devices share one
+# centroid. The reference resistor lies below, the MIM above the input pair.
+
+def draw_sa(layout):
+    s = Sketch(layout, "twiline_sa", SA_WIDTH)
+    middle = WIDTH
+    t_left, x1_track, l_track, vdd_track = 1.80, 2.30, 0.90, 1.60
+
+    def mx(side, x):
+        return snap(SA_WIDTH - x) if side else x
+
+    def mirrored(side, x1, width, y0, nodes, sides, **options):
+        if side:
+            x1 = SA_WIDTH - x1 - width
+            sides = sides.translate(str.maketrans("LR", "RL"))
+            options["left"], options["right"] = (
+                mx(1, options["right"]) if "right" in options else None,
+                mx(1, options["left"]) if "left" in options else None)
+        return Stack(s, snap(x1), width, y0, nodes, sides, **options)
+
+    # Reference resistor in straight segments, joined alternately below and
+    # above. Keep the count even so that both ends come out at the top.
+    body = RESISTOR_LENGTH / RESISTOR_SEGMENTS
+    low, high = 0.70, snap(0.70 + body)
+    half = RESISTOR_WIDTH / 2
+    centres = [snap(middle + (k - (RESISTOR_SEGMENTS - 1) / 2) * 1.32) for k in range(RESISTOR_SEGMENTS)]
+    for x in centres:
+        s.rect("GatPoly", x - half, low - 0.43, x + half, high + 0.43)
+        s.rect("PolyRes", x - half, low, x + half, high)
+        s.rect("SalBlock", x - half - 0.20, low, x + half + 0.20, high)
+        for y in (low - 0.28, high + 0.28):
+            s.square("Cont", x, y, 0.16)
+            s.rect("Metal1", x - half + 0.02, y - 0.15, x + half - 0.02, y + 0.15)
+    s.rect("pSD", centres[0] - half - 0.18, low - 0.61, centres[-1] + half + 0.18, high + 0.61)
+    s.rect("EXTBlock", centres[0] - half - 0.20, low - 0.61, centres[-1] + half + 0.20, high + 0.61)
+    for k in range(RESISTOR_SEGMENTS - 1):
+        y = low - 0.28 if k % 2 == 0 else high + 0.28
+        s.rect("Metal1", centres[k], y - 0.15, centres[k + 1], y + 0.15)
+    head = high + 0.28
+    limit = high + 0.61
+
+    # VR switch in its own well, open while SAE is high
+    switch = Stack(s, middle - SWITCH_WIDTH / 2, SWITCH_WIDTH, limit + 0.49, ["VF", "VR"], "L", pmos=True)
+    low_tie = s.tie(switch.top + 0.21, "n")
+    s.rect("NWell", -0.24, limit + 0.18, SA_WIDTH + 0.24, low_tie + 0.16 + 0.24)
+    vref = snap(limit + 0.10)
+    s.rect("Metal1", centres[0] - 0.15, head, centres[0] + 0.15, vref + 0.145)
+    s.up(centres[0], vref)
+    s.line("VREF", vref)
+    s.drop(centres[-1], head)
+    s.track(centres[-1], head, switch.n[0])
+    s.drop(centres[-1], switch.n[0])
+    s.jog(switch.n[0], switch.contacts[-1], centres[-1])
+    s.drop(middle, switch.n[1])
+    s.spine(switch.left, switch.g[0], switch.n[1])
+    s.gate_contact(switch.left, switch.n[1])
+    s.jog(switch.n[1], switch.left, 2.00)
+    s.up(2.00, switch.n[1])
+    s.rect("Metal3", 0.255, switch.n[1] - 0.10, 2.145, switch.n[1] + 0.10)
+    s.square("Via3", 0.40, switch.n[1], 0.19)
+
+    # tail
+    rail = s.tie(low_tie + 0.64, "p")
+    tail = Stack(s, middle - TAIL_WIDTH / 2, TAIL_WIDTH, rail + 0.16 + 0.21, ["VSS", "T"], "L")
+    s.rect("Metal1", middle - 0.15, rail, middle + 0.15, tail.n[0])
+    below = snap(tail.top + 0.40)
+
+    # input pair
+    pairs = "ABBA" * (INPUT_FINGERS // 4)
+    fingers = "".join(device * 2 for device in pairs)
+    nodes, sides = ["T", "T"], "L"
+    for k, device in enumerate(fingers):
+        nodes.append(("X1" if device == "A" else "X2") if k % 2 == 0 else "T")
+        sides += "L" if device == "A" else "R"
+    nodes.append("T")
+    sides += "R"
+    pair = Stack(s, middle - INPUT_WIDTH / INPUT_FINGERS / 2, INPUT_WIDTH / INPUT_FINGERS,
+                 tail.top + 0.80, nodes, sides, length=INPUT_LENGTH)
+    above = snap(pair.top + 0.40)
+    a_gates = [y for y, side in zip(pair.g[1:-1], sides[1:-1]) if side == "L"]
+    b_gates = [y for y, side in zip(pair.g[1:-1], sides[1:-1]) if side == "R"]
+    s.spine(pair.left, a_gates[0], above)
+    s.spine(pair.right, below, b_gates[-1])
+    s.gate_contact(pair.left, above)
+    s.jog(above, pair.left, middle)
+    s.drop(middle, above)
+    s.gate_contact(pair.right, below)
+    s.jog(below, middle, pair.right)
+    s.drop(middle, below)
+    for x, gate, rows in ((pair.left, pair.g[0], pair.n[:2]), (pair.right, pair.g[-1], pair.n[-2:])):
+        s.gate_contact(x, gate)
+        s.rect("Metal1", x - 0.155, rows[0] - 0.105, x + 0.155, rows[1] + 0.105)
+        for y in rows:
+            s.jog(y, x, pair.middle)
+    t_right = mx(1, t_left)
+    for stack in (tail, pair):
+        for y in stack.rows("T"):
+            s.jog(y, t_left, t_right)
+            s.drop(t_left, y)
+            s.drop(t_right, y)
+    for y in pair.rows("X1"):
+        s.jog(y, x1_track, pair.contacts[0])
+        s.drop(x1_track, y)
+    for y in pair.rows("X2"):
+        s.jog(y, mx(1, x1_track), pair.contacts[-1])
+        s.drop(mx(1, x1_track), y)
+    s.track(t_left, tail.n[1], pair.n[-1])
+    s.track(t_right, tail.n[1], pair.n[-1])
+    s.track(middle, switch.n[1], below)
+
+    # SAE into the tail
+    s.spine(tail.left, tail.g[0], below)
+    s.gate_contact(tail.left, below)
+    s.jog(below, tail.left, 1.10)
+    s.up(1.10, below)
+    s.line("SAE", below)
+
+    # cross-coupled pairs, output inverters, pull-ups and reset, each side mirrored
+    inner = snap(x1_track + 0.51)
+    cross_y0 = snap(pair.top + 0.80)
+    for side, own, latch, other, out in ((0, "X1", "L", "R", "OUT"), (1, "X2", "R", "L", "OUTB")):
+        def x(value):
+            return mx(side, value)
+
+        finger = CROSS_N_WIDTH / CROSS_N_FINGERS
+        cross = mirrored(side, x1_track - finger, finger, cross_y0,
+                         [(own, latch)[k % 2] for k in range(CROSS_N_FINGERS + 1)], "R" * CROSS_N_FINGERS,
+                         length=CROSS_LENGTH, right=inner)
+        drive = mirrored(side, 1.20, OUTPUT_N, cross.top + 0.21, ["VSS", out], "L", left=0.69)
+        well = snap(drive.top + 0.31)
+        load = mirrored(side, 1.20, OUTPUT_P, drive.top + 0.62, [out, "VDD"], "L", pmos=True, left=0.69)
+        finger = CROSS_P_WIDTH / CROSS_P_FINGERS
+        pull = mirrored(side, x1_track - finger, finger, load.top + 0.21,
+                        [("VDD", latch)[k % 2] for k in range(CROSS_P_FINGERS + 1)], "R" * CROSS_P_FINGERS,
+                        length=CROSS_LENGTH, pmos=True, right=inner)
+        reset = mirrored(side, vdd_track - RESET_WIDTH / 2, RESET_WIDTH, pull.top + 0.21,
+                         [own, "VDD", latch], "LL", pmos=True, left=0.94)
+        top_channel = snap(reset.top + 0.40)
+
+        # rows to tracks
+        for stack, net, track in ((cross, own, x1_track), (cross, latch, l_track), (load, "VDD", vdd_track),
+                                  (pull, "VDD", vdd_track), (pull, latch, l_track),
+                                  (reset, own, x1_track), (reset, "VDD", vdd_track),
+                                  (reset, latch, l_track)):
+            for y in stack.rows(net):
+                nearest = min(stack.contacts, key=lambda c: abs(c - x(track)))
+                s.jog(y, x(track), nearest)
+                s.drop(x(track), y)
+
+        # cross-coupling gates through Metal3
+        for stack, row in ((cross, 2 if side == 0 else 0), (pull, 0 if side == 0 else 1)):
+            y = stack.n[row]
+            s.spine(x(inner), stack.g[0], stack.g[-1], y)
+            s.gate_contact(x(inner), y)
+            s.up(x(inner), y)
+            s.rect("Metal3", min(x(inner), x(mx(1, l_track))) - 0.145, y - 0.10,
+                   max(x(inner), x(mx(1, l_track))) + 0.145, y + 0.10)
+            s.square("Via2", x(mx(1, l_track)), y, 0.19)
+
+        # output inverter
+        s.spine(x(0.69), drive.g[0], load.g[0])
+        s.gate_contact(x(0.69), well)
+        s.jog(well, x(0.69), x(l_track))
+        s.drop(x(l_track), well)
+        s.rect("Metal1", x(1.30), drive.n[1], x(1.50), load.n[0])
+
+        # reset gates from the upper SAE line
+        s.spine(x(0.94), reset.g[0], top_channel)
+        s.gate_contact(x(0.94), top_channel)
+        s.jog(top_channel, x(0.94), x(0.40))
+        s.up(x(0.40), top_channel)
+
+        s.track(x(x1_track), pair.n[1], reset.n[0])
+        s.track(x(l_track), cross.n[0], reset.n[2])
+        s.track(x(vdd_track), load.n[1], top_channel + 0.80 + 0.16)
+
+    ground = drive.n[0]
+    s.jog(ground, 1.40, mx(1, 1.40))
+    s.up(mx(1, inner), ground)
+    s.line("VSS", ground)
+    s.line("SAE", top_channel)
+    s.text("Metal1", "OUT", 1.40, (drive.n[1] + load.n[0]) / 2)
+
+    top_tie = s.tie(top_channel + 0.80, "n")
+    for side in (0, 1):
+        s.drop(mx(side, vdd_track), top_tie)
+    height = snap(top_tie + 0.16 + 0.24)
+    s.rect("NWell", -0.24, well, SA_WIDTH + 0.24, height)
+    s.rect("prBoundary", 0, 0, SA_WIDTH, height)
+
+    # BL from the top edge to the A gates
+    bitline = WIDTH + K0
+    s.rect("Metal2", middle - 0.10, above - 0.145, middle + 0.10, height - 0.30)
+    s.rect("Metal2", middle - 0.10, height - 0.50, bitline + 0.10, height - 0.30)
+    s.rect("Metal2", bitline - 0.10, height - 0.50, bitline + 0.10, height)
+    s.text("Metal2", "BL", bitline, height - 0.10)
+
+    # supplies and SAE joined on Metal4
+    ground_x, supply_x = 5.00, 5.74
+    s.up(ground_x, rail, "Metal4")
+    s.square("Via3", ground_x, ground, 0.19)
+    s.rect("Metal4", ground_x - 0.10, rail - 0.37, ground_x + 0.10, ground + 0.145)
+    s.up(supply_x, low_tie, "Metal4")
+    s.up(supply_x, top_tie, "Metal4")
+    s.rect("Metal4", supply_x - 0.10, low_tie - 0.37, supply_x + 0.10, top_tie + 0.37)
+    s.square("Via3", 0.40, below, 0.19)
+    s.square("Via3", 0.40, top_channel, 0.19)
+    s.rect("Metal3", 0.30, top_channel - 0.37, 0.50, top_channel + 0.37)
+    s.rect("Metal4", 0.30, switch.n[1] - 0.145, 0.50, top_channel + 0.145)
+
+    # reference MIM over the input pair, top plate down to VR
+    contact = snap(below - 0.75)
+    s.square("Via2", middle, contact, 0.19)
+    s.rect("Metal3", middle - 0.10, contact - 0.37, middle + 0.10, contact + 0.37)
+    s.square("Via3", middle, contact, 0.19)
+    s.rect("Metal4", middle - 0.10, contact - 0.37, middle + 0.10, contact + 0.37)
+    s.square("Via4", middle, contact, 0.19)
+    s.square("Metal5", middle, contact, 0.62)
+    s.square("TopVia1", middle, contact, 0.42)
+    bottom = snap(contact + 0.31 + 0.21 + 0.60)
+    s.rect("MIM", middle - MIM_WIDTH / 2, bottom, middle + MIM_WIDTH / 2, bottom + MIM_LENGTH)
+    s.rect("Metal5", middle - MIM_WIDTH / 2 - 0.60, bottom - 0.60, middle + MIM_WIDTH / 2 + 0.60,
+           bottom + MIM_LENGTH + 0.60)
+    rows = int((MIM_LENGTH - 0.72 + 0.84) / 1.26 + 1e-6)
+    start = snap(bottom + MIM_LENGTH / 2 - (rows - 1) * 0.63)
+    for k in range(rows):
+        s.square("Vmim", middle, start + 1.26 * k, 0.42)
+    s.rect("TopMetal1", middle - 0.84, contact - 0.63, middle + 0.84, start + 1.26 * (rows - 1) + 0.63)
+    y = bottom
+    while y + 0.2 < bottom + MIM_LENGTH:
+        s.square("Via4", ground_x, y + 0.1, 0.19)
+        y += 0.60
+
+    s.text("Metal1", "VDD", 0.20, top_tie)
+    s.text("Metal1", "VSS", 0.20, rail)
+    return s.cell, {"height": height, "top_tie": top_tie, "ground": ground, "sae": below, "vref": vref, "out": (1.40, (drive.n[1] + load.n[0]) / 2),
+                    "supply": mx(1, vdd_track)}
+
+
+# ------------------------------------------------------------------------------
+# Column periphery
+# ------------------------------------------------------------------------------
+# The write driver hangs below the cells, mirrored so that its VSS rail joins
+# the rail of row 0, then the precharge and the sense amplifier, which reaches
+# one pitch to the left. The origin is the lower left corner of the cells'
+# column. VSS and VDD of the three blocks are joined on Metal4.
+
+def draw_column(layout, wdrv, precharge, sa):
+    (wdrv, w), (precharge, p), (sa, a) = wdrv, precharge, sa
+    s = Sketch(layout, "twiline_column", WIDTH)
+    p_y = -w["height"] - p["height"]
+    a_y = p_y - a["height"]
+    s.cell.insert(db.DCellInstArray(wdrv.cell_index(), db.DCplxTrans(1, 0, True, 0, 0)))
+    s.cell.insert(db.DCellInstArray(precharge.cell_index(), db.DCplxTrans(0, p_y)))
+    s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(-WIDTH, a_y)))
+    s.rect("prBoundary", -WIDTH, a_y, WIDTH, 0)
+
+    # VSS from the rail of row 0 to the amplifier's ground line
+    x, upper, lower = 0.83, -w["rail"], a_y + a["ground"]
+    s.up(x, upper, "Metal4")
+    s.square("Via3", x, lower, 0.19)
+    s.rect("Metal4", x - 0.10, lower - 0.145, x + 0.10, upper + 0.37)
+
+    # VDD from the write driver's tie to the amplifier's, and precharge to amplifier
+    upper, lower = -w["tie"], a_y + a["top_tie"]
+    target = a["supply"] - WIDTH
+    for x, y in ((1.895, upper), (target, lower)):
+        s.square("Via2", x, y, 0.19)
+        s.rect("Metal3", x - 0.10, y - 0.37, x + 0.10, y + 0.37)
+        s.square("Via3", x, y, 0.19)
+    s.rect("Metal4", 1.795, lower - 0.145, 1.995, upper + 0.37)
+    s.rect("Metal4", target - 0.145, lower - 0.145, 1.995, lower + 0.145)
+    s.rect("Metal1", 0, lower, WIDTH, p_y + p["rail"])
+
+    # ports
+    s.text("Metal2", "BL", K0, -0.40)
+    s.text("Metal2", "LC", GB, -0.40)
+    s.text("Metal2", "LC_N", K3, -0.40)
+    s.text("Metal3", "DIN", 1.30, -w["din"])
+    s.text("Metal3", "WE", 1.00, -w["we"])
+    s.text("Metal3", "LO", 1.00, -w["lo"])
+    s.text("Metal3", "PRE_N", 1.00, p_y + p["pre_n"])
+    s.text("Metal3", "SAE", 1.00, a_y + a["sae"])
+    s.text("Metal3", "VREF", 1.00, a_y + a["vref"])
+    s.text("Metal1", "OUT", a["out"][0] - WIDTH, a_y + a["out"][1])
+    s.text("Metal1", "VDD", 1.00, upper)
+    s.text("Metal1", "VSS", 1.00, -w["rail"])
+    return s.cell, {"top_tie": upper, "bottom": a_y, "din": -w["din"], "we": -w["we"], "lo": -w["lo"],
+                    "pre_n": p_y + p["pre_n"], "sae": a_y + a["sae"], "vref": a_y + a["vref"],
+                    "out": (a["out"][0] - WIDTH, a_y + a["out"][1])}
+
+
+# ------------------------------------------------------------------------------
+# Full tile
+# ------------------------------------------------------------------------------
+# The cells with the last column's periphery below them. The periphery's VSS
+# reaches the strap through the rail of row 0, its VDD through the write
+# driver's tie and an extension of the VDD strap.
+
+def draw_full_tile(layout, cells, column):
+    column, marks = column
+    tile = layout.create_cell("twiline_tile")
+    x = (COLUMNS - 1) * WIDTH
+    right = COLUMNS * WIDTH
+    top = ROWS * HEIGHT
+    bottom = marks["bottom"]
+    tile.insert(db.DCellInstArray(cells.cell_index(), db.DTrans(0, 0)))
+    tile.insert(db.DCellInstArray(column.cell_index(), db.DTrans(x, 0)))
+    box(tile, layout, "prBoundary", -0.75, bottom, right + 0.75, top)
+
+    # VDD strap down to the write driver's tie
+    y = marks["top_tie"]
+    box(tile, layout, "Metal1", right, y - 0.15, right + 0.75, y + 0.15)
+    square(tile, layout, "Via1", right + 0.375, y, 0.19)
+    box(tile, layout, "Metal2", right + 0.20, y - 0.15, right + 0.55, 0)
+
+    cell_labels(tile, layout)
+    number = FIRST_COLUMN + COLUMNS - 1
+    label(tile, layout, "Metal3", f"DIN{number}", x + 1.30, marks["din"])
+    label(tile, layout, "Metal1", f"OUT{number}", x + marks["out"][0], marks["out"][1])
+    for name in ("we", "lo", "pre_n", "sae", "vref"):
+        label(tile, layout, "Metal3", name.upper(), x + 1.00, marks[name])
+    label(tile, layout, "Metal2", "VDD", right + 0.375, top / 2)
+    label(tile, layout, "Metal2", "VSS", -0.375, top / 2)
     return tile
 
 
@@ -216,19 +843,21 @@ def draw_tile(layout, cell):
 # Output
 # ------------------------------------------------------------------------------
 
-def picture(gds, png, pixels=800):
+def picture(gds, png, pixels=1200):
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.load_layout(str(gds))
+    bounds = view.cellview(0).cell.dbbox()
+    width = max(200, round(pixels * bounds.width() / bounds.height()))
     properties = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if properties.is_file():
         view.load_layer_props(str(properties))
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), pixels, pixels)
-    print(f"{png}: {pixels} x {pixels} pixels")
+    view.save_image(str(png), width, pixels)
+    print(f"{png}: {width} x {pixels} pixels")
 
 
 def main():
@@ -242,9 +871,14 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cell = draw_cell(layout)
-    tile = draw_tile(layout, cell)
+    cells = draw_tile(layout, cell)
+    precharge = draw_precharge(layout)
+    wdrv = draw_wdrv(layout)
+    sa = draw_sa(layout)
+    column = draw_column(layout, wdrv, precharge, sa)
+    tile = draw_full_tile(layout, cells, column)
 
-    for top in (cell, tile):
+    for top in (cell, cells, precharge[0], wdrv[0], sa[0], column[0], tile):
         path = folder / f"{top.name}.gds"
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
