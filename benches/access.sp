@@ -5,6 +5,13 @@
 
 .include $ROOT/benches/twiline_harness.spice
 
+* 400 MHz bench clock
+VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
+
+* The extracted tile and columns took over 10 minutes a corner at the sign-off
+* tolerance, so the deck uses the simulator's usual relative tolerance.
+.options reltol=1e-3
+
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/access_seq.vvp"] delay=100p
 
 * ------------------------------------------------------------------------------
@@ -19,12 +26,18 @@ VSEL0 sel0_src 0 PWL(0 0 89.9n 0 89.95n {vdd} 91.9n {vdd} 91.95n 0 93.9n 0 93.95
 
 .csparam vsup={vdd}
 
+* The tile is simulated from its extracted layout, whose inner nets are flat
+* (xcolumn_15_xsa_vr for xcolumn_15.xsa.vr).
 .control
-save v(report) v(xmacro.wl15) v(xmacro.bl15) v(sae) v(out15) v(vref)
-+ v(xmacro.xtile.xcolumn_15.xsa.vr) v(xmacro.xtile.xcolumn_15.xsa.outb)
+save v(report) v(xmacro.wl15) v(xmacro.bl15) v(xmacro.sae_line) v(out15) v(vref)
++ v(xmacro.xtile.xcolumn_15_xsa_vr) v(xmacro.xtile.xcolumn_15_xsa_outb)
+* ngspice drops trtol from 7 to 1 when XSPICE devices are present, which
+* nearly doubles the time points. xtrtol keeps the usual 7.
+set xtrtol=7
 tran 100p 96n
 
-let half = $&vsup / 2
+let half   = $&vsup / 2
+let bl_gap = v(xmacro.bl15) - v(xmacro.xtile.xcolumn_15_xsa_vr) + 0.036
 
 * ------------------------------------------------------------------------------
 * Co-simulation report
@@ -46,6 +59,8 @@ if bit_errors <> 0
   let valid = 0
 end
 
+* sae is taken on the line that the SAs see, after the macro's own driver.
+
 * ------------------------------------------------------------------------------
 * Reads
 * ------------------------------------------------------------------------------
@@ -56,6 +71,7 @@ end
 
 let access_ns = vector(4)
 let bl_mv     = vector(2)
+let bitline_ns = vector(2)
 let vr_min    = vector(4)
 let line_min  = vector(4)
 let stored    = vector(4) * 0
@@ -75,9 +91,9 @@ while n < 4
   let vr_low   = -1
   let line_low = -1
   meas tran t_wl  when v(xmacro.wl15)=$&half rise=$&rises
-  meas tran t_sae when v(sae)=$&half rise=1 td=$&start
+  meas tran t_sae when v(xmacro.sae_line)=$&half rise=1 td=$&start
   meas tran out_end find v(out15) at=$&edge3
-  meas tran vr_low min v(xmacro.xtile.xcolumn_15.xsa.vr) from=$&t_sae to=$&edge3
+  meas tran vr_low min v(xmacro.xtile.xcolumn_15_xsa_vr) from=$&t_sae to=$&edge3
   meas tran line_low min v(vref) from=$&t_sae to=$&edge3
   let vr_min[n]   = vr_low
   let line_min[n] = line_low
@@ -92,14 +108,25 @@ while n < 4
     meas tran bl_sae find v(xmacro.bl15) at=$&t_sae
     let bl_mv[n] = ($&vsup - bl_sae) * 1000
     meas tran out_hi max v(out15) from=$&t_sae to=$&edge3
-    meas tran t_out when v(xmacro.xtile.xcolumn_15.xsa.outb)=$&half rise=1 td=$&t_sae
+    meas tran t_out when v(xmacro.xtile.xcolumn_15_xsa_outb)=$&half rise=1 td=$&t_sae
     if out_hi >= half
       echo "Error: OUT15 rose during read $&n of 0"
       let valid = 0
     end
+
+    * Bitline-limited access: WL15 to BL15 at VR - 36 mV (six sigma of
+    * offset), plus the SA's own sae to OUTB time in this read.
+    let t_cross = -1
+    meas tran t_cross when bl_gap=0 fall=1 td=$&t_wl
+    if t_cross > t_wl & t_cross < t_sae & t_wl > 0 & t_out > t_sae
+      let bitline_ns[n] = (t_cross - t_wl + t_out - t_sae) * 1e9
+    else
+      echo "Error: BL15 did not reach VR - 36 mV before sae in read $&n"
+      let valid = 0
+    end
   end
 
-  if t_wl < 0
+  if t_wl < 0 | t_sae < 0 | t_out < 0
     let valid = 0
   end
   let access_ns[n] = (t_out - t_wl) * 1e9
@@ -114,11 +141,13 @@ end
 * ------------------------------------------------------------------------------
 
 let worst_access = vecmax(access_ns)
+let worst_bitline = vecmax(bitline_ns)
 let worst_bl     = vecmin(bl_mv)
 let worst_vr     = vecmin(vr_min)
 let worst_line   = vecmin(line_min)
 if valid = 1
   echo "read_access_ns = $&worst_access"
+  echo "read_access_bl_ns = $&worst_bitline"
   echo "bl_at_sae_mv = $&worst_bl"
   echo "vref_min_v = $&worst_vr"
   echo "vref_line_min_v = $&worst_line"

@@ -1,6 +1,6 @@
-* twiline sense margin with the reference shifted by six sigma of offset
+* twiline sense margin, read of 1 straight after a read of 0
 * ==============================================================================
-* margin.sp  read margins on a column slice
+* margin.sp  read margins with 16 amplifiers on the shared reference
 * ==============================================================================
 
 .include $ROOT/cells/twiline_column.spice
@@ -10,47 +10,41 @@
 * ------------------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------------------
-* VREF sits 36 mV below nominal for the read of 0 and 36 mV above it for the
-* read of 1, which stands for six sigma of amplifier offset against each value.
-* It moves at edge 4 of the read of 0, 15 ns ahead of the read of 1.
+* VREF sits 36 mV low for the read of 0 and 36 mV high for the read of 1, six
+* sigma of amplifier offset against each value. It steps at edge 3 of the read
+* of 0, once that decision is latched, so the step itself has settled by the
+* next sae and the residual seen there is the reset kick alone.
 
 VDD   vdd   0  {vdd}
-VREFS vrefs 0  PWL(0 {vdd-0.186}  18.475n {vdd-0.186}  18.525n {vdd-0.114})
+VREFS vrefs 0  PWL(0 {vdd-0.186}  5.975n {vdd-0.186}  6.025n {vdd-0.114})
 RREF  vrefs vref  1k
 
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
-* Four accesses to row 15 from 1 ns, 10 ns apart: write 0, read 0, write 1,
-* read 1. Edges are 50 ps ramps centred on the clock edges.
+* Read of 0 on row 14 from edge 1 at 1 ns, then read of 1 on row 15 from
+* 11 ns. Edges are 50 ps ramps through 200 Ohm. The address moves at edge 4.
 
 VPRE  pres  0  PWL(0 0  0.975n 0  1.025n {vdd}  8.475n {vdd}  8.525n 0
-+                       10.975n 0  11.025n {vdd}  18.475n {vdd}  18.525n 0
-+                       20.975n 0  21.025n {vdd}  28.475n {vdd}  28.525n 0
-+                       30.975n 0  31.025n {vdd}  38.475n {vdd}  38.525n 0)
++                       10.975n 0  11.025n {vdd}  18.475n {vdd}  18.525n 0)
 VWLEN wlens 0  PWL(0 0  0.975n 0  1.025n {vdd}  5.975n {vdd}  6.025n 0
-+                       10.975n 0  11.025n {vdd}  15.975n {vdd}  16.025n 0
-+                       20.975n 0  21.025n {vdd}  25.975n {vdd}  26.025n 0
-+                       30.975n 0  31.025n {vdd}  35.975n {vdd}  36.025n 0)
-VWE   wes   0  PWL(0 0  0.975n 0  1.025n {vdd}  5.975n {vdd}  6.025n 0
-+                       20.975n 0  21.025n {vdd}  25.975n {vdd}  26.025n 0)
-VLO   los   0  PWL(0 0  0.975n 0  1.025n {vdd}  3.475n {vdd}  3.525n 0
-+                       20.975n 0  21.025n {vdd}  23.475n {vdd}  23.525n 0)
-VSAE  saes  0  PWL(0 0  13.475n 0  13.525n {vdd}  18.475n {vdd}  18.525n 0
-+                       33.475n 0  33.525n {vdd}  38.475n {vdd}  38.525n 0)
-VDIN  dins  0  PWL(0 0  18.475n 0  18.525n {vdd})
++                       10.975n 0  11.025n {vdd}  15.975n {vdd}  16.025n 0)
+VSAE  saes  0  PWL(0 0  3.475n 0  3.525n {vdd}  8.475n {vdd}  8.525n 0
++                       13.475n 0  13.525n {vdd}  18.475n {vdd}  18.525n 0)
+VA0   a0s   0  PWL(0 0  8.475n 0  8.525n {vdd})
 VADR  adrs  0  {vdd}
+VOFF  offs  0  0
 
 RPRE  pres  pre_n  200
 RWLEN wlens wlen   200
-RWE   wes   we     200
-RLO   los   lo     200
 RSAE  saes  sae    200
-RDIN  dins  din    200
-RA0   adrs  a0     200
+RA0   a0s   a0     200
 RA1   adrs  a1     200
 RA2   adrs  a2     200
 RA3   adrs  a3     200
+RWE   offs  we     200
+RLO   offs  lo     200
+RDIN  offs  din    200
 
 * ------------------------------------------------------------------------------
 * Row decoder
@@ -60,54 +54,35 @@ Xdec a0 a1 a2 a3 wlen we
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 twiline_rowdec
 
-* rest of row 15, on precharged bitlines with closed loops
-VBLX  blxs 0  {vdd}
-RBLX  blxs blx 200
-VLCX  lcx  0  {vdd}
-VLCNX lcnx 0  0
-Xrow0  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow1  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow2  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow3  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow4  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow5  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow6  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow7  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow8  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow9  blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow10 blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow11 blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow12 blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow13 blx wl15 lcx lcnx vdd 0 twiline_cell_load
-Xrow14 blx wl15 lcx lcnx vdd 0 twiline_cell_load
-
-* wordline wire estimates
-CWL0  wl0  0 11f
-CWL1  wl1  0 11f
-CWL2  wl2  0 11f
-CWL3  wl3  0 11f
-CWL4  wl4  0 11f
-CWL5  wl5  0 11f
-CWL6  wl6  0 11f
-CWL7  wl7  0 11f
-CWL8  wl8  0 11f
-CWL9  wl9  0 11f
-CWL10 wl10 0 11f
-CWL11 wl11 0 11f
-CWL12 wl12 0 11f
-CWL13 wl13 0 11f
-CWL14 wl14 0 11f
-CWL15 wl15 0 11f
+* wordline wire of 16 cells, per cell as in the array netlist
+CWL0  wl0  0 12.96f
+CWL1  wl1  0 12.96f
+CWL2  wl2  0 12.96f
+CWL3  wl3  0 12.96f
+CWL4  wl4  0 12.96f
+CWL5  wl5  0 12.96f
+CWL6  wl6  0 12.96f
+CWL7  wl7  0 12.96f
+CWL8  wl8  0 12.96f
+CWL9  wl9  0 12.96f
+CWL10 wl10 0 12.96f
+CWL11 wl11 0 12.96f
+CWL12 wl12 0 12.96f
+CWL13 wl13 0 12.96f
+CWL14 wl14 0 12.96f
+CWL15 wl15 0 12.96f
 
 * ------------------------------------------------------------------------------
-* Column
+* Full column
 * ------------------------------------------------------------------------------
-* The cell under test sits at row 15, the far end of the bitline. The other
-* 15 cells store 0, so they leak against a read of 1.
+* Row 14 stores 0 and row 15 stores 1, both as 7T cells. The other 14 cells
+* store 0, so together with row 14 they leak against the read of 1.
 
-Xcol  bl lc lcn din we lo pre_n sae vref out vdd 0 twiline_column
-Xbuf  outbuf out vdd 0 sg13g2_buf_1
-Xcell bl wl15 lc lcn q qb vdd 0 twiline_cell
+Xcol   bl lc lcn din we lo pre_n sae vref out vdd 0 twiline_column
+Xbuf   outbuf out vdd 0 sg13g2_buf_1
+Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
+Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
+.ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
 
 Xload0  bl wl0  lc lcn vdd 0 twiline_cell_load
 Xload1  bl wl1  lc lcn vdd 0 twiline_cell_load
@@ -123,23 +98,62 @@ Xload10 bl wl10 lc lcn vdd 0 twiline_cell_load
 Xload11 bl wl11 lc lcn vdd 0 twiline_cell_load
 Xload12 bl wl12 lc lcn vdd 0 twiline_cell_load
 Xload13 bl wl13 lc lcn vdd 0 twiline_cell_load
-Xload14 bl wl14 lc lcn vdd 0 twiline_cell_load
 
-* wire estimates
-CBL  bl  0 9f
-CLC  lc  0 9f
-CLCN lcn 0 9f
+* wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
+CBL  bl  0 11.84f
+CLC  lc  0 19.68f
+CLCN lcn 0 20.96f
+
+* ------------------------------------------------------------------------------
+* Reduced columns
+* ------------------------------------------------------------------------------
+* Each keeps its SA, reference filter and precharge. The bitline reads 0 on
+* row 14 through an access device with its source low and 1 on row 15 through
+* one with its source high. The wire, the idle cells and the write driver are
+* lumped into 23.9 fF (the 17.5 fF of the schematic column, with the cells'
+* wire of the extracted tile and the write driver's extracted bitline wire), so
+* that the amplifier kicks the shared VREF as a real column does.
+
+.subckt margin_column WL14 WL15 PRE_N SAE VREF VDD VSS
+XSA  BL VREF SAE OUT VDD VSS twiline_sa
+XBUF OUTBUF OUT VDD VSS sg13g2_buf_1
+XPRE BL PRE_N VDD twiline_precharge
+XN0  BL WL14 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN1  BL WL15 VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+CBL  BL VSS 23.9f
+.ends margin_column
+
+Xcol1  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol2  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol3  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol4  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol5  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol6  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol7  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol8  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol9  wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol10 wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol11 wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol12 wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol13 wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
+Xcol15 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* Outputs are sampled 0.2 ns before edge 4. A read counts as correct only when
-* OUT and OUTB both sit on the right side of VDD/2, so an unresolved latch
-* is an error too.
+* Outputs are sampled 0.2 ns before edge 3, where the data is latched. A read
+* counts as correct only when OUT and OUTB both sit on the right side of
+* VDD/2, so an unresolved latch is an error too. The reference residual is VR
+* less the VREF source just before the second sae.
+
+* reltol is relaxed for this deck alone to halve the run time. Against 1e-4
+* it moved the reference residual by 0.1 mV at ss and ff, nominal.
+.option reltol=1e-3
 
 .control
-save v(bl) v(sae) v(out) v(xcol.xsa.outb)
-tran 20p 39n
+save v(bl) v(sae) v(out) v(xcol.xsa.outb) v(xcol.xsa.vr)
+tran 50p 16.2n
 
 let half = vsup / 2
 
@@ -156,18 +170,20 @@ let out0  = -100
 let out1  = -100
 let outb0 = -100
 let outb1 = -100
+let vr1   = -100
 meas tran bl0   find v(bl) at=$&sae0
 meas tran bl1   find v(bl) at=$&sae1
-meas tran out0  find v(out) at=18.3n
-meas tran out1  find v(out) at=38.3n
-meas tran outb0 find v(xcol.xsa.outb) at=18.3n
-meas tran outb1 find v(xcol.xsa.outb) at=38.3n
+meas tran out0  find v(out) at=5.8n
+meas tran out1  find v(out) at=15.8n
+meas tran outb0 find v(xcol.xsa.outb) at=5.8n
+meas tran outb1 find v(xcol.xsa.outb) at=15.8n
+meas tran vr1   find v(xcol.xsa.vr) at=13.45n
 
 let valid = 1
-if sae0 < 13e-9
+if sae0 < 3e-9
   let valid = 0
 end
-if sae1 < 33e-9
+if sae1 < 13e-9
   let valid = 0
 end
 if bl0 < -50
@@ -188,6 +204,9 @@ end
 if outb1 < -50
   let valid = 0
 end
+if vr1 < -50
+  let valid = 0
+end
 
 let read0_errors = 1
 if out0 < half
@@ -204,12 +223,14 @@ end
 
 let bl_signal_mv     = (vsup - bl0) * 1000
 let bl_read1_drop_mv = (vsup - bl1) * 1000
+let vr_residual_mv   = (vr1 - (vsup - 0.114)) * 1000
 
 if valid = 1
   echo "read0_errors = $&read0_errors"
   echo "read1_errors = $&read1_errors"
   echo "bl_signal_mv = $&bl_signal_mv"
   echo "bl_read1_drop_mv = $&bl_read1_drop_mv"
+  echo "vr_residual_mv = $&vr_residual_mv"
 else
   echo "Error: a measure of the read margins failed"
 end

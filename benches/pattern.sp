@@ -5,6 +5,9 @@
 
 .include $ROOT/benches/twiline_harness.spice
 
+* 400 MHz bench clock
+VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
+
 * The run is a functional check, so it uses the simulator's usual relative
 * tolerance to stay within its time budget.
 .options reltol=1e-3

@@ -1,6 +1,6 @@
-twiline sense amplifier delay and charge
+twiline sense amplifier resolution and charge
 * ==============================================================================
-* sa.sp  sense-amplifier delay and charge per decision
+* sa.sp  sense-amplifier resolution and charge per decision
 * ==============================================================================
 
 .csparam vsup={vdd}
@@ -8,19 +8,23 @@ twiline sense amplifier delay and charge
 * ------------------------------------------------------------------------------
 * Supplies and inputs
 * ------------------------------------------------------------------------------
+* Levels are set for each decision by alter. The defaults are the read of 1
+* with the smallest budgeted signal: BL 50 mV below VDD after leakage, against
+* a reference 36 mV high for six sigma of offset.
 VDD vdd    0 {vdd}
 VSA vdd_sa 0 {vdd}
 
-* BL starts 50 mV above the reference and is altered for each decision. It
-* comes through 20 kOhm and 20 fF, the same network as the reference side.
-VREF vrefs 0 {vdd-0.15}
+* BL is held through 1 MOhm, so it floats through the decision like a read
+* bitline and takes the kick as the floating reference does.
+VREF vrefs 0 {vdd-0.114}
 RREF vrefs vref 1k
-VBL  bls   0 {vdd-0.10}
-RBL  bls   bl 20k
-CBL  bl    0 20f
+VBL  bls   0 {vdd-0.05}
+RBL  bls   bl 1meg
+CBL  bl    0 19.4f
 
-* SAE rises at 1 ns and falls at 3.5 ns, through 300 Ohm with 50 ps edges
-VSAE saes 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0)
+* sae at 3.5 ns and reset at 8.5 ns, edge 2 and edge 4 of an access, through
+* 300 Ohm with 50 ps edges
+VSAE saes 0 pwl(0 0 3.5n 0 3.55n {vdd} 8.5n {vdd} 8.55n 0)
 RSAE saes sae 300
 
 * ------------------------------------------------------------------------------
@@ -32,39 +36,74 @@ XBUF outbuf out vdd 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* Charge counts the SA's supply over a whole decision and reset, and the gate
+* charge that its sae input takes from the macro's line driver.
 .control
-save v(sae) v(out) v(xsa.outb) i(vsa)
+save v(sae) v(out) v(xsa.outb) i(vsa) i(vsae)
 let half = vsup / 2
+set valid = 1
 
-tran 2p 6n
-meas tran delay_one trig v(sae) val=$&half rise=1 targ v(out) val=$&half rise=1
-meas tran charge_one integ i(vsa) from=0.9n to=6n
-
-let level = vsup - 0.20
-alter vbl dc = $&level
-tran 2p 6n
-meas tran delay_zero trig v(sae) val=$&half rise=1 targ v(xsa.outb) val=$&half rise=1
-meas tran out_zero max v(out) from=1n to=3.5n
-meas tran charge_zero integ i(vsa) from=0.9n to=6n
-
-* read levels: BL at VDD for a 1, and 200 mV under the reference for a 0
-let level = vsup
-alter vbl dc = $&level
-tran 2p 6n
+* read of 1
+tran 2p 11n
+let read_one = -1
+let supply_one = 1
+let sae_one = 1
 meas tran read_one trig v(sae) val=$&half rise=1 targ v(out) val=$&half rise=1
+meas tran supply_one integ i(vsa) from=3.4n to=11n
+meas tran sae_one integ i(vsae) from=3.4n to=8.4n
+if read_one < 0
+  set valid = 0
+end
+if supply_one > 0
+  set valid = 0
+end
+if sae_one > 0
+  set valid = 0
+end
+let charge_one = supply_one + sae_one
+set read_one   = "$&read_one"
+set charge_one = "$&charge_one"
+destroy all
 
-let level = vsup - 0.35
+* read of 0, BL 400 mV low against a reference 36 mV low
+let level = vsup - 0.186
+alter vref dc = $&level
+let level = vsup - 0.40
 alter vbl dc = $&level
-tran 2p 6n
+tran 2p 11n
+let read_zero = -1
+let glitch = -1
+let supply_zero = 1
+let sae_zero = 1
 meas tran read_zero trig v(sae) val=$&half rise=1 targ v(xsa.outb) val=$&half rise=1
-
-let sa_delay_ns  = max(tran1.delay_one, tran2.delay_zero) * 1e9
-let sa_read_ns   = max(tran3.read_one, read_zero) * 1e9
-let sa_charge_fj = -0.5 * (tran1.charge_one + tran2.charge_zero) * vsup * 1e15
-let sa_glitch_v  = tran2.out_zero
-echo "sa_delay_ns = $&sa_delay_ns"
-echo "sa_read_ns = $&sa_read_ns"
-echo "sa_charge_fj = $&sa_charge_fj"
-echo "sa_glitch_v = $&sa_glitch_v"
+meas tran glitch max v(out) from=3.5n to=8.5n
+meas tran supply_zero integ i(vsa) from=3.4n to=11n
+meas tran sae_zero integ i(vsae) from=3.4n to=8.4n
+if read_zero < 0
+  set valid = 0
+end
+if glitch < 0
+  set valid = 0
+end
+if supply_zero > 0
+  set valid = 0
+end
+if sae_zero > 0
+  set valid = 0
+end
+let charge_zero = supply_zero + sae_zero
+let charge_fj = -0.5 * ($charge_one + charge_zero) * vsup * 1e15
+let one_ns  = $read_one * 1e9
+let zero_ns = read_zero * 1e9
+let sa_read_ns = (one_ns + zero_ns + abs(one_ns - zero_ns)) / 2
+if $valid = 1
+  echo "sa_read_one_ns = $&one_ns"
+  echo "sa_read_zero_ns = $&zero_ns"
+  echo "sa_read_ns = $&sa_read_ns"
+  echo "sa_charge_fj = $&charge_fj"
+  echo "sa_glitch_v = $&glitch"
+else
+  echo "Error: a measure of the sense amplifier failed"
+end
 .endc
 .end

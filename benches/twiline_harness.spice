@@ -1,8 +1,8 @@
 * ==============================================================================
 * twiline_harness.spice  Macro with co-simulated controller and logic drivers
 * ==============================================================================
-* The including deck defines the d_cosim model seq, the report select sources
-* sel1_src and sel0_src, and the analysis.
+* The including deck defines the d_cosim model seq, the clock source clk_src,
+* the report select sources sel1_src and sel0_src, and the analysis.
 
 .include $ROOT/cells/twiline_macro.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -10,8 +10,8 @@
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* VDD feeds the macro alone. Drivers and receivers run from VDDL so that their
-* current stays out of the analog power.
+* VDD feeds the macro alone, its line drivers included. The logic buffers that
+* feed its pins and the receivers run from VDDL.
 
 VDD   vdd      0  {vdd}
 VDDL  vddl     0  {vdd}
@@ -24,7 +24,6 @@ RREF  vref_src vref  1k
 * Rising clock edges at 0.225 ns + k * 2.5 ns, reset released at 1.5 ns. The
 * first access is taken on the third edge and starts on the fourth (7.725 ns).
 
-VCLK  clk_src  0  PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 RCLK  clk_src  clk   200
 CCLK  clk      0     5f
 VRST  rst_src  0  PWL(0 0 1.5n 0 1.55n {vdd})
@@ -65,33 +64,34 @@ Aout  [d_pre_n d_wl_en d_we d_lo d_sae d_a3 d_a2 d_a1 d_a0
 * ------------------------------------------------------------------------------
 * Logic drivers
 * ------------------------------------------------------------------------------
-* sae carries about 0.3 pF of SA tails and reset gates, so it gets the buf_8.
+* Each pin is one inverter input of the macro's line drivers, so the smallest
+* buffers do. sae gets the buf_2 because its first stage is wider.
 
-Xbuf_pre_n pre_n l_pre_n vddl 0 sg13g2_buf_4
-Xbuf_wl_en wlen  l_wl_en vddl 0 sg13g2_buf_4
-Xbuf_we    we    l_we    vddl 0 sg13g2_buf_4
-Xbuf_lo    lo    l_lo    vddl 0 sg13g2_buf_4
-Xbuf_sae   sae   l_sae   vddl 0 sg13g2_buf_8
-Xbuf_a3    a3    l_a3    vddl 0 sg13g2_buf_4
-Xbuf_a2    a2    l_a2    vddl 0 sg13g2_buf_4
-Xbuf_a1    a1    l_a1    vddl 0 sg13g2_buf_4
-Xbuf_a0    a0    l_a0    vddl 0 sg13g2_buf_4
-Xbuf_din0  din0  l_din0  vddl 0 sg13g2_buf_2
-Xbuf_din1  din1  l_din1  vddl 0 sg13g2_buf_2
-Xbuf_din2  din2  l_din2  vddl 0 sg13g2_buf_2
-Xbuf_din3  din3  l_din3  vddl 0 sg13g2_buf_2
-Xbuf_din4  din4  l_din4  vddl 0 sg13g2_buf_2
-Xbuf_din5  din5  l_din5  vddl 0 sg13g2_buf_2
-Xbuf_din6  din6  l_din6  vddl 0 sg13g2_buf_2
-Xbuf_din7  din7  l_din7  vddl 0 sg13g2_buf_2
-Xbuf_din8  din8  l_din8  vddl 0 sg13g2_buf_2
-Xbuf_din9  din9  l_din9  vddl 0 sg13g2_buf_2
-Xbuf_din10 din10 l_din10 vddl 0 sg13g2_buf_2
-Xbuf_din11 din11 l_din11 vddl 0 sg13g2_buf_2
-Xbuf_din12 din12 l_din12 vddl 0 sg13g2_buf_2
-Xbuf_din13 din13 l_din13 vddl 0 sg13g2_buf_2
-Xbuf_din14 din14 l_din14 vddl 0 sg13g2_buf_2
-Xbuf_din15 din15 l_din15 vddl 0 sg13g2_buf_2
+Xbuf_pre_n pre_n l_pre_n vddl 0 sg13g2_buf_1
+Xbuf_wl_en wlen  l_wl_en vddl 0 sg13g2_buf_1
+Xbuf_we    we    l_we    vddl 0 sg13g2_buf_1
+Xbuf_lo    lo    l_lo    vddl 0 sg13g2_buf_1
+Xbuf_sae   sae   l_sae   vddl 0 sg13g2_buf_2
+Xbuf_a3    a3    l_a3    vddl 0 sg13g2_buf_1
+Xbuf_a2    a2    l_a2    vddl 0 sg13g2_buf_1
+Xbuf_a1    a1    l_a1    vddl 0 sg13g2_buf_1
+Xbuf_a0    a0    l_a0    vddl 0 sg13g2_buf_1
+Xbuf_din0  din0  l_din0  vddl 0 sg13g2_buf_1
+Xbuf_din1  din1  l_din1  vddl 0 sg13g2_buf_1
+Xbuf_din2  din2  l_din2  vddl 0 sg13g2_buf_1
+Xbuf_din3  din3  l_din3  vddl 0 sg13g2_buf_1
+Xbuf_din4  din4  l_din4  vddl 0 sg13g2_buf_1
+Xbuf_din5  din5  l_din5  vddl 0 sg13g2_buf_1
+Xbuf_din6  din6  l_din6  vddl 0 sg13g2_buf_1
+Xbuf_din7  din7  l_din7  vddl 0 sg13g2_buf_1
+Xbuf_din8  din8  l_din8  vddl 0 sg13g2_buf_1
+Xbuf_din9  din9  l_din9  vddl 0 sg13g2_buf_1
+Xbuf_din10 din10 l_din10 vddl 0 sg13g2_buf_1
+Xbuf_din11 din11 l_din11 vddl 0 sg13g2_buf_1
+Xbuf_din12 din12 l_din12 vddl 0 sg13g2_buf_1
+Xbuf_din13 din13 l_din13 vddl 0 sg13g2_buf_1
+Xbuf_din14 din14 l_din14 vddl 0 sg13g2_buf_1
+Xbuf_din15 din15 l_din15 vddl 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Macro

@@ -5,7 +5,8 @@
 `timescale 1ps / 1ps
 
 module twiline_seq #(
-    parameter int PROGRAM = 0    // 0 checkerboard, 1 read access, 2 power
+    parameter int PROGRAM = 0,   // 0 checkerboard, 1 read access, 2 power, 3 slow clock
+    parameter int WORD    = 15   // word of the power program
 ) (
     input  logic [19:0] in_vec,
     output logic [31:0] out_vec
@@ -64,8 +65,8 @@ module twiline_seq #(
     // Access programs
     // -------------------------------------------------------------------------
 
-    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : 24;
-    localparam int READS  = LENGTH / 2;
+    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : (PROGRAM == 3) ? 34 : 24;
+    localparam int READS  = (PROGRAM == 3) ? 17 : LENGTH / 2;
 
     function automatic logic [15:0] checkerboard(input int word, input bit inverse);
         logic [15:0] value;
@@ -94,7 +95,19 @@ module twiline_seq #(
                         checkerboard(slot % 16, index >= 32)};
             end
             1: return {!index[0], 4'd15, access_data(index / 2)};
-            default: return {!index[0], 4'd15, index[1] ? 16'h5555 : 16'hAAAA};
+            // The bench clock stretches the first cycle of access 16, a write
+            // of word 15, and of access 17, a read of word 15. All words are
+            // read back after them.
+            3: begin
+                if (index < 16)
+                    return {1'b1, 4'(index), checkerboard(index, 1'b1)};
+                if (index == 16)
+                    return {1'b1, 4'd15, checkerboard(15, 1'b1)};
+                if (index == 17)
+                    return {1'b0, 4'd15, 16'h0000};
+                return {1'b0, 4'(index - 18), 16'h0000};
+            end
+            default: return {!index[0], 4'(WORD), index[1] ? 16'h5555 : 16'hAAAA};
         endcase
     endfunction
 

@@ -82,6 +82,13 @@ tran 5p 20n
 let half = vsup / 2
 let low  = 0.1 * vsup
 let high = 0.9 * vsup
+let bl_zero = -1
+let bl_one  = -1
+let lc_off  = -1
+let lcn_on  = -1
+let lc_on   = -1
+let lcn_off = -1
+let bl_held = -1
 meas tran bl_zero trig v(we) val=$&half rise=1 targ v(bl)   val=$&low  fall=1
 meas tran lc_off  trig v(lo) val=$&half rise=1 targ v(lc)   val=$&low  fall=1
 meas tran lcn_on  trig v(lo) val=$&half rise=1 targ v(lc_n) val=$&high rise=1
@@ -89,16 +96,25 @@ meas tran lc_on   trig v(lo) val=$&half fall=1 targ v(lc)   val=$&high rise=1
 meas tran lcn_off trig v(lo) val=$&half fall=1 targ v(lc_n) val=$&low  fall=1
 meas tran bl_held find v(bl) at=16.9n
 
-* The fighting access device keeps BL below VDD, so the write of 1 is timed
-* to 90 % of the level that BL holds.
-let held = 0.9 * bl_held
-meas tran bl_one  trig v(we) val=$&half rise=2 targ v(bl)   val=$&held rise=1
+* The write of 1 is timed to 0.9 x VDD, the level the settling row names. The
+* fighting access device holds BL a little lower, and that sag is printed.
+meas tran bl_one  trig v(we) val=$&half rise=2 targ v(bl)   val=$&high rise=1
 
-let wdrv_bl_ns   = max(bl_zero, bl_one) * 1e9
-let wdrv_lc_ns   = max(max(lc_off, lcn_on), max(lc_on, lcn_off)) * 1e9
-let bl_droop_mv  = (vsup - bl_held) * 1000
-echo "wdrv_bl_ns = $&wdrv_bl_ns"
-echo "wdrv_lc_ns = $&wdrv_lc_ns"
-echo "bl_droop_mv = $&bl_droop_mv"
+let wdrv_bl_ns  = max(bl_zero, bl_one) * 1e9
+let wdrv_lc_ns  = max(max(lc_off, lcn_on), max(lc_on, lcn_off)) * 1e9
+let bl_droop_mv = (vsup - bl_held) * 1000
+if bl_zero > 0 & bl_one > 0
+  echo "wdrv_bl_ns = $&wdrv_bl_ns"
+else
+  echo "Error: the bitline did not settle within 10% of a rail"
+end
+if lc_off > 0 & lcn_on > 0 & lc_on > 0 & lcn_off > 0
+  echo "wdrv_lc_ns = $&wdrv_lc_ns"
+else
+  echo "Error: the loop-gate lines did not settle"
+end
+if bl_held > 0
+  echo "bl_droop_mv = $&bl_droop_mv"
+end
 .endc
 .end

@@ -5,37 +5,40 @@
 .subckt twiline_wdrv DIN WE LO BL LC LC_N VDD VSS
 
 * ------------------------------------------------------------------------------
-* Local inversions
-* ------------------------------------------------------------------------------
-* minimum inverters, each drives one pair of gates in the bitline driver
-XNI1 DIN_N DIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI1 DIN_N DIN VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNI2 WE_N  WE  VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPI2 WE_N  WE  VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
 * Bitline driver
 * ------------------------------------------------------------------------------
-* Tristate inverter on DIN_N. The enable devices sit next to BL, so a released
-* bitline carries only their drains and the data side is settled before WE.
-* 5 um pair holds BL near VDD against a boosted access device storing 0
-XPB1 PU   DIN_N VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=0.85p ps=10.68u pd=5.34u
-XPB2 BL   WE_N  PU  VDD sg13_lv_pmos w=5u l=0.13u as=0.85p ad=1.7p ps=5.34u pd=10.68u
+* The pull-up gate is a NAND of WE and DIN, so it moves only on a write of 1
+* and WE no longer swings an inverted copy into a wide PMOS on every write.
+* minimum, DIN_N drives only the data device of the pull-down
+XNI  DIN_N DIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI  DIN_N DIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* the precharged bitline is already high, so the NAND only sets how soon the pull-up holds it
+XNU1 PU_N  WE  MU  VSS sg13_lv_nmos w=1.0u l=0.13u as=0.17p ad=0.34p ps=0.34u pd=2.68u
+XNU2 MU    DIN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=0.34u
+XPU1 PU_N  WE  VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPU2 PU_N  DIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* The 5 um pull-up keeps the bitline junction of the former enable device, so
+* the bitline capacitance that the SA reference is matched to does not change.
+* As a single device it holds BL higher than the former 5 um pair.
+XPB  BL    PU_N  VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * 1.5 um pair discharges a 25 fF bitline in about 0.1 ns at ss
-XNB2 BL   WE    PD  VSS sg13_lv_nmos w=1.5u l=0.13u as=0.255p ad=0.51p ps=1.67u pd=3.68u
-XNB1 PD   DIN_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.255p ps=3.68u pd=1.67u
+XNB2 BL    WE    PD  VSS sg13_lv_nmos w=1.5u l=0.13u as=0.255p ad=0.51p ps=1.67u pd=3.68u
+XNB1 PD    DIN_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.255p ps=3.68u pd=1.67u
 
 * ------------------------------------------------------------------------------
 * Loop-gate drivers
 * ------------------------------------------------------------------------------
 * LC falls one stage after LO and LC_N rises one stage later, so the two lines
-* cross within a gate delay.
-* each line is about 20 fF of wire and 16 gate loads
-XNC1 LC   LO   VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPC1 LC   LO   VDD VDD sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* cross within a gate delay. The loop has until the boost completes to open and
+* until WL falls to close, so minimum drivers do, at about 0.7 ns a line at ss.
+* Wider ones mostly add their own drain and gate charge to every write.
+XNC1 LC   LO   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPC1 LC   LO   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XNC2 LO_N LO   VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPC2 LO_N LO   VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNC3 LC_N LO_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XPC3 LC_N LO_N VDD VDD sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNC2 LO_N LO   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPC2 LO_N LO   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNC3 LC_N LO_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPC3 LC_N LO_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends twiline_wdrv

@@ -115,8 +115,102 @@ when WE falls, where the rail's return to VDD is what is checked.
 3. Write driver
 ===============
 
+3.1 Pull-up sag
+---------------
+
 A 3 um pull-up stack let the bitline sag 247 mV while an access device storing
 0 fought the write at ss, 1.08 V, -40 C. 5 um holds the sag to 130 mV.
+
+3.2 Settling timed to the held level
+------------------------------------
+
+The wdrv bench timed the write of 1 to 90% of the level that the bitline holds
+against the fighting access device, and not to 0.9 x VDD as the settling row
+asks. With the 5 um pull-up pair of section 3.1 the bitline stays 130 mV below
+VDD at ss, 1.08 V, -40 C, which is under 0.9 x VDD, so the row could not have
+been met while the bench printed a passing figure. The bench now times the
+bitline to 0.9 x VDD and prints an Error line when it does not get there.
+
+The pull-up is now one 5 um PMOS gated by a NAND of WE and DIN (section 3.3).
+It keeps the bitline junction of the former enable device, so the bitline
+capacitance that the SA reference is matched to is unchanged, and it holds the
+sag to 61 mV. With 0.6 um NAND pull-downs the write of 1 took 0.326 ns, and
+with 1.0 um it takes 0.260 ns with the 18 um SA input pair on the bitline and
+0.270 ns with the 22 um pair (wdrv bench, ss, 1.08 V, -40 C, nominal,
+schematic).
+
+3.3 Write energy
+----------------
+
+With the control lines driven inside the macro, the write drivers took 105 uW
+of the analog power at tt (section 8.2). A one-column testbench outside the
+repository holds the write driver, the precharge device, one cell and 15 load
+cells on the bitline and loop-gate lines with the array's wire estimates, and
+writes 1 and 0 in turn every 10 ns. WE, LO and DIN come from minimum buffers
+whose supply is counted. The table gives the energy per write and column at
+tt, 1.2 V, and the LC fall time at ss, 1.08 V, -40 C (nominal, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write driver
+     - Energy at tt (fJ)
+     - LC fall at ss (ns)
+   * - Former: WE_N into a 5 um PMOS pair, 1.5/3 um loop-gate inverters
+     - 175.0
+     - 0.34
+   * - NAND pull-up, 1.5/3 um loop-gate inverters
+     - 165.1
+     - 0.32
+   * - NAND pull-up, 0.8/1.6 um
+     - 146.8
+     - 0.35
+   * - NAND pull-up, 0.5/1.0 um
+     - 138.4
+     - 0.43
+   * - NAND pull-up, 0.3/0.6 um (kept)
+     - 132.6
+     - 0.58
+
+Most of the former energy was the loop-gate drivers' own gate and drain charge
+and not the lines. With minimum drivers the wdrv bench, whose loop-gate lines
+carry 20 fF of wire each, settles them in 0.689 ns at ss, 1.08 V, -40 C
+(wdrv_lc_ns, nominal), over the 0.3 ns that the plan budgeted and that no row
+holds. The loop still opens long before the boost completes and closes long
+before WL falls. The write of 1 keeps its margin: 205.8 mV at ss and 196.6 mV
+at sf with the minimum drivers, against 205.2 mV at ss with 0.5/1.0 um (write1,
+1.08 V, -40 C, nominal).
+
+3.4 Charge sharing between LC and LC_N
+--------------------------------------
+
+Sharing charge between LC and LC_N through a switch before each swing was
+tried in the testbench of section 3.3, timed inside each write driver from LO
+and a delayed copy of it. The drivers were split into stacks that float both
+lines while the switch is on. It saved nothing. With 0.4/0.8 um stacks a 1.5
+um switch pair gave 152.4 fJ a write, and the same driver with the switch cut
+to 0.15 um gave 152.3 fJ. A diode-connected switch, which needs no window end,
+gave 149.0 fJ against 148.3 fJ. Both are above the 132.6 fJ of plain minimum
+drivers. Each line carries only about 25 fF, so sharing can save about 17 fJ
+on each edge of a column, and the switch gates, the stacks and a delay long
+enough for the lines to settle through the switch add about as much gate
+charge on LO and its delayed copies. The write driver has no equaliser.
+
+3.5 Clamped loop-gate levels
+----------------------------
+
+Stopping LC one NMOS threshold above VSS and LC_N one PMOS threshold below VDD
+while the loop is open, through diode-connected devices next to the lines,
+saved 15.6 fJ a write and column (117.0 fJ in the testbench of section 3.3).
+With the LC clamp the write of 1 failed the write1_settled row: QB was 158 mV
+at edge 2 and the margin fell to 147.6 mV (write1, ss, 1.08 V, -40 C,
+nominal), because N6 then sits at its threshold and passes QX = 0 back to Q.
+The LC_N clamp alone raised the margin to 268.2 mV at ss and 352.1 mV at sf
+(-40 C, nominal), because P7 at its threshold passes the rising QX to Q, and a
+copy of the power bench outside the repository gave 277.9 uW at tt against
+284.8 uW without it (22 um SA, nominal, schematic). It also leaves P7 fighting
+every write of 0 and was not run through the pattern or the slow-clock run, so
+neither clamp is used.
 
 4. Sense amplifier
 ==================
@@ -193,6 +287,272 @@ and the wider pair of section 4.4 takes 160 fJ (sa bench in the sign-off run).
 The macro still meets the analog power row with 259 uW at tt (power bench in
 the same run), so the budget is kept as a stretch row and not yet met.
 
+4.6 Reference recovery between reads
+------------------------------------
+
+With VR fed through its filter alone, reset pulls the input device's channel
+up with X2 and the tail, and the gate capacitance lifts VR about 0.3 V above
+VREF. The 16 reference nodes then drain through the shared 1 kOhm with a time
+constant near 2 ns, so VR was still 32 to 38 mV high at the next sae (access
+bench at ss, 1.08 V, -40 C, schematic). A read of 1 right after a read of 0
+lost half of its 64 mV budget.
+
+A PMOS switch from VREF to VR while precharge is on (1.0/0.13 um, gate on
+PRE_N) was tried first. VR was still 19.2 mV high at the second sae, because
+the 16 kicked nodes pull the shared line up with them and it settles with a
+1.2 ns time constant, and because the switch couples the PRE_N edge into VR.
+The switch now sits in series between the filter and VR and opens while sae
+is high. VR floats through the decision as the bitline does, reset returns
+the kick charge to VR itself, and VR comes back to VREF without the overshoot.
+The SA keeps its ports. The table gives VR less the VREF source just before
+the sae of the read of 1 (margin bench, nominal, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference path
+     - Latch
+     - ss, 1.08 V, -40 C (mV)
+     - ff, 1.32 V, 125 C (mV)
+   * - filter alone
+     - 18 um pair
+     - 36.6
+     - 37.2
+   * - switch to VREF while PRE_N is low
+     - 18 um pair
+     - 19.2
+     - not run
+   * - series switch open while sae is high
+     - 18 um pair
+     - -0.5
+     - not run
+   * - series switch open while sae is high
+     - 22 um pair (kept)
+     - -1.7
+     - 8.0
+
+With 40 samples and default seeds the last row gives -1.8 mV at ss, 7.8 mV at
+ff and 8.2 mV at fs, with a sigma under 0.2 mV (margin bench, schematic). The series switch is 0.5/0.13 um, which keeps
+the channel charge that it leaves on VR to a few mV.
+
+At ff and fs the tail node floats up through the input pair during reset and
+lifts VR through the gate capacitance, and 8 mV of it is left at sae. That is
+a quarter of the residual without the switch.
+
+4.7 Offset in the column
+------------------------
+
+The offset bench used an ideal 19.4 fF for the bitline while the reference MIM
+followed the cap corner. It now measures the SA in its own column, with 16
+load cells, the precharge, the write driver and the 9 fF wire estimate, and
+BL set through 200 kOhm so that it floats through the decision like a read
+bitline. The figure is BL - VR just before sae, and an offset outside the
++/-80 mV search range prints nan with an Error line.
+
+With VR cut off during the decision, the 1.9 fF of the filter no longer
+counts on the reference side, and the mean offset at ff went to -17.4 mV with
+the 3.36 um MIM. The mean moves about 9 mV for each fF of MIM, and ss lies
+about 18 mV above ff, because the MIM follows the cap corner and the bitline
+junctions the process. A 3.44 um MIM puts tt near -1 mV, ss at +6 mV and ff
+at -12 mV. A negative mean is harmless to the read of 0, which keeps more than
+200 mV of signal, and helps the read of 1.
+
+4.8 Offset sigma with the floating reference
+--------------------------------------------
+
+With VR cut off during the decision, the 18 um pair gave 5.66 mV of offset
+sigma at ff, over the 5.1 mV that leaves 15% margin on the 6 mV row. Folding the devices into fingers lowers the X-node
+capacitance and the resolution time, but the pair then integrates for less
+time and the sigma rose to 6.40 mV. The table lists the candidates, each run
+with the offset bench at ff, 40 samples, default seeds, schematic. Inputs are
+at 0.18 um, the cross pair and pull-ups at 0.25 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs (um)
+     - Cross pair (um)
+     - Pull-ups (um)
+     - MIM (um)
+     - Mean (mV)
+     - Sigma (mV)
+   * - 18
+     - 4
+     - 2
+     - 3.36
+     - -17.4
+     - 5.66
+   * - 18
+     - 4
+     - 2
+     - 3.44
+     - -10.0
+     - 5.71
+   * - 18, six fingers
+     - 4, two fingers
+     - 2, two fingers
+     - 3.36
+     - -13.9
+     - 6.40
+   * - 18
+     - 3
+     - 2
+     - 3.36
+     - -16.9
+     - 6.12
+   * - 18
+     - 6
+     - 2
+     - 3.36
+     - -18.0
+     - 5.17
+   * - 18
+     - 4 at 0.35 um
+     - 2
+     - 3.36
+     - -18.5
+     - 5.67
+   * - 18
+     - 4
+     - 3
+     - 3.36
+     - -17.0
+     - 5.58
+   * - 20
+     - 4
+     - 2
+     - 3.36
+     - -17.9
+     - 5.38
+   * - 20
+     - 6
+     - 2
+     - 3.44
+     - -11.0
+     - 4.96
+   * - 22
+     - 6
+     - 3
+     - 3.44
+     - -11.3
+     - 4.70
+
+The SA uses 22 um inputs, a 6 um cross pair and 3 um pull-ups. The table gives
+the offset at every corner for the default seeds and for a second set
+(``--seed 2``), 40 samples each, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, default seeds (mV)
+     - Sigma, default seeds (mV)
+     - Mean, seed 2 (mV)
+     - Sigma, seed 2 (mV)
+   * - tt
+     - -1.5
+     - 3.61
+     - -1.1
+     - 3.83
+   * - ss
+     - 6.3
+     - 4.69
+     - 6.4
+     - 3.76
+   * - ff
+     - -11.3
+     - 4.70
+     - -12.4
+     - 4.55
+   * - sf
+     - -4.1
+     - 4.56
+     - -4.3
+     - 3.89
+   * - fs
+     - -2.5
+     - 4.57
+     - -3.0
+     - 4.09
+
+The worst sigma is 4.70 mV at ff, 22% under the 6 mV row.
+
+4.9 Resolution at the smallest read signal
+------------------------------------------
+
+The sa bench now resolves a read of 1 with BL 50 mV below VDD against VREF
+36 mV high, and a read of 0 with BL 400 mV below VDD against VREF 36 mV low.
+BL is held through 1 MOhm, so it floats through the decision like a read
+bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read of 1 (ns)
+     - Read of 0 (ns)
+     - sa_read_ns
+   * - ss, 1.08 V, -40 C
+     - 0.471
+     - 0.703
+     - 0.703
+   * - ss, 1.08 V, 125 C
+     - 0.364
+     - 0.354
+     - 0.364
+   * - tt, 1.2 V, 27 C
+     - 0.218
+     - 0.220
+     - 0.220
+
+The row of 0.3 ns is missed at ss at both temperatures, and it stays in
+signoff/pending. The read of 0 in the cold is the slowest case. BL at
+VDD - 400 mV leaves M1 almost off, and the kick of the tail edge pulls the
+floating VR down by a few hundred mV, so M2 is left with little overdrive.
+With the filter alone VR recovers part of that kick during the decision, and
+the SA before these changes took 0.418 ns (read of 1) and 0.379 ns (read of 0)
+in the same bench and corner, but that recovery is what overshoots at reset
+(section 4.6). Folding the 18 um devices into fingers gives 0.371 ns and
+raises the sigma at ff from 5.66 to 6.40 mV, and a 3 um tail on top gives
+0.325 ns at 6.91 mV (read of 0, ss, 1.08 V, -40 C, nominal). The offset row
+is the specification's and binds, and the read access row keeps its margin
+because sae fires at edge 2 and dout is latched 2.5 ns later, so the wider
+pair is kept. In the macro a read of 0 at ss, -40 C brings BL to about 20 mV
+by sae (margin bench), far below the 400 mV budget.
+
+4.10 Energy per decision
+------------------------
+
+The sa bench counts the SA's supply over a decision and its reset, and the
+charge that its sae input takes from the line driver, averaged over the two
+reads of section 4.9. At tt, 1.2 V, 27 C the SA takes 143 fJ a decision, and
+the SA before these changes took 150 fJ in the same bench. Sixteen SAs at
+50 MHz of reads draw about 115 uW. The 65 fJ stretch row stays unmet.
+
+4.11 Margin bench
+-----------------
+
+The margin bench reads 0 on row 14 and then 1 on row 15 in the next access,
+with one full column and 15 reduced ones on the shared VREF through its
+1 kOhm. A reduced column is an SA with its filter, a precharge device, one
+access device that reads 0, one that reads 1, and 17.5 fF for the rest of the
+bitline, so that it kicks the shared line as a real column does. Every read
+was correct at ss, ff and fs with 40 samples and default seeds (schematic),
+and the read-0 signal at sae was at least 1051 mV (mean - 3 sigma).
+
+A corner of 40 samples took 410 to 475 s with two processes. The deck now sets
+reltol = 1e-3 and a 50 ps step, and takes 217 to 227 s. Against the tighter
+setting, nominal at ss and ff, the reference residual moved by 0.1 mV and the
+read-0 signal by up to 9 mV, and over 40 samples at ff the bitline of the read
+of 1 at sae moved by 13 mV. Every read stayed correct.
+
+Note that the read of 1 in this bench sees BL about 30 mV above VDD at sae,
+because the PRE_N and wordline edges couple into the floating bitline and
+leakage of 15 zeros over 2.5 ns is small. The bench therefore does not reach
+the 50 mV droop of the budget, and even the SA before these changes read
+correctly in it with VR 37 mV high. The sa bench carries the budget's
+smallest signal instead.
+
 5. Controller and co-simulation
 ===============================
 
@@ -258,9 +618,37 @@ in y, so that neighbouring rows share rails and ties. BL, LC and LC_N run on
 Metal2 along the column and WL on Metal3 across the row. Gate pitches are wider
 than the contacted minimum where a gate contact sits between two Metal1 lines,
 and the QX node crosses from NMOS to PMOS on a Metal2 jumper so that the Q gate
-can reach Q on Metal1. The column periphery is not drawn yet. The picture of
-the tile beside these notes (``twiline_tile.png``) is generated by
-``make tile-image``.
+can reach Q on Metal1.
+
+The column periphery is drawn by the same script under the kit's logic rules.
+The write driver hangs below row 0, mirrored so that its VSS rail and substrate
+tie join those of the row. The precharge device follows, and then the sense
+amplifier, which is two column pitches wide and reaches one pitch to the left
+of its own column. In the full array the two amplifiers of a column pair are
+to be stacked below the pair, and the lower amplifier's bitline then needs a
+track through the upper one, which is not drawn yet. The full tile
+(``twiline_tile``) places the periphery of column 15 below the cells of
+columns 12 to 15. The picture beside these notes (``twiline_tile.png``) shows
+the full tile and is generated by ``make tile-image``.
+
+Periphery devices have horizontal gates stacked along the column, so a wide
+device is folded into fingers no wider than the column allows. Gates of one
+net meet on a poly bar beside the stack. Node rows reach vertical Metal2
+tracks and the control lines cross on Metal3. VDD and VSS are joined between
+blocks on Metal4, as are the amplifier's SAE lines inside it. Device widths
+are named constants at the head of the periphery section of the script.
+
+The sense amplifier is mirrored about its centre line, with the BL side (M1,
+M3, M5, XR1, XR3, XNO, XPO) on the left and the VR side on the right. The
+input pair is one stack of 8 finger pairs of 2.75 um in ABBA ABBA order, so
+both devices share one centroid. A dummy finger at each end has its gate,
+source and drain on the tail. BL reaches the pair's gates from above and VR
+from below. The reference resistor is drawn as 4 straight rppd segments of
+9.5 um in series below the amplifier, and the switch between the resistor and
+VR sits in its own well between them. The MIM is drawn at the schematic's
+3.44 by 3.44 um over the input pair, with its 0.6 um Metal5 enclosure. It fits
+because the amplifier is two pitches wide, so it is not drawn as a tall
+rectangle.
 
 The table gives the figures of ``signoff run signoff/tile.toml`` on the
 extracted layouts (capacitance only). The area is signoff's bounding box, which
@@ -281,6 +669,58 @@ includes the well and implant overhang beyond the pitch.
      - 222.59
      - 74.1
      - 8.94
+
+The table gives the drawn size of each periphery block and the figures of the
+same run on its extracted layout at the slow corner (ss, 1.08 V, -40 C), where
+each bench is slowest. Sizes are the placement outlines, and the area is
+signoff's bounding box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Outline (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Bench at ss
+   * - twiline_precharge
+     - 3.32 x 1.89
+     - 7.18
+     - 1.18
+     - 25 fF bitline from 0 V to VDD - 10 mV in 0.446 ns (limit 2 ns)
+   * - twiline_wdrv
+     - 3.32 x 16.32
+     - 62.13
+     - 15.9
+     - 25 fF bitline from VDD to 10% of VDD in 0.215 ns (limit 0.3 ns)
+   * - twiline_sa
+     - 6.64 x 36.14
+     - 257.32
+     - 45.1
+     - SAE to OUT in 0.336 ns with 64 mV of input (limit 0.3 ns)
+   * - twiline_column
+     - 6.64 x 54.35
+     - 388.47
+     - 63.9
+     - none
+   * - twiline_tile
+     - 14.78 x 69.35
+     - 1025.4
+     - 139.3
+     - none
+
+The amplifier misses its resolution budget at the slow corner. Its schematic
+takes 0.355 ns in the same bench (``signoff sim signoff/tile.toml sa_resolve
+--corner ss --schematic``), so the margin has to come from the amplifier's
+sizing. The drawn amplifier is faster than its schematic because neighbouring
+fingers share their diffusion, which the schematic's junction areas do not
+assume.
+
+In the extracted tile BL15 carries 12.0 fF of wiring (``signoff extract
+signoff/tile.toml twiline_tile``, capacitance only), against 3.0 to 3.9 fF on
+BL12 to BL14, which end at the cells. The periphery adds about 9.0 fF, mostly
+the Metal2 run through the write driver and the amplifier, and the reference
+node VR carries 4.6 fF.
 
 7.1 Two contacts in a 0.6 um diffusion
 --------------------------------------
@@ -304,3 +744,187 @@ The LU.b and wide-metal script was first run as a command bench of the tile
 configuration. signoff refuses a command bench that does not read the
 extracted netlist, so the script runs from ``make rules``, which ``make check``
 calls on the drawn tile.
+
+7.4 Tie contacts at the joint with row 0
+----------------------------------------
+
+Once the write driver was mirrored under row 0, its substrate tie contacts
+lay 0.17 um below those of the row at the same x, and DRC of the tile found
+Cnt.b (0.18 um contact space). The write driver's tie contacts are offset by
+0.4 um along the rail.
+
+7.5 Metal1 area of narrow devices
+---------------------------------
+
+A node row of a 0.3 um device is a single contact under a 0.26 by 0.21 um
+strip, and DRC found M1.d (0.09 um2) on the reset devices' VDD rows. Every
+node row is drawn at least 0.44 um long.
+
+7.6 Metal2 notch at the bitline jog
+-----------------------------------
+
+The amplifier's bitline track first ran past the jog that brings BL to the
+column's bitline position, which left a 0.06 um notch between the track's end
+and the stub (M2.b). The track now stops on the jog.
+
+8. Line drivers and analog power
+================================
+
+8.1 Line drivers
+----------------
+
+The macro drives its control, address and data lines from its own buffers on
+VDD (twiline_linedrv), so their charge is part of the analog power, and the
+logic supply charges only the first stage of each buffer. Each buffer is two
+inverters with the PMOS twice the NMOS. The table gives the load and the last
+stage of each buffer. The wire loads are estimates lumped at the far end of
+each line: column lines cross 16 columns at 3.2 um pitch and address lines run
+along 16 rows at 2.6 um, each with about 10 um of stub, at 0.2 fF/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Load
+     - Wire (fF)
+     - Last stage N/P (um)
+   * - SAE
+     - 16 SA tails, reset and reference switch gates
+     - 12
+     - 4/8
+   * - PRE_N
+     - 16 precharge gates
+     - 12
+     - 1/2
+   * - WLEN
+     - 4 NAND3 enable inputs
+     - 10
+     - 0.8/1.6
+   * - WE
+     - 16 write drivers and the boost delay chain
+     - 12
+     - 1.2/2.4
+   * - LO
+     - 16 loop-gate driver inputs
+     - 12
+     - 0.8/1.6
+   * - A0 to A3
+     - one inverter and two NAND2 inputs
+     - 10
+     - 0.4/0.8
+   * - DIN0 to DIN15
+     - one write driver
+     - 4
+     - 0.3/0.6
+
+The first stages are 0.3/0.6 um, and 0.8/1.6 um for SAE.
+
+8.2 Power with the drivers inside the macro
+-------------------------------------------
+
+With the drivers inside the macro and the former write driver, the power bench
+gave 327.7 uW net and 328.3 uW drawn at tt, over the 300 uW row (power, tt,
+nominal, schematic). A copy of the power bench outside the repository puts the
+precharge devices, write drivers, SAs and line drivers on supplies of their
+own. The table gives its split at tt (nominal, schematic) with the SA of that
+time (18 um input pair, reference switch gated by PRE_N).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Former write driver (uW)
+     - Present write driver (uW)
+   * - Cells, decoder and boost
+     - 22.3
+     - 20.8
+   * - Precharge
+     - 39.5
+     - 40.2
+   * - Write drivers
+     - 105.0
+     - 69.2
+   * - SAs
+     - 105.5
+     - 105.5
+   * - Line drivers
+     - 55.5
+     - 46.0
+   * - Total
+     - 327.8
+     - 281.8
+
+The write driver of sections 3.2 and 3.3 takes 35.8 uW off the write drivers
+and 9.5 uW off the line drivers, mostly through the lighter LO load (29 um of
+gate against 96 um).
+The table gives the power bench with the present write driver for the two SA
+versions it ran with (tt, nominal, schematic). Both have the reference switch
+gated by SAE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SA
+     - Net (uW)
+     - Drawn (uW)
+   * - 18 um input pair, 4 um cross pair
+     - 257.7
+     - 258.2
+   * - 22 um input pair, 6 um cross pair
+     - 284.8
+     - 285.3
+
+The 270 uW target holds with the 18 um SA and is missed by 14.8 uW with the
+22 um SA, whose energy per decision is set by its offset.
+
+8.3 Power on word 5
+-------------------
+
+Word 5 was run once with the power program of the power bench
+(``signoff sim benches/power_word5.toml power_word5 --corner tt``, not part of
+the sign-off run). It gives 659.0 uW net and 659.5 uW drawn, 374.3 uW more
+than word 15 with the same netlist (22 um SA, tt, nominal, schematic). Row 5
+holds load cells in columns 0 to 14, whose storage node is tied to VSS. On
+every write of 1 the bitline pull-up then fights a boosted access device into
+VSS until WL falls, and every read discharges all of those bitlines. A real
+cell stops drawing once Q has risen, so the word-5 figure measures the load
+model and not the macro, and word 15 stays the power bench's word.
+
+8.4 Bitline-limited access
+--------------------------
+
+The access bench prints read_access_bl_ns beside the clock-referenced
+read_access_ns: from WL15 rising through VDD/2 to BL15 falling through VR - 36
+mV (six sigma of offset) on a read of 0, plus the time from sae to the SA's
+OUTB in the same read. sae is taken on SAE_LINE, where the SAs see it after
+the macro's driver. The table gives both at the slow corner (access, nominal,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - read_access_ns
+     - read_access_bl_ns
+     - bl_at_sae_mv
+   * - ss, 1.08 V, -40 C
+     - 2.798
+     - 0.834
+     - 1062
+   * - ss, 1.08 V, 125 C
+     - 2.625
+     - 0.651
+     - 1053
+
+Both runs used the 22 um SA. The bitline crosses VR - 36 mV about 0.27 ns
+after the wordline edge, and the rest is the SA, so the bitline-limited access
+is about a third of the clock-referenced one.
+
+8.5 Hold leakage with the line drivers
+--------------------------------------
+
+The line drivers leak into the macro's hold figure, mostly through the last
+stage PMOS devices that are off while their lines rest low (8 um on SAE). The
+leakage bench gives 21.4 nA a bit for the whole macro and 10.2 nA a bit for the
+cells alone (ff, 1.32 V, 125 C, nominal, schematic), which meets the 40 nA row
+and misses the 20 nA stretch row. The drivers' share was not separated.

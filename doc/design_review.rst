@@ -127,3 +127,102 @@ was run on the first-cut circuits as stated.
        failed. The read of 0 discharges the bitline almost fully by sae
        (1072 mV at ss, -40 C), far above the 400 mV budget.
      - rows sense_margin_read0 (ss, -40 C), sense_margin_read1 (ff and fs, 125 C), read_signal and bl_at_sae.
+
+3. Third round
+==============
+
+The first whole circuit was reviewed by rerunning its benches and reading its
+netlists, after the power and leakage boundary moved to the macro's pins. Each
+finding below gives the failing case, its severity, the fix and the row or run
+that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The control, address and data lines were driven by logic-supply
+       buffers, so their charge was left out of the analog power. Counted at
+       the pins, power at tt was 327.7 uW against the 300 uW limit.
+     - high
+     - The macro drives its lines from its own buffers on VDD
+       (twiline_linedrv), with estimated line wire. The write driver's
+       pull-up is gated by a NAND of WE and DIN and its loop-gate drivers are
+       minimum devices, which took about 45 uW off. Charge sharing between LC
+       and LC_N and clamped loop-gate levels were tried and dropped (design
+       notes 3.4 and 3.5). The 270 uW target is not reached, because the SA
+       that holds the offset row with margin costs about 27 uW more.
+     - row analog_power (power bench at tt, net and drawn power printed).
+       The benches take sae after the macro's driver.
+   * - T2
+     - The local reference VR was still 32 to 38 mV high at the next sae
+       after a read, so a read of 1 after a read of 0 lost half its budget.
+     - high
+     - A series switch between the reference filter and VR opens while sae
+       is high, so reset returns the kick charge to VR (design notes 4.6).
+       The residual is -1.8 mV at ss and 7.8 to 8.2 mV at ff and fs.
+     - rows sense_margin_read0, sense_margin_read1 and read_signal (margin
+       bench, read of 1 straight after a read of 0, 16 SAs on the shared
+       VREF, 40 samples at ss, -40 C and at ff and fs, 125 C).
+   * - T3
+     - Hold leakage per bit counted one cell and one precharge device.
+     - medium
+     - The leakage bench holds two whole macros with every cell as
+       transistors (twiline_macro_hold), one storing all 0 and one all 1, and
+       prints the worse current from VDD and VREF divided by 256. The cell
+       alone is printed beside it.
+     - row hold_leakage (met), hold_leakage_stretch (missed, printed).
+   * - T4
+     - The offset bench loaded the SA with an ideal 19.4 fF while the
+       reference MIM followed the cap corner.
+     - medium
+     - The SA is measured in its own column with 16 load cells, precharge,
+       write driver and wire, and the mean is printed beside the sigma. The
+       reference MIM was sized again from the extracted column (design notes
+       4.12). Sigma stays under 5.1 mV on two seed sets.
+     - rows sa_offset and sa_offset_mean (stretch) at every corner.
+   * - T5
+     - The SNM reader gave 0.00 for a truncated sweep or a garbled first row,
+       and read 11-point curves about 50 mV low.
+     - medium
+     - Sweeps must span the rails in steps of 20 mV or less under a header
+       line. A smooth curve read with 10 mV steps agrees with a 0.1 mV grid
+       within 0.3 mV.
+     - tests/test_snm.py (cases truncated, coarse, no_header, smooth_2mv and
+       smooth_10mv).
+   * - T6
+     - .ci/run installed Python packages into the system Python, which a
+       stock Debian Python refuses, and checked few tools.
+     - medium
+     - Python packages go into a virtual environment under build/. apt gives
+       make and Python where missing. ngspice 45 with its Icarus library,
+       Icarus 12 or newer, signoff and the PDK are checked with a clear
+       message.
+     - .ci/run on a clean clone.
+   * - T7
+     - Read access from the wordline edge is set by the sae clock edge and
+       says little about the read path.
+     - low
+     - The access bench prints the bitline-limited access (wordline edge to
+       BL15 crossing VR - 36 mV, plus the SA's own resolution) beside the
+       clock-referenced figure.
+     - access bench, figure read_access_bl_ns.
+   * - T8
+     - wdrv_settle did not time the bitline to 0.9 x VDD, sa_resolve did not
+       use the smallest budgeted signal, and some settings went unexplained.
+     - low
+     - Both benches now measure what their rows state. The reason for
+       as_printed on write1 is in signoff/twiline.toml, the pattern's reltol
+       is in the README, and ``make fit`` takes JOBS. sa_resolve is missed
+       with the smallest signal and stays in signoff/pending.
+     - rows wdrv_settle and sa_resolve.
+   * - T9
+     - Cases found at the crossings of the ranges.
+     - low
+     - See results/crossings.txt and design notes 9.
+     - make crossings, recorded outside CI.

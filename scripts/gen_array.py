@@ -15,10 +15,17 @@ TILE_COLUMNS = range(12, 16)
 CRITICAL_ROW = 15
 CRITICAL_COLUMN = 15
 
-# Estimated wire loads until the tile is drawn (fF). Cell pitch is taken as
-# 2.6 um along the bitline and 3.2 um along the wordline, at about 0.2 fF/um
-# of Metal2 with its neighbours, plus vias and straps.
-WIRE_FF = {"BL": 9.0, "WL": 11.0, "LC": 9.0, "LC_N": 9.0}
+# Wire of the cells outside the tile (fF a cell), from the extracted 4 x 4
+# tile of cells (signoff extract signoff/tile.toml twiline_tile_cells, BL13 to
+# BL15, LC, LC_N and WL0 to WL3 divided by 4). The drawn tile and column carry
+# their own wire, so each line gets the wire of its cells that are not drawn.
+WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.23, "LC_N": 1.31}
+
+# Macro lines from the line drivers (fF). Column lines cross 16 columns at the
+# drawn 3.32 um pitch and address lines run along 16 rows at 3.75 um, each with
+# about 10 um of stub, at 0.2 fF/um. A data line runs about 20 um to its column.
+LINE_FF = {"SAE": 13.0, "PRE_N": 13.0, "WE": 13.0, "LO": 13.0, "WLEN": 14.0,
+           "A": 14.0, "DIN": 4.0}
 
 BANNER = "* " + "=" * 78
 
@@ -86,23 +93,28 @@ def array(name="twiline_array", every_cell=False):
                 lines.append(cell_line(row, column, every_cell))
         lines.append("")
 
-    lines.append("* estimated wire loads, lumped at the far end")
+    lines.append("* wire of the cells outside the tile, lumped at the far end")
     for column in range(COLUMNS):
+        cells = sum(not is_tile(row, column) for row in range(ROWS))
         for net in ("BL", "LC", "LC_N"):
-            lines.append(f"Cwire_{net.lower()}{column} {net}{column} VSS {WIRE_FF[net]}f")
+            lines.append(f"Cwire_{net.lower()}{column} {net}{column} VSS "
+                         f"{cells * WIRE_FF_PER_CELL[net]:.2f}f")
     for row in range(ROWS):
-        lines.append(f"Cwire_wl{row} WL{row} VSS {WIRE_FF['WL']}f")
+        cells = sum(not is_tile(row, column) for column in range(COLUMNS))
+        lines.append(f"Cwire_wl{row} WL{row} VSS {cells * WIRE_FF_PER_CELL['WL']:.2f}f")
     lines.append(".ends twiline_array")
     return lines
 
 
 def macro(name="twiline_macro", array_name="twiline_array"):
     din = " ".join(f"DIN{c}" for c in range(COLUMNS))
+    din_line = " ".join(f"DIN{c}_LINE" for c in range(COLUMNS))
     out = " ".join(f"OUT{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     lc = " ".join(f"LC{c}" for c in range(COLUMNS))
     lc_n = " ".join(f"LC_N{c}" for c in range(COLUMNS))
+    controls = "WE_LINE LO_LINE PRE_N_LINE SAE_LINE"
     text = ("16 x 16 bit 7T SRAM macro" if name == "twiline_macro"
             else "macro with every cell as transistors")
     lines = header(name, text)
@@ -114,8 +126,24 @@ def macro(name="twiline_macro", array_name="twiline_array"):
     lines.append(f"+ {din}")
     lines.append(f"+ VREF {out} VDD VSS")
     lines.append("")
+    lines.append("* line drivers")
+    lines.append("Xlinedrv A0 A1 A2 A3 WLEN WE LO PRE_N SAE")
+    lines.append(f"+ {din}")
+    lines.append(f"+ A0_LINE A1_LINE A2_LINE A3_LINE WLEN_LINE {controls}")
+    lines.append(f"+ {din_line}")
+    lines.append("+ VDD VSS twiline_linedrv")
+    lines.append("")
+    lines.append("* estimated line wire, lumped at the far end")
+    for net in ("SAE", "PRE_N", "WE", "LO", "WLEN"):
+        lines.append(f"Cline_{net.lower()} {net}_LINE VSS {LINE_FF[net]}f")
+    for bit in range(4):
+        lines.append(f"Cline_a{bit} A{bit}_LINE VSS {LINE_FF['A']}f")
+    for column in range(COLUMNS):
+        lines.append(f"Cline_din{column} DIN{column}_LINE VSS {LINE_FF['DIN']}f")
+    lines.append("")
     lines.append("* row decoder")
-    lines.append(f"Xrowdec A0 A1 A2 A3 WLEN WE {wordlines} VDD VSS twiline_rowdec")
+    lines.append("Xrowdec A0_LINE A1_LINE A2_LINE A3_LINE WLEN_LINE WE_LINE")
+    lines.append(f"+ {wordlines} VDD VSS twiline_rowdec")
     lines.append("")
     lines.append("* array")
     lines.append("Xarray")
@@ -130,15 +158,15 @@ def macro(name="twiline_macro", array_name="twiline_array"):
     lines.append("+ " + " ".join(f"BL{k}" for k in tile_columns))
     lines.append("+ " + " ".join(f"LC{k}" for k in tile_columns) + " "
                  + " ".join(f"LC_N{k}" for k in tile_columns))
-    lines.append(f"+ DIN{c} WE LO PRE_N SAE VREF OUT{c} VDD VSS twiline_tile")
+    lines.append(f"+ DIN{c}_LINE {controls} VREF OUT{c} VDD VSS twiline_tile")
     lines.append("")
     lines.append("* column periphery, column 15 lives in the tile")
     for k in range(COLUMNS):
         if k == CRITICAL_COLUMN:
             continue
-        lines.append(f"Xcolumn_{k} BL{k} LC{k} LC_N{k} DIN{k} WE LO PRE_N SAE VREF OUT{k} "
+        lines.append(f"Xcolumn_{k} BL{k} LC{k} LC_N{k} DIN{k}_LINE {controls} VREF OUT{k} "
                      "VDD VSS twiline_column")
-    lines.append(".ends twiline_macro")
+    lines.append(f".ends {name}")
     return lines
 
 
