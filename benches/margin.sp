@@ -101,8 +101,8 @@ Xload13 bl wl13 lc lcn vdd 0 twiline_cell_load
 
 * wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
 CBL  bl  0 11.84f
-CLC  lc  0 19.68f
-CLCN lcn 0 20.96f
+CLC  lc  0 17.60f
+CLCN lcn 0 18.56f
 
 * ------------------------------------------------------------------------------
 * Reduced columns

@@ -61,8 +61,8 @@ Xload15 bl wl lc lc_n vdd 0 twiline_cell_load
 
 * wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
 CWBL  bl   0 11.84f
-CWLC  lc   0 19.68f
-CWLCN lc_n 0 20.96f
+CWLC  lc   0 17.60f
+CWLCN lc_n 0 18.56f
 
 * ------------------------------------------------------------------------------
 * Search

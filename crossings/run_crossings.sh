@@ -53,7 +53,9 @@ printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -I{} bash -c 'one "$@"' _ {}
 # Record
 # ------------------------------------------------------------------------------
 {
-  echo "Crossing runs of crossings/run_crossings.sh, schematic netlists, nominal devices."
+  echo "Crossing runs of crossings/run_crossings.sh on revision $(git rev-parse --short HEAD 2>/dev/null || echo unknown),"
+  echo "nominal devices. Cell, precharge, write driver, SA, column and tile are"
+  echo "simulated from their extracted layouts, the rest from schematics."
   echo "Made with: crossings/run_crossings.sh $jobs"
   echo
   for run in "${runs[@]}"; do

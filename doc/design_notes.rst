@@ -553,6 +553,44 @@ the 50 mV droop of the budget, and even the SA before these changes read
 correctly in it with VR 37 mV high. The sa bench carries the budget's
 smallest signal instead.
 
+4.12 Reference MIM against the extracted column
+-----------------------------------------------
+
+With the column simulated from its extracted layout, the mean offset at tt
+fell from -1.5 mV to -30.2 mV (offset bench, tt, 40 samples, default seeds,
+extracted column, 3.44 um MIM). The drawn column adds 9.0 fF of wire to the
+bitline, 3.6 fF of it in the write driver and 4.9 fF in the SA, and 4.7 fF to
+VR (``signoff extract signoff/twiline.toml twiline_column``), and the cells'
+wire is 0.74 fF a cell against the 0.56 fF of the former estimate. A 3.74 um
+MIM gave -7.2 mV and the 3.80 um MIM that is kept gives -1.5 mV. The table
+gives the offset of the kept SA in the extracted column (40 samples, default
+seeds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+   * - tt
+     - -1.5
+     - 4.02
+   * - ss
+     - 8.7
+     - 3.59
+   * - ff
+     - -12.7
+     - 5.05
+   * - sf
+     - -3.7
+     - 4.04
+   * - fs
+     - -2.6
+     - 4.44
+
+The margin bench's reduced columns carry 23.9 fF of lumped bitline load in
+place of 17.5 fF, for the same reason.
+
 5. Controller and co-simulation
 ===============================
 
@@ -608,6 +646,26 @@ values is computed as (a + b + abs(a - b)) / 2.
 ``vector(4)`` returns 0 1 2 3 and not zeros, so the table of stored values in
 the access deck was wrong until it was multiplied by 0.
 
+6.5 Probes in the extracted tile
+--------------------------------
+
+signoff renames a probe one level below a listed cell (``xcol.xsa.vr`` becomes
+``xcol.xsa_vr``) but not through the macro, which is included and not
+listed. The access bench lost VR and OUTB of column 15 and printed errors
+until it named the extracted tile's flat nets
+(``xmacro.xtile.xcolumn_15_xsa_vr``).
+
+6.6 Run time on extracted netlists
+----------------------------------
+
+With the extracted cells, columns and tile, the access bench did not finish
+in its 10 minutes at ss, 1.08 V, -40 C, and the power bench not in its 15
+minutes at tt, both at reltol = 1e-4. Both decks now set reltol = 1e-3, as the
+pattern does, and xtrtol = 7. The access bench then takes about 4.5 minutes
+at ss and gives 2.73 ns (extracted tile). The effect of the looser tolerance
+on the access time and the power was not measured on the extracted
+netlists, because the tighter runs did not finish.
+
 7. Layout
 =========
 
@@ -618,7 +676,9 @@ in y, so that neighbouring rows share rails and ties. BL, LC and LC_N run on
 Metal2 along the column and WL on Metal3 across the row. Gate pitches are wider
 than the contacted minimum where a gate contact sits between two Metal1 lines,
 and the QX node crosses from NMOS to PMOS on a Metal2 jumper so that the Q gate
-can reach Q on Metal1.
+can reach Q on Metal1. The jumper runs near the middle between LC and LC_N,
+and the LC_N gate is contacted to the right of the LC line, which keeps the
+loop-gate lines clear of QX and Q (section 7.7).
 
 The column periphery is drawn by the same script under the kit's logic rules.
 The write driver hangs below row 0, mirrored so that its VSS rail and substrate
@@ -663,11 +723,11 @@ includes the well and implant overhang beyond the pitch.
      - Hold leakage per bit at ff, 1.32 V, 125 C (nA)
    * - twiline_cell
      - 15.28
-     - 4.76
+     - 4.61
      - 10.1
    * - twiline_tile_cells (4 x 4)
      - 222.59
-     - 74.1
+     - 71.7
      - 8.94
 
 The table gives the drawn size of each periphery block and the figures of the
@@ -706,7 +766,7 @@ signoff's bounding box.
    * - twiline_tile
      - 14.78 x 69.35
      - 1025.4
-     - 139.3
+     - 137.1
      - none
 
 The amplifier misses its resolution budget at the slow corner. Its schematic
@@ -766,6 +826,67 @@ node row is drawn at least 0.44 um long.
 The amplifier's bitline track first ran past the jog that brings BL to the
 column's bitline position, which left a 0.06 um notch between the track's end
 and the stub (M2.b). The track now stops on the jog.
+
+7.7 Loop-gate line capacitance
+------------------------------
+
+LC and LC_N swing rail to rail in every column on every write, and in the
+first drawing each carried more wire than the bitline. The extracted 4 x 4
+tile of cells (``signoff extract signoff/tile.toml twiline_tile_cells``,
+capacitance only, each net's capacitors summed and divided by 4) gave 1.23 fF
+a cell on LC and 1.31 fF on LC_N against 0.74 fF on BL. The largest parts
+were LC to the QX jumper (0.53 fF), which ran 0.21 um beside LC for 2.24 um,
+and LC_N to Q and to QX (0.35 and 0.34 fF) through the 0.29 um LC_N bar
+between the Q bar and the upper QX pad.
+
+The jumper now starts 0.27 um higher on a longer lower QX pad and runs near the
+middle between LC and LC_N. The LC_N bar is 0.16 um wide and sits 0.30 um from
+the Q bar instead of 0.18 um, the LC_N gate is contacted 0.2 um to the right of the LC line,
+and the shared PMOS source contact at VDD sits 0.32 um higher, which shortens
+the VDD stub under LC_N. The pitch is unchanged. The table gives the wire per
+cell before and after (extracted tile, same method).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Before (fF)
+     - After (fF)
+   * - BL
+     - 0.74
+     - 0.74
+   * - WL
+     - 0.81
+     - 0.81
+   * - LC
+     - 1.23
+     - 1.10
+   * - LC_N
+     - 1.31
+     - 1.16
+
+LC still sees 0.38 fF of QX and LC_N 0.36 fF, because the jumper has to run
+between the two lines. The VSS and VDD contacts under LC_N keep the QX pads
+from reaching past it, and the gates from QB to Q sit at the contacted
+minimum pitch, so more room between the lines needs a wider cell. The array
+netlist and the offset and margin benches carry the new figures.
+
+Four other changes were tried on the extracted tile and dropped. LC_N moved
+0.17 or 0.27 um to the right of its contact column on jogs along the rails
+raised BL to 0.77 or 0.79 fF and LC_N to 1.32 or 1.35 fF, through the next
+column's bitline, the rails and the Q gate pad. VSS and VDD stubs moved out
+from under LC_N raised LC_N from 1.26 to 1.28 fF, because a stub beside the
+line couples more than one beneath it. A QX jumper on Metal3, with WL moved
+down to 0.45 um, lowered LC to 1.04 fF but left LC_N at 1.27 fF and raised BL
+to 0.84 fF and WL to 1.06 fF through the longer WL pad beside BL. A 0.29 um
+LC_N bar gave 1.35 fF on LC_N against 1.26 fF with a 0.21 um bar.
+
+With the new cell the read SNM at fs, 1.08 V, 125 C is 105.7 mV for mean
+minus 3 sigma with a sigma of 15.1 mV (snm, 40 samples, default seeds,
+extracted cell), as before. The write of 1 at ss, 1.08 V, -40 C gives 123.8 mV
+for mean minus 3 sigma with a sigma of 23.8 mV, and QB is at most 46.7 mV at
+edge 2 (write1, 40 samples, default seeds, extracted cell), against 121.4 mV,
+23.8 mV and 59.9 mV with the former cell.
 
 8. Line drivers and analog power
 ================================

@@ -57,6 +57,13 @@ P_BOTTOM, P_NARROW, P_TOP = 2.50, 2.70, 3.10
 LEVEL1, LEVEL2, LEVEL3    = 1.47, 1.875, 2.28
 TIE_X                     = (0.30, 1.10, 1.90, 2.70)
 
+# QX jumper and LC_N gate contact. The jumper sits near the middle between LC
+# and LC_N and is no longer than its vias need, and the LC_N contact sits right
+# of LC, so that the loop-gate lines, which swing on every write, see little of
+# QX and Q.
+QX_X, QX_LOW, QX_HIGH     = 1.86, 1.065, 2.735
+GB_N, BAR                 = 1.605, 2.33
+
 ROWS         = 4
 COLUMNS      = 4
 FIRST_COLUMN = 12
@@ -110,7 +117,7 @@ def draw_cell(layout):
     # PMOS diffusion: P7 wide, P4 P2 narrow with contact pads
     rect("Activ", K1 - 0.15, P_BOTTOM, K2 + 0.15, P_TOP)
     rect("Activ", K1 - 0.15, P_BOTTOM, K4 + 0.15, P_NARROW)
-    rect("Activ", K3 - 0.15, P_BOTTOM, K3 + 0.15, 2.90)
+    rect("Activ", K3 - 0.15, P_BOTTOM, K3 + 0.15, 3.22)
     rect("Activ", K4 - 0.15, P_BOTTOM, K4 + 0.15, 2.80)
 
     # gates
@@ -119,9 +126,10 @@ def draw_cell(layout):
     rect("GatPoly", GA - half, N_BOTTOM - endcap, GA + half, LEVEL1)
     rect("GatPoly", GB - half, N_BOTTOM - endcap, GB + half, LEVEL1)
     rect("GatPoly", GB - half, LEVEL3, GB + half, P_TOP + endcap)
+    rect("GatPoly", GB - half, LEVEL3 - 0.15, GB_N, LEVEL3 + 0.15)
     rect("GatPoly", GC - half, N_BOTTOM - endcap, GC + half, P_NARROW + endcap)
     rect("GatPoly", GD - half, N_BOTTOM - endcap, GD + half, P_NARROW + endcap)
-    for x, y in ((GA, LEVEL1), (GB, LEVEL1), (GB, LEVEL3), (GC, LEVEL1), (GD, LEVEL2)):
+    for x, y in ((GA, LEVEL1), (GB, LEVEL1), (GB_N, LEVEL3), (GC, LEVEL1), (GD, LEVEL2)):
         square(cell, layout, "GatPoly", x, y, 0.30)
         cont(x, y)
 
@@ -131,13 +139,13 @@ def draw_cell(layout):
     for x in (K1, K4):
         cont(x, 2.65)
     cont(K2, 2.75)
-    cont(K3, 2.75)
+    cont(K3, 3.07)
 
     # rails
     rect("Metal1", 0, 0, WIDTH, 0.30)
     rect("Metal1", K3 - 0.08, 0.30, K3 + 0.08, 0.93)
     rect("Metal1", 0, HEIGHT - 0.30, WIDTH, HEIGHT)
-    rect("Metal1", K3 - 0.08, 2.62, K3 + 0.08, HEIGHT - 0.30)
+    rect("Metal1", K3 - 0.08, 2.94, K3 + 0.08, HEIGHT - 0.30)
 
     # Q and QB lines, QB gate to QB at level 1, Q gate to Q at level 2
     rect("Metal1", K1 - 0.08, 0.67, K1 + 0.08, 2.78)
@@ -145,20 +153,22 @@ def draw_cell(layout):
     rect("Metal1", GC - 0.13, LEVEL1 - 0.08, K4 + 0.08, LEVEL1 + 0.08)
     rect("Metal1", K1 - 0.08, LEVEL2 - 0.08, GD + 0.13, LEVEL2 + 0.08)
 
-    # via pads: BL, QX below and above, WL and LC at level 1, LC_N bar at level 3
+    # via pads: BL, QX below and above, WL and LC at level 1, LC_N bar
     rect("Metal1", K0 - 0.105, 0.58, K0 + 0.105, 1.02)
-    rect("Metal1", K2 - 0.105, 0.58, K2 + 0.105, 1.02)
-    rect("Metal1", K2 - 0.105, 2.605, K2 + 0.105, 3.045)
+    rect("Metal1", K2 - 0.105, 0.58, QX_X + 0.105, QX_LOW + 0.145)
+    rect("Metal1", K2 - 0.105, QX_HIGH - 0.145, QX_X + 0.105, 3.045)
     rect("Metal1", GA - 0.105, 1.18, GA + 0.105, 1.615)
     rect("Metal1", GB - 0.105, 1.18, GB + 0.105, 1.615)
-    rect("Metal1", GB - 0.105, 2.135, K3 + 0.105, 2.425)
+    rect("Metal1", GB_N - 0.105, LEVEL3 - 0.13, GB_N + 0.105, LEVEL3 + 0.13)
+    rect("Metal1", GB_N - 0.105, BAR - 0.08, K3, BAR + 0.08)
+    rect("Metal1", K3 - 0.145, BAR - 0.105, K3 + 0.145, BAR + 0.105)
 
     # QX jumper and column lines on Metal2
-    rect("Metal2", K2 - 0.10, 0.655, K2 + 0.10, 2.895)
+    rect("Metal2", QX_X - 0.10, QX_LOW - 0.145, QX_X + 0.10, QX_HIGH + 0.145)
     for x in (K0, GB, K3):
         rect("Metal2", x - 0.10, 0, x + 0.10, HEIGHT)
     rect("Metal2", GA - 0.10, 1.095, GA + 0.10, 1.845)
-    for x, y in ((K0, 0.80), (K2, 0.80), (K2, 2.75), (GA, LEVEL1), (GB, LEVEL1), (K3, LEVEL3)):
+    for x, y in ((K0, 0.80), (QX_X, QX_LOW), (QX_X, QX_HIGH), (GA, LEVEL1), (GB, LEVEL1), (K3, BAR)):
         via("Via1", x, y)
 
     # wordline on Metal3

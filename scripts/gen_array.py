@@ -19,7 +19,7 @@ CRITICAL_COLUMN = 15
 # tile of cells (signoff extract signoff/tile.toml twiline_tile_cells, BL13 to
 # BL15, LC, LC_N and WL0 to WL3 divided by 4). The drawn tile and column carry
 # their own wire, so each line gets the wire of its cells that are not drawn.
-WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.23, "LC_N": 1.31}
+WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.10, "LC_N": 1.16}
 
 # Macro lines from the line drivers (fF). Column lines cross 16 columns at the
 # drawn 3.32 um pitch and address lines run along 16 rows at 3.75 um, each with
