@@ -1049,3 +1049,62 @@ stage PMOS devices that are off while their lines rest low (8 um on SAE). The
 leakage bench gives 21.4 nA a bit for the whole macro and 10.2 nA a bit for the
 cells alone (ff, 1.32 V, 125 C, nominal, schematic), which meets the 40 nA row
 and misses the 20 nA stretch row. The drivers' share was not separated.
+
+8.6 Power on the extracted netlists
+-----------------------------------
+
+With the cell, the column and the tile simulated from their extracted layouts,
+the power bench gave 342.0 uW net and 344.3 uW drawn at tt, against 284.8 uW
+on the schematic, so the analog power row is missed (power, tt, revision
+1901a16). The drawn lines are heavier than the estimates: a cell puts 1.23 fF
+of wire on LC and 1.31 fF on LC_N against the 0.56 fF estimated, the column
+adds 9.0 fF to each bitline, 5.2 fF to SAE and about 1.5 fF to each of LO and
+WE. Counted as C x V^2 at the access rates, the loop-gate lines take about
+26 uW more, the bitlines about 14 uW and the column's control lines about
+10 uW. The cell was redrawn with the QX jumper between the loop-gate lines,
+which brought LC to 1.10 fF and LC_N to 1.16 fF a cell (section 7.7), worth
+about 5 uW by the same count. The row stays in signoff/pending with its best
+figure.
+
+9. Crossings and slow clock
+===========================
+
+9.1 Crossings
+-------------
+
+``make crossings`` ran every block's shortest bench once, with nominal
+devices, at ss 1.08 V -40 C, ff 1.08 V 125 C, ff 1.32 V -40 C, ss 1.32 V
+125 C, and with the passives against the devices (ss devices with resistors
+and capacitors at bcs, 1.08 V, -40 C, and ff devices with them at wcs, 1.32 V,
+125 C), on revision 1901a16 with the extracted cell, periphery, column and
+tile. results/crossings.txt holds every run. Every bench ran, every read of
+the margin bench was correct, the boost peaked at 1.590 V at most, and the
+decoder took 0.295 ns at most. The pattern at ss, 1.08 V, 125 C wrote and read
+the checkerboard and its inverse with no bit error. Its first run stopped at
+the bench's former 20 minute limit, and the limit is now 40 minutes. Two
+results are worth a note.
+
+The mean offset of the SA moves with the passives. The nominal offset is
+-4.9 mV at ss, 1.08 V, -40 C with typical passives and -20.1 mV with light
+ones, and +13.0 mV at ff with heavy passives, because the reference MIM
+follows the capacitor corner while the bitline is mostly junction and wire.
+The margin bench still read every bit at both, with VREF shifted by 36 mV. No
+row holds the mean at these corners, so the case is listed here and the
+stretch row sa_offset_mean holds it at the five sign-off corners.
+
+sa_resolve is missed at the crossings as at the sign-off corners (0.525 ns at
+ss, 1.08 V, -40 C and 0.582 ns with light passives), which is the pending row.
+
+9.2 Slow clock
+--------------
+
+``make slowclock`` stretches the first cycle of a write of word 15, while every
+loop gate of the array is open, and of the following read of word 15, while
+its bitline floats, and then reads every word back. results/slowclock.txt
+holds the runs (revision 1901a16, extracted cell, periphery, column and tile).
+A 5 us write cycle held every bit at fs and ff, 125 C. A 1 us read cycle held
+at ff and lost 7 of the 8 ones of word 15 at fs, 125 C, where the cells
+storing 0 on those bitlines pull them below the reference. A 0.1 us read cycle
+held at fs. The lowest clock at which the macro holds its data is therefore
+10 MHz (a first read cycle of 0.1 us), set by the read at fs, 125 C. Clocks
+between 1 and 10 MHz were not run.
