@@ -31,31 +31,46 @@ in four cycles of a 400 MHz clock.
 
 ## 2 Results
 
-The table gives the figures of the first cut, each from the named bench in the
-sign-off run of `make check` on this revision (`signoff run
-signoff/twiline.toml`, fixed seeds). Every figure comes from the schematic
-netlists. No layout is drawn yet, so no figure comes from an extracted
-netlist, although the specification asks for extracted figures on several
-rows. "Where" names the corner of the worst figure.
+The table gives the figures of the sign-off run that `.ci/run` made on a
+clean clone of revision d9ec214 (`signoff run signoff/twiline.toml`, fixed
+seeds), read from its run folders while it ran. The pattern at ss, sf and fs
+and the write-1, margin, boost, decoder and SA benches had not finished when
+this table was written, so their figures are not in it. The pattern at ss,
+1.08 V, 125 C read back with no error in the crossing run
+(results/crossings.txt). The cell, the precharge device, the write driver, the SA, the column
+and the 4 by 4 tile with column 15's periphery are simulated from their
+extracted layouts (capacitance only), and the decoder, the boost, the line
+drivers and the cells outside the tile from their schematics with estimated
+wire. "Where" names the corner of the worst figure.
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
-| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C | snm | >= 60 mV (stretch 90) | 115.3 mV | fs |
-| SA offset sigma, 40 runs | offset | <= 6 mV | 5.07 mV | ff |
-| read access, wordline edge to valid SA output | access | <= 4.5 ns | 2.59 ns | ss, -40 C |
-| checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
-| checkerboard and inverse, words correct | pattern | 32 | 32 | every corner |
-| hold leakage per bit | leakage | <= 40 nA (stretch 20) | 10.2 nA | ff |
-| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 259.2 uW | tt |
-| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 151.6 mV | sf, -40 C |
-| boosted rail peak at 1.32 V | boost | <= 1.65 V | 1.602 V | ss, -40 C |
-| bitline signal at sae, read of 0 | access | >= 400 mV | 1062 mV | ss, 125 C |
-| reads with VREF shifted 36 mV, 40 runs | margin | 0 errors | 0 | ss, ff, fs |
-| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.348 ns (missed) | ss, -40 C |
+| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C | snm | >= 60 mV (stretch 90) | 105.7 mV | fs |
+| SA offset sigma, 40 runs | offset | <= 6 mV | 5.05 mV | ff |
+| SA mean offset, 40 runs (stretch row) | offset | -15 to 15 mV | -12.7 mV | ff |
+| read access, wordline edge to valid SA output | access | <= 4.5 ns | 2.73 ns | ss, -40 C |
+| bitline-limited access (printed) | access | | 0.90 ns | ss, -40 C |
+| bitline signal at sae, read of 0 | access | >= 400 mV | 982 mV | ss, 125 C |
+| checkerboard and inverse, bit errors | pattern | 0 | 0 | tt, ff (ss, sf, fs see below) |
+| checkerboard and inverse, words correct | pattern | 32 | 32 | tt |
+| hold leakage per bit, whole macro | leakage | <= 40 nA (stretch 20) | 21.3 nA | ff |
+| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 335.6 uW (missed, pending) | tt |
+| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.506 ns (missed, pending) | ss, -40 C |
 | model against transistors on read access | model | <= 15 % | not built | |
 
 Every sign-off run prints the whole list of rows, with the stretch rows, and
-the items still open are kept in signoff/pending.
+the items still open are kept in signoff/pending. The drawn blocks have a
+configuration of their own, signoff/tile.toml, which holds DRC, LVS and a
+short bench on each drawn block alone. The areas are signoff's bounding boxes
+from that run.
+
+| block | area (um2) |
+|---|---|
+| twiline_cell (3.32 x 3.75 um pitch) | 15.3 |
+| twiline_tile_cells (4 x 4 cells) | 222.6 |
+| twiline_sa | 257.3 |
+| twiline_column | 388.5 |
+| twiline_tile (4 x 4 cells and column 15) | 1025.4 |
 
 ## 3 Use
 
@@ -66,30 +81,51 @@ default:
     make pattern
     make pattern CORNER=fast VDD=1.32 TEMP=-40
 
-One pattern run took 11 min 19 s at ss (1.08 V, -40 C) and 9 min 16 s at ff
-(1.32 V, 125 C), each on one thread with `signoff sim`, so the bench allows 20
-minutes.
+The pattern deck sets reltol = 1e-3, because it is a functional check and the
+sign-off tolerance of 1e-4 doubles its run time. The access and power decks do
+the same on the extracted netlists (design notes 6.6). One pattern run takes
+about 17 to 20 minutes of one core, so the bench allows 40 minutes.
 
 The cell sizing fit sweeps the driver and load widths, fits the quadratic
-surfaces and re-simulates the chosen pair:
+surfaces and re-simulates the chosen pair (JOBS sets the ngspice runs at
+once):
 
-    make fit TEMP=125
+    make fit TEMP=125 JOBS=4
 
-The tests (Python measurement and fit tests, the controller's Icarus bench)
-and the whole sign-off run on every configuration in signoff/:
+`make tile` draws the cell, the column periphery and the tiles into
+build/layout, `make tile-image` redraws doc/twiline_tile.png, and `make rules`
+measures LU.b and the wide-metal spacing rules on the drawn tiles.
+
+Two records are made outside CI. `make crossings` runs each block's shortest
+bench at the crossings of the ranges (results/crossings.txt), and `make
+slowclock` stretches the first cycle of a write and of a read at fs and ff,
+125 C (results/slowclock.txt, STRETCH_WRITE and STRETCH_READ in seconds).
+Their configuration is crossings/crossings.toml.
+
+The tests (Python measurement, fit and rule tests, the controller's Icarus
+bench) and the whole sign-off run on every configuration in signoff/:
 
     make check
 
-`make tile`, `make model` and `make datasheet` are not built yet and stop with
-an error.
+`make model` and `make datasheet` are not built yet and stop with an error.
 
 ## 4 Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
-NumPy and pytest, and the IHP SG13G2 PDK in `$PDK_ROOT`. It also needs
-`signoff`, the sign-off command installed on the project's machines. Only a
-run whose last line is `SIGNOFF PASS` is signed off. Items that are not met or
-not built yet are listed in signoff/pending, and CI prints that list.
+The project needs ngspice 45 with d_cosim and its Icarus library, Icarus
+Verilog 12 or newer, KLayout's Python module, Python 3 with NumPy and pytest,
+and the IHP SG13G2 PDK in `$PDK_ROOT`. It also needs `signoff`, the sign-off
+command installed on the project's machines. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Items that are not met or not built yet are
+listed in signoff/pending, and CI prints that list. `.ci/run` installs make
+and Python from apt where they are missing, puts NumPy, pytest and klayout
+into a virtual environment under build/, and stops with a message when a tool
+that apt can't give is missing or too old.
+
+The whole `.ci/run` was not timed to its end on this revision. The last run
+that finished whole, on the schematic netlists of the first cut, took 24 min
+50 s of wall time and 157 CPU-minutes. On this revision one pattern corner
+takes about 22 to 26 minutes of one core on the extracted netlists, and the
+five pattern corners alone about 120 CPU-minutes.
 
 ## 5 Layout of the repository
 
@@ -98,10 +134,12 @@ This table lists the folders.
 | folder | contents |
 |---|---|
 | cells | hand-written SPICE blocks, and the tile, array and macro netlists typed out by scripts/gen_array.py |
+| layout | the klayout.db script that draws the cell, the periphery and the tiles, and the drawn blocks' own benches |
 | rtl | the controller |
 | benches | ngspice decks, the co-simulation harness and the bench sequencers |
-| twiline | SNM measurement and the sizing fit |
+| twiline | SNM measurement, the sizing fit and the LU.b and wide-metal rule script |
 | tests | pytest cases, the controller bench, planted faults |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
-| results | recorded results of `make fit` |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| crossings | the configuration and the script of the runs made outside CI |
+| doc | design review, design notes and the tile picture |
+| results | recorded results of `make fit`, `make crossings` and `make slowclock` |
