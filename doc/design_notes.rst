@@ -1066,6 +1066,69 @@ which brought LC to 1.10 fF and LC_N to 1.16 fF a cell (section 7.7), worth
 about 5 uW by the same count. The row stays in signoff/pending with its best
 figure.
 
+8.7 Sense amplifier energy against resolution
+---------------------------------------------
+
+The SA takes 148.9 fJ a decision on its extracted layout (sa bench, tt), about
+119 uW for 16 SAs at 50 MHz of reads. A copy of the sa bench with the SA's
+PMOS sources on supplies of their own split the charge of one decision and its
+reset (tt, 1.2 V, 27 C, nominal, extracted SA): the X1 and X2 reset devices
+return 70.4 fC on a read of 1 and 62.8 fC on a read of 0, the L and R reset
+devices 22 to 24 fC, the cross-coupled PMOS 13 to 20 fC, SAE 13 fC and the
+output inverters 2 to 7 fC. More than half is the channel charge of the input
+pair and the swing of X1 and X2, which fall to 0 V at every decision.
+
+A lower tail current keeps the input pair nearer weak inversion, so the pair
+divides the cross pair's mismatch more, and shorter devices take less charge.
+The table gives the candidates that were run in a scratch copy (energy from
+the sa bench at tt, offset sigma at ff from the offset bench with 40 samples,
+extracted column and SA, 3.80 um MIM). They were not run through the sign-off
+configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair W/L (um)
+     - Cross pair L (um)
+     - Tail (um)
+     - Energy (fJ)
+     - Sigma at ff (mV)
+   * - 22/0.18 (kept)
+     - 0.25
+     - 2
+     - 148.9
+     - 5.05
+   * - 20/0.18
+     - 0.25
+     - 2
+     - 141.9
+     - 5.36
+   * - 22/0.18
+     - 0.25
+     - 1
+     - 143.5
+     - 4.02
+   * - 22/0.18
+     - 0.13
+     - 1
+     - 126.9
+     - 5.01
+   * - 22/0.13
+     - 0.15
+     - 0.7
+     - 122.1
+     - 5.00
+
+The last one saves 26.7 fJ a decision and keeps the offset sigma between 4.39
+and 5.01 mV at every corner, and the power bench of the scratch copy gave 315.0 uW
+net at tt with it against 342.0 uW with the kept SA, so the power row would
+still be missed by 15 uW. Its 0.7
+um tail makes the SA slow: the sa bench at ss, 1.08 V, -40 C resolves in 1.26
+ns against 0.51 ns, the tile's sa_resolve bench takes 0.769 ns against 0.336
+ns, and read access at ss, 1.08 V, -40 C grows from 2.73 to 3.33 ns. The SA
+was kept as it is, because the change moves a row that is already missed
+(sa_resolve, 0.3 ns) four times further away and still leaves power unmet.
+
 9. Crossings and slow clock
 ===========================
 
