@@ -86,7 +86,9 @@ XL15 wl15 far15 vdd bench_row
 * ------------------------------------------------------------------------------
 .control
 save v(xdec.vboost) v(wl15) v(wl14) v(far15) v(far14) v(wl13) v(wl11) v(wl0)
-tran 5p 40n
+* A 20 ps step moves the levels by 2 mV or less against 5 ps at a third of
+* the run time.
+tran 20p 40n
 
 meas tran rail_peak_15 max v(xdec.vboost) from=20n to=30n
 meas tran rail_peak_14 max v(xdec.vboost) from=30n to=40n

@@ -84,20 +84,21 @@ Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
 .ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
 
-Xload0  bl wl0  lc lcn vdd 0 twiline_cell_load
-Xload1  bl wl1  lc lcn vdd 0 twiline_cell_load
-Xload2  bl wl2  lc lcn vdd 0 twiline_cell_load
-Xload3  bl wl3  lc lcn vdd 0 twiline_cell_load
-Xload4  bl wl4  lc lcn vdd 0 twiline_cell_load
-Xload5  bl wl5  lc lcn vdd 0 twiline_cell_load
-Xload6  bl wl6  lc lcn vdd 0 twiline_cell_load
-Xload7  bl wl7  lc lcn vdd 0 twiline_cell_load
-Xload8  bl wl8  lc lcn vdd 0 twiline_cell_load
-Xload9  bl wl9  lc lcn vdd 0 twiline_cell_load
-Xload10 bl wl10 lc lcn vdd 0 twiline_cell_load
-Xload11 bl wl11 lc lcn vdd 0 twiline_cell_load
-Xload12 bl wl12 lc lcn vdd 0 twiline_cell_load
-Xload13 bl wl13 lc lcn vdd 0 twiline_cell_load
+Xload0  bl wl0 0 twiline_cell_access
+Xload1  bl wl1 0 twiline_cell_access
+Xload2  bl wl2 0 twiline_cell_access
+Xload3  bl wl3 0 twiline_cell_access
+Xload4  bl wl4 0 twiline_cell_access
+Xload5  bl wl5 0 twiline_cell_access
+Xload6  bl wl6 0 twiline_cell_access
+Xload7  bl wl7 0 twiline_cell_access
+Xload8  bl wl8 0 twiline_cell_access
+Xload9  bl wl9 0 twiline_cell_access
+Xload10 bl wl10 0 twiline_cell_access
+Xload11 bl wl11 0 twiline_cell_access
+Xload12 bl wl12 0 twiline_cell_access
+Xload13 bl wl13 0 twiline_cell_access
+Xgates lc lcn vdd 0 twiline_cell_gates wgate=8.4u
 
 * wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
 CBL  bl  0 11.84f
@@ -149,7 +150,7 @@ Xcol15 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * reltol is relaxed for this deck alone to halve the run time. Against 1e-4
 * it moved the reference residual by 0.1 mV at ss and ff, nominal.
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 .control
 save v(bl) v(sae) v(out) v(xcol.xsa.outb) v(xcol.xsa.vr)

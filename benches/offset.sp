@@ -42,22 +42,23 @@ RSAE saes sae 300
 Xcol bl lc lc_n din we lo pre_n sae vref out vdd 0 twiline_column
 XBUF outbuf out vdd 0 sg13g2_buf_1
 
-Xload0  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload1  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload2  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload3  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload4  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload5  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload6  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload7  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload8  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload9  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload10 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload11 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload12 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload13 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload14 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload15 bl wl lc lc_n vdd 0 twiline_cell_load
+Xload0  bl wl 0 twiline_cell_access
+Xload1  bl wl 0 twiline_cell_access
+Xload2  bl wl 0 twiline_cell_access
+Xload3  bl wl 0 twiline_cell_access
+Xload4  bl wl 0 twiline_cell_access
+Xload5  bl wl 0 twiline_cell_access
+Xload6  bl wl 0 twiline_cell_access
+Xload7  bl wl 0 twiline_cell_access
+Xload8  bl wl 0 twiline_cell_access
+Xload9  bl wl 0 twiline_cell_access
+Xload10 bl wl 0 twiline_cell_access
+Xload11 bl wl 0 twiline_cell_access
+Xload12 bl wl 0 twiline_cell_access
+Xload13 bl wl 0 twiline_cell_access
+Xload14 bl wl 0 twiline_cell_access
+Xload15 bl wl 0 twiline_cell_access
+Xgates lc lc_n vdd 0 twiline_cell_gates wgate=9.6u
 
 * wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
 CWBL  bl   0 11.84f

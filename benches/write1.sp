@@ -41,21 +41,22 @@ Xdec adr adr adr adr wlen we_dec
 * rest of row 15, bitlines held precharged
 VBLX  blxs 0  {vdd}
 RBLX  blxs blx 300
-XrowA blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowB blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowC blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowD blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowE blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowF blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowG blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowH blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowI blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowJ blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowK blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowL blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowM blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowN blx wl15 lcx lcnx vdd 0 twiline_cell_load
-XrowO blx wl15 lcx lcnx vdd 0 twiline_cell_load
+XrowA blx wl15 0 twiline_cell_access
+XrowB blx wl15 0 twiline_cell_access
+XrowC blx wl15 0 twiline_cell_access
+XrowD blx wl15 0 twiline_cell_access
+XrowE blx wl15 0 twiline_cell_access
+XrowF blx wl15 0 twiline_cell_access
+XrowG blx wl15 0 twiline_cell_access
+XrowH blx wl15 0 twiline_cell_access
+XrowI blx wl15 0 twiline_cell_access
+XrowJ blx wl15 0 twiline_cell_access
+XrowK blx wl15 0 twiline_cell_access
+XrowL blx wl15 0 twiline_cell_access
+XrowM blx wl15 0 twiline_cell_access
+XrowN blx wl15 0 twiline_cell_access
+XrowO blx wl15 0 twiline_cell_access
+* loop gates held by sources, so the row's gate loads are left out
 VLCX  lcx  0 {vdd}
 VLCNX lcnx 0 0
 
@@ -70,21 +71,22 @@ Xpre  bl pre_n vdd twiline_precharge
 Xwdrv din we lo bl lc lcn vdd 0 twiline_wdrv
 Xcell bl wl15 lc lcn q qb vdd 0 twiline_cell
 
-Xload0  bl wl0  lc lcn vdd 0 twiline_cell_load
-Xload1  bl wl1  lc lcn vdd 0 twiline_cell_load
-Xload2  bl wl2  lc lcn vdd 0 twiline_cell_load
-Xload3  bl wl3  lc lcn vdd 0 twiline_cell_load
-Xload4  bl wl4  lc lcn vdd 0 twiline_cell_load
-Xload5  bl wl5  lc lcn vdd 0 twiline_cell_load
-Xload6  bl wl6  lc lcn vdd 0 twiline_cell_load
-Xload7  bl wl7  lc lcn vdd 0 twiline_cell_load
-Xload8  bl wl8  lc lcn vdd 0 twiline_cell_load
-Xload9  bl wl9  lc lcn vdd 0 twiline_cell_load
-Xload10 bl wl10 lc lcn vdd 0 twiline_cell_load
-Xload11 bl wl11 lc lcn vdd 0 twiline_cell_load
-Xload12 bl wl12 lc lcn vdd 0 twiline_cell_load
-Xload13 bl wl13 lc lcn vdd 0 twiline_cell_load
-Xload14 bl wl14 lc lcn vdd 0 twiline_cell_load
+Xload0  bl wl0 0 twiline_cell_access
+Xload1  bl wl1 0 twiline_cell_access
+Xload2  bl wl2 0 twiline_cell_access
+Xload3  bl wl3 0 twiline_cell_access
+Xload4  bl wl4 0 twiline_cell_access
+Xload5  bl wl5 0 twiline_cell_access
+Xload6  bl wl6 0 twiline_cell_access
+Xload7  bl wl7 0 twiline_cell_access
+Xload8  bl wl8 0 twiline_cell_access
+Xload9  bl wl9 0 twiline_cell_access
+Xload10 bl wl10 0 twiline_cell_access
+Xload11 bl wl11 0 twiline_cell_access
+Xload12 bl wl12 0 twiline_cell_access
+Xload13 bl wl13 0 twiline_cell_access
+Xload14 bl wl14 0 twiline_cell_access
+Xgates lc lcn vdd 0 twiline_cell_gates wgate=9u
 
 * wire estimates (CBL holds the sense-amplifier input too)
 CBL   bl  0 12f
@@ -104,7 +106,8 @@ RQF   qfs q 1e12
 
 .control
 save v(q) v(qb)
-tran 5p 20n
+* A 25 ps step moves the margin by 0.3 mV against 5 ps and halves the run.
+tran 25p 20n
 
 * cell state before the write and at edge 2 of the write of 1
 meas tran q_before find v(q) at=10.9n

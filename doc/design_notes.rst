@@ -666,6 +666,62 @@ at ss and gives 2.73 ns (extracted tile). The effect of the looser tolerance
 on the access time and the power was not measured on the extracted
 netlists, because the tighter runs did not finish.
 
+6.7 CPU time of the whole CI run
+--------------------------------
+
+The whole ``.ci/run`` of revision d9ec214 on a clean clone took 53 min of wall
+time and 376 CPU-minutes (user time), nearly twice the 200 CPU-minute budget.
+The run folders' file times give the share of each bench (minutes of one
+core, summed over its runs, with eight runs at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - pattern
+     - 5
+     - 149.5
+   * - write1
+     - 80
+     - 62.3
+   * - margin
+     - 120
+     - 54.5
+   * - offset
+     - 200
+     - 39.9
+   * - boost
+     - 11
+     - 16.9
+   * - leakage, power, access
+     - 4
+     - 27.0
+   * - snm, rowdec, sa, wdrv
+     - 206
+     - 4.7
+
+Three changes cut the time without touching a device of the design. The
+unsimulated cells of a column share one loop-gate load of their summed width
+(twiline_cell_gates), while each keeps its own access device on its own
+wordline. A 60 ns part of the pattern at tt then took 81 s against 111 s,
+with KLU as the solver (97 s with KLU alone). KLU took the margin bench from
+18.2 to 15.7 s a sample with the same figures to seven digits (ss, sample 1).
+The write-1 and boost decks printed every 5 ps, which also set their largest
+step. A 25 ps step moved the write-1 margin by 0.3 mV (ss, -40 C, sample 1)
+and halved the run, and a 20 ps step moved the boost levels by 2 mV or less
+(ss, 1.08 V, -40 C) at a third of the run.
+
+The mismatch draws follow the order of the devices in the netlist, so a run
+with fewer load devices gives each cell and SA another draw. The write-1
+spread at ss, -40 C went from 23.75 to 25.28 mV (limit 30 mV) and the 3 sigma
+margin from 123.8 to 114.3 mV on the same seeds (write1, ss, 40 samples).
+Sample 11, rerun on each netlist at both steps, moved by 0.3 mV with the
+step, while the cell's own DC trip point moved from 499.1 to 509.2 mV between
+the netlists. The loads do not reach that trip point, so the shift is the new
+draw of the cell.
+
 7. Layout
 =========
 

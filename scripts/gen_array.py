@@ -27,6 +27,10 @@ WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.10, "LC_N": 1.16}
 LINE_FF = {"SAE": 13.0, "PRE_N": 13.0, "WE": 13.0, "LO": 13.0, "WLEN": 14.0,
            "A": 14.0, "DIN": 4.0}
 
+# Loop-gate width of the cell (N6 and P7). The unsimulated cells of a column
+# share one gate load of their summed width, which keeps the pattern run short.
+LOOP_GATE_UM = 0.6
+
 BANNER = "* " + "=" * 78
 
 
@@ -48,7 +52,13 @@ def cell_line(row, column, every_cell=False):
     if every_cell or is_transistor(row, column):
         return (f"Xcell_{row}_{column} {ports} q_{row}_{column} qb_{row}_{column} "
                 "VDD VSS twiline_cell")
-    return f"Xload_{row}_{column} {ports} VDD VSS twiline_cell_load"
+    return f"Xaccess_{row}_{column} BL{column} WL{row} VSS twiline_cell_access"
+
+
+def gates_line(column, cells):
+    width = cells * LOOP_GATE_UM
+    return (f"Xgates_{column} LC{column} LC_N{column} VDD VSS twiline_cell_gates "
+            f"wgate={width:g}u")
 
 
 def tile():
@@ -91,6 +101,10 @@ def array(name="twiline_array", every_cell=False):
         for row in range(ROWS):
             if not is_tile(row, column):
                 lines.append(cell_line(row, column, every_cell))
+        loads = sum(not is_tile(row, column) and not is_transistor(row, column)
+                    for row in range(ROWS))
+        if loads and not every_cell:
+            lines.append(gates_line(column, loads))
         lines.append("")
 
     lines.append("* wire of the cells outside the tile, lumped at the far end")
