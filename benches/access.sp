@@ -27,17 +27,17 @@ VSEL0 sel0_src 0 PWL(0 0 89.9n 0 89.95n {vdd} 91.9n {vdd} 91.95n 0 93.9n 0 93.95
 .csparam vsup={vdd}
 
 * The tile is simulated from its extracted layout, whose inner nets are flat
-* (xcolumn_15_xsa_vr for xcolumn_15.xsa.vr).
+* (xpair_14_xsa_b_vr for xpair_14.xsa_b.vr).
 .control
 save v(report) v(xmacro.wl15) v(xmacro.bl15) v(xmacro.sae_line) v(out15) v(vref)
-+ v(xmacro.xtile.xcolumn_15_xsa_vr) v(xmacro.xtile.xcolumn_15_xsa_outb)
++ v(xmacro.xtile.xpair_14_xsa_b_vr) v(xmacro.xtile.xpair_14_xsa_b_outb)
 * ngspice drops trtol from 7 to 1 when XSPICE devices are present, which
 * nearly doubles the time points. xtrtol keeps the usual 7.
 set xtrtol=7
 tran 100p 96n
 
 let half   = $&vsup / 2
-let bl_gap = v(xmacro.bl15) - v(xmacro.xtile.xcolumn_15_xsa_vr) + 0.036
+let bl_gap = v(xmacro.bl15) - v(xmacro.xtile.xpair_14_xsa_b_vr) + 0.036
 
 * ------------------------------------------------------------------------------
 * Co-simulation report
@@ -93,7 +93,7 @@ while n < 4
   meas tran t_wl  when v(xmacro.wl15)=$&half rise=$&rises
   meas tran t_sae when v(xmacro.sae_line)=$&half rise=1 td=$&start
   meas tran out_end find v(out15) at=$&edge3
-  meas tran vr_low min v(xmacro.xtile.xcolumn_15_xsa_vr) from=$&t_sae to=$&edge3
+  meas tran vr_low min v(xmacro.xtile.xpair_14_xsa_b_vr) from=$&t_sae to=$&edge3
   meas tran line_low min v(vref) from=$&t_sae to=$&edge3
   let vr_min[n]   = vr_low
   let line_min[n] = line_low
@@ -108,7 +108,7 @@ while n < 4
     meas tran bl_sae find v(xmacro.bl15) at=$&t_sae
     let bl_mv[n] = ($&vsup - bl_sae) * 1000
     meas tran out_hi max v(out15) from=$&t_sae to=$&edge3
-    meas tran t_out when v(xmacro.xtile.xcolumn_15_xsa_outb)=$&half rise=1 td=$&t_sae
+    meas tran t_out when v(xmacro.xtile.xpair_14_xsa_b_outb)=$&half rise=1 td=$&t_sae
     if out_hi >= half
       echo "Error: OUT15 rose during read $&n of 0"
       let valid = 0

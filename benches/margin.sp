@@ -3,7 +3,7 @@
 * margin.sp  read margins with 16 amplifiers on the shared reference
 * ==============================================================================
 
-.include $ROOT/cells/twiline_column.spice
+.include $ROOT/cells/twiline_column_pair.spice
 
 .csparam vsup={vdd}
 
@@ -73,36 +73,59 @@ CWL14 wl14 0 12.96f
 CWL15 wl15 0 12.96f
 
 * ------------------------------------------------------------------------------
-* Full column
+* Column pair
 * ------------------------------------------------------------------------------
-* Row 14 stores 0 and row 15 stores 1, both as 7T cells. The other 14 cells
-* store 0, so together with row 14 they leak against the read of 1.
+* Column B, on the lower amplifier, is the full column. Row 14 stores 0 and
+* row 15 stores 1, both as 7T cells. The other 14 cells store 0, so together
+* with row 14 they leak against the read of 1. Column A, on the upper
+* amplifier, reads the same data through access devices as a reduced column
+* does, with its own cell loads and wire.
 
-Xcol   bl lc lcn din we lo pre_n sae vref out vdd 0 twiline_column
+Xpair  bla bl lca lc lcna lcn din din we lo pre_n sae vref outa out vdd 0 twiline_column_pair
 Xbuf   outbuf out vdd 0 sg13g2_buf_1
+Xbufa  outbufa outa vdd 0 sg13g2_buf_1
 Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
 .ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
+XNA0   bla wl14 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNA1   bla wl15 vdd 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-Xload0  bl wl0  lc lcn vdd 0 twiline_cell_load
-Xload1  bl wl1  lc lcn vdd 0 twiline_cell_load
-Xload2  bl wl2  lc lcn vdd 0 twiline_cell_load
-Xload3  bl wl3  lc lcn vdd 0 twiline_cell_load
-Xload4  bl wl4  lc lcn vdd 0 twiline_cell_load
-Xload5  bl wl5  lc lcn vdd 0 twiline_cell_load
-Xload6  bl wl6  lc lcn vdd 0 twiline_cell_load
-Xload7  bl wl7  lc lcn vdd 0 twiline_cell_load
-Xload8  bl wl8  lc lcn vdd 0 twiline_cell_load
-Xload9  bl wl9  lc lcn vdd 0 twiline_cell_load
+Xload0 bl wl0 lc lcn vdd 0 twiline_cell_load
+Xload1 bl wl1 lc lcn vdd 0 twiline_cell_load
+Xload2 bl wl2 lc lcn vdd 0 twiline_cell_load
+Xload3 bl wl3 lc lcn vdd 0 twiline_cell_load
+Xload4 bl wl4 lc lcn vdd 0 twiline_cell_load
+Xload5 bl wl5 lc lcn vdd 0 twiline_cell_load
+Xload6 bl wl6 lc lcn vdd 0 twiline_cell_load
+Xload7 bl wl7 lc lcn vdd 0 twiline_cell_load
+Xload8 bl wl8 lc lcn vdd 0 twiline_cell_load
+Xload9 bl wl9 lc lcn vdd 0 twiline_cell_load
 Xload10 bl wl10 lc lcn vdd 0 twiline_cell_load
 Xload11 bl wl11 lc lcn vdd 0 twiline_cell_load
 Xload12 bl wl12 lc lcn vdd 0 twiline_cell_load
 Xload13 bl wl13 lc lcn vdd 0 twiline_cell_load
+Xloada0 bla wl0 lca lcna vdd 0 twiline_cell_load
+Xloada1 bla wl1 lca lcna vdd 0 twiline_cell_load
+Xloada2 bla wl2 lca lcna vdd 0 twiline_cell_load
+Xloada3 bla wl3 lca lcna vdd 0 twiline_cell_load
+Xloada4 bla wl4 lca lcna vdd 0 twiline_cell_load
+Xloada5 bla wl5 lca lcna vdd 0 twiline_cell_load
+Xloada6 bla wl6 lca lcna vdd 0 twiline_cell_load
+Xloada7 bla wl7 lca lcna vdd 0 twiline_cell_load
+Xloada8 bla wl8 lca lcna vdd 0 twiline_cell_load
+Xloada9 bla wl9 lca lcna vdd 0 twiline_cell_load
+Xloada10 bla wl10 lca lcna vdd 0 twiline_cell_load
+Xloada11 bla wl11 lca lcna vdd 0 twiline_cell_load
+Xloada12 bla wl12 lca lcna vdd 0 twiline_cell_load
+Xloada13 bla wl13 lca lcna vdd 0 twiline_cell_load
 
-* wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
-CBL  bl  0 11.84f
-CLC  lc  0 17.60f
-CLCN lcn 0 18.56f
+* wire of 16 cells a column, per cell as in the array netlist (extracted 4 x 4 tile)
+CBL   bl   0 11.84f
+CLC   lc   0 17.60f
+CLCN  lcn  0 18.56f
+CBLA  bla  0 11.84f
+CLCA  lca  0 17.60f
+CLCNA lcna 0 18.56f
 
 * ------------------------------------------------------------------------------
 * Reduced columns
@@ -137,7 +160,6 @@ Xcol11 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol12 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol13 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
-Xcol15 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * ------------------------------------------------------------------------------
 * Measures
@@ -152,7 +174,7 @@ Xcol15 wl14 wl15 pre_n sae vref vdd 0 margin_column
 .option reltol=1e-3
 
 .control
-save v(bl) v(sae) v(out) v(xcol.xsa.outb) v(xcol.xsa.vr)
+save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr)
 tran 50p 16.2n
 
 let half = vsup / 2
@@ -175,9 +197,9 @@ meas tran bl0   find v(bl) at=$&sae0
 meas tran bl1   find v(bl) at=$&sae1
 meas tran out0  find v(out) at=5.8n
 meas tran out1  find v(out) at=15.8n
-meas tran outb0 find v(xcol.xsa.outb) at=5.8n
-meas tran outb1 find v(xcol.xsa.outb) at=15.8n
-meas tran vr1   find v(xcol.xsa.vr) at=13.45n
+meas tran outb0 find v(xpair.xsa_b.outb) at=5.8n
+meas tran outb1 find v(xpair.xsa_b.outb) at=15.8n
+meas tran vr1   find v(xpair.xsa_b.vr) at=13.45n
 
 let valid = 1
 if sae0 < 3e-9

@@ -1,27 +1,30 @@
-twiline sense amplifier offset in its own column
+twiline sense amplifier offset in its own column pair
 * ==============================================================================
 * offset.sp  sense-amplifier input offset by bisection
 * ==============================================================================
 
-.include $ROOT/cells/twiline_column.spice
+.include $ROOT/cells/twiline_column_pair.spice
 
 .csparam vsup={vdd}
 
 * ------------------------------------------------------------------------------
 * Supply and inputs
 * ------------------------------------------------------------------------------
-* BL is set through 200 kOhm, so it floats through the decision as a read
-* bitline does while the reference side is cut off by its switch. Its
-* capacitance is the column's own (cells, precharge, write driver and the wire
-* estimate), so it follows the process corner while the reference MIM follows
-* the cap corner.
+* Each bitline is set through 200 kOhm, so it floats through the decision as a
+* read bitline does while the reference side is cut off by its switch. Its
+* capacitance is the column's own (cells, precharge, write driver, the run to
+* its amplifier and the wire estimate), so it follows the process corner while
+* the reference MIM follows the cap corner. Both amplifiers of the pair are
+* searched at once: A is the upper one, B the lower one.
 VDD  vdd   0 {vdd}
 VREF vrefs 0 {vdd-0.15}
 RREF vrefs vref 1k
-VBL  bls   0 {vdd-0.15}
-RBL  bls   bl 200k
+VBLA blas  0 {vdd-0.15}
+RBLA blas  bla 200k
+VBLB blbs  0 {vdd-0.15}
+RBLB blbs  blb 200k
 
-* precharge and write driver idle, loop gates closed
+* precharge and write drivers idle, loop gates closed
 VPRE pres  0 {vdd}
 RPRE pres  pre_n 300
 VWE  wes   0 0
@@ -37,129 +40,211 @@ VSAE saes 0 pwl(0 0 0.3n 0 0.35n {vdd})
 RSAE saes sae 300
 
 * ------------------------------------------------------------------------------
-* Column
+* Column pair
 * ------------------------------------------------------------------------------
-Xcol bl lc lc_n din we lo pre_n sae vref out vdd 0 twiline_column
-XBUF outbuf out vdd 0 sg13g2_buf_1
+Xpair bla blb lca lcb lcna lcnb din din we lo pre_n sae vref outa outb vdd 0 twiline_column_pair
+XBUFA outbufa outa vdd 0 sg13g2_buf_1
+XBUFB outbufb outb vdd 0 sg13g2_buf_1
 
-Xload0  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload1  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload2  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload3  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload4  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload5  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload6  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload7  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload8  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload9  bl wl lc lc_n vdd 0 twiline_cell_load
-Xload10 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload11 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload12 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload13 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload14 bl wl lc lc_n vdd 0 twiline_cell_load
-Xload15 bl wl lc lc_n vdd 0 twiline_cell_load
+Xload_a0 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a1 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a2 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a3 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a4 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a5 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a6 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a7 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a8 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a9 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a10 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a11 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a12 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a13 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a14 bla wl lca lcna vdd 0 twiline_cell_load
+Xload_a15 bla wl lca lcna vdd 0 twiline_cell_load
 
-* wire of 16 cells, per cell as in the array netlist (extracted 4 x 4 tile)
-CWBL  bl   0 11.84f
-CWLC  lc   0 17.60f
-CWLCN lc_n 0 18.56f
+Xload_b0 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b1 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b2 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b3 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b4 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b5 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b6 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b7 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b8 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b9 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b10 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b11 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b12 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b13 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b14 blb wl lcb lcnb vdd 0 twiline_cell_load
+Xload_b15 blb wl lcb lcnb vdd 0 twiline_cell_load
+
+* wire of 16 cells a column, per cell as in the array netlist (extracted 4 x 4 tile)
+CWBLA  bla  0 11.84f
+CWLCA  lca  0 17.60f
+CWLCNA lcna 0 18.56f
+CWBLB  blb  0 11.84f
+CWLCB  lcb  0 17.60f
+CWLCNB lcnb 0 18.56f
 
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* The input is BL - VR just before sae, so the bitline's leakage through RBL
-* does not count as offset. Both ends of the range are tried first, and an
-* offset outside it prints nan rather than a range end.
+* The input is BL - VR just before sae, so the bitline's leakage through its
+* resistor does not count as offset. Both ends of the range are tried first,
+* and an offset outside it prints nan rather than a range end.
 .control
-save v(out) v(bl) v(xcol.xsa.vr)
+save v(outa) v(outb) v(bla) v(blb) v(xpair.xsa_a.vr) v(xpair.xsa_b.vr)
 let half  = vsup / 2
 let range = 0.08
 
 * Results are kept in variables, because destroy removes the vectors of a run.
 let level = vsup - 0.15 + range
-alter vbl dc = $&level
+alter vbla dc = $&level
+alter vblb dc = $&level
 tran 10p 2n
-let outv = -1
-meas tran outv find v(out) at=1.9n
-set top = 0
-if outv > half
-  set top = 1
+let outav = -1
+let outbv = -1
+meas tran outav find v(outa) at=1.9n
+meas tran outbv find v(outb) at=1.9n
+set top_a = 0
+set top_b = 0
+if outav > half
+  set top_a = 1
+end
+if outbv > half
+  set top_b = 1
 end
 destroy all
 
 let level = vsup - 0.15 - range
-alter vbl dc = $&level
+alter vbla dc = $&level
+alter vblb dc = $&level
 tran 10p 2n
-let outv = -1
-meas tran outv find v(out) at=1.9n
-set bottom = 1
-if outv > -0.5
-  if outv < half
-    set bottom = 0
+let outav = -1
+let outbv = -1
+meas tran outav find v(outa) at=1.9n
+meas tran outbv find v(outb) at=1.9n
+set bottom_a = 1
+set bottom_b = 1
+if outav > -0.5
+  if outav < half
+    set bottom_a = 0
+  end
+end
+if outbv > -0.5
+  if outbv < half
+    set bottom_b = 0
   end
 end
 destroy all
 
-* Each pass applies BL = VREF + mid and fires once. OUT high means the
-* threshold lies below mid.
+* Each pass applies BL = VREF + mid on both bitlines and fires once. OUT
+* high means the threshold lies below mid.
 set valid = 1
-if $top = 1
-  if $bottom = 0
-    let low  = -range
-    let high =  range
-    set low  = "$&low"
-    set high = "$&high"
-    set input_low  = "$&low"
-    set input_high = "$&high"
-    let step = 0
-    while step < 10
-      let mid   = ($low + $high) / 2
-      set mid   = "$&mid"
-      let level = vsup - 0.15 + mid
-      alter vbl dc = $&level
-      tran 10p 2n
-      let blv  = -1
-      let vrv  = -1
-      let outv = -1
-      meas tran blv  find v(bl) at=0.29n
-      meas tran vrv  find v(xcol.xsa.vr) at=0.29n
-      meas tran outv find v(out) at=1.9n
-      if blv < 0
-        set valid = 0
-      end
-      if vrv < 0
-        set valid = 0
-      end
-      if outv < -0.5
-        set valid = 0
-      end
-      let input = blv - vrv
-      if outv > half
-        set high = $mid
-        set input_high = "$&input"
-      else
-        set low = $mid
-        set input_low = "$&input"
-      end
-      destroy all
-      let step = step + 1
-    end
+let low  = -range
+let high =  range
+set low_a  = "$&low"
+set high_a = "$&high"
+set low_b  = "$&low"
+set high_b = "$&high"
+set input_low_a  = "$&low"
+set input_high_a = "$&high"
+set input_low_b  = "$&low"
+set input_high_b = "$&high"
+let step = 0
+while step < 10
+  let mid_a = ($low_a + $high_a) / 2
+  let mid_b = ($low_b + $high_b) / 2
+  set mid_a = "$&mid_a"
+  set mid_b = "$&mid_b"
+  let level = vsup - 0.15 + $mid_a
+  alter vbla dc = $&level
+  let level = vsup - 0.15 + $mid_b
+  alter vblb dc = $&level
+  tran 10p 2n
+  let blav  = -1
+  let blbv  = -1
+  let vrav  = -1
+  let vrbv  = -1
+  let outav = -1
+  let outbv = -1
+  meas tran blav  find v(bla) at=0.29n
+  meas tran blbv  find v(blb) at=0.29n
+  meas tran vrav  find v(xpair.xsa_a.vr) at=0.29n
+  meas tran vrbv  find v(xpair.xsa_b.vr) at=0.29n
+  meas tran outav find v(outa) at=1.9n
+  meas tran outbv find v(outb) at=1.9n
+  if blav < 0
+    set valid = 0
+  end
+  if blbv < 0
+    set valid = 0
+  end
+  if vrav < 0
+    set valid = 0
+  end
+  if vrbv < 0
+    set valid = 0
+  end
+  if outav < -0.5
+    set valid = 0
+  end
+  if outbv < -0.5
+    set valid = 0
+  end
+  let input = blav - vrav
+  if outav > half
+    set high_a = $mid_a
+    set input_high_a = "$&input"
+  else
+    set low_a = $mid_a
+    set input_low_a = "$&input"
+  end
+  let input = blbv - vrbv
+  if outbv > half
+    set high_b = $mid_b
+    set input_high_b = "$&input"
+  else
+    set low_b = $mid_b
+    set input_low_b = "$&input"
+  end
+  destroy all
+  let step = step + 1
+end
 
 * An end never crossed keeps the applied level, which differs from the
-* measured input by the leakage drop alone.
-    let offset_mv = ($input_low + $input_high) / 2 * 1000
-    if $valid = 1
+* measured input by the leakage drop alone. offset_mv is the lower amplifier
+* (column B), which has the larger bitline of the extracted pair, and
+* offset_upper_mv the upper one (column A).
+let offset_mv       = ($input_low_b + $input_high_b) / 2 * 1000
+let offset_upper_mv = ($input_low_a + $input_high_a) / 2 * 1000
+if $valid = 1
+  if $top_b = 1
+    if $bottom_b = 0
       echo "offset_mv = $&offset_mv"
     else
-      echo "Error: a measure of the offset search failed"
+      echo "Error: the offset of amplifier B lies below the search range"
+      echo "offset_mv = nan"
     end
   else
-    echo "Error: the offset lies below the search range"
+    echo "Error: the offset of amplifier B lies above the search range"
     echo "offset_mv = nan"
   end
+  if $top_a = 1
+    if $bottom_a = 0
+      echo "offset_upper_mv = $&offset_upper_mv"
+    else
+      echo "Error: the offset of amplifier A lies below the search range"
+      echo "offset_upper_mv = nan"
+    end
+  else
+    echo "Error: the offset of amplifier A lies above the search range"
+    echo "offset_upper_mv = nan"
+  end
 else
-  echo "Error: the offset lies above the search range"
-  echo "offset_mv = nan"
+  echo "Error: a measure of the offset search failed"
 end
 .endc
 .end

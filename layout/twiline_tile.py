@@ -712,12 +712,9 @@ def draw_sa(layout):
     s.rect("NWell", -0.24, well, SA_WIDTH + 0.24, height)
     s.rect("prBoundary", 0, 0, SA_WIDTH, height)
 
-    # BL from the top edge to the A gates
-    bitline = WIDTH + K0
+    # BL from the A gates up to the top tie, where the column pair takes it
     s.rect("Metal2", middle - 0.10, above - 0.145, middle + 0.10, height - 0.30)
-    s.rect("Metal2", middle - 0.10, height - 0.50, bitline + 0.10, height - 0.30)
-    s.rect("Metal2", bitline - 0.10, height - 0.50, bitline + 0.10, height)
-    s.text("Metal2", "BL", bitline, height - 0.10)
+    s.text("Metal2", "BL", middle, height - 0.50)
 
     # supplies and SAE joined on Metal4
     ground_x, supply_x = 5.00, 5.74
@@ -757,91 +754,214 @@ def draw_sa(layout):
 
     s.text("Metal1", "VDD", 0.20, top_tie)
     s.text("Metal1", "VSS", 0.20, rail)
-    return s.cell, {"height": height, "top_tie": top_tie, "ground": ground, "sae": below, "vref": vref, "out": (1.40, (drive.n[1] + load.n[0]) / 2),
-                    "supply": mx(1, vdd_track)}
+    return s.cell, {"height": height, "sae": below, "vref": vref, "ground": ground, "out": (1.40, (drive.n[1] + load.n[0]) / 2),
+                    "ground_x": ground_x, "ground_low": rail - 0.37, "ground_high": ground + 0.145,
+                    "supply_x": supply_x, "supply_low": low_tie - 0.37, "sae_high": top_channel + 0.145,
+                    "plate": (bottom - 0.60, bottom + MIM_LENGTH + 0.60)}
 
 
 # ------------------------------------------------------------------------------
-# Column periphery
+# Column pair
 # ------------------------------------------------------------------------------
-# The write driver hangs below the cells, mirrored so that its VSS rail joins
-# the rail of row 0, then the precharge and the sense amplifier, which reaches
-# one pitch to the left. The origin is the lower left corner of the cells'
-# column. VSS and VDD of the three blocks are joined on Metal4.
+# Two columns share one unit two pitches wide. Write drivers and precharge
+# devices sit side by side below their cells, then a routing channel and the
+# two amplifiers stacked, the upper one flipped in y so that both take their
+# bitline at the shared edge. Column A feeds the upper amplifier and column B
+# the lower one. The origin is the lower left corner of column A's cells.
 
-def draw_column(layout, wdrv, precharge, sa):
+# Track B keeps 0.6 um from the amplifier's VSS strap. Its mirror of track A,
+# 4.53 um, lay 0.27 um from the strap and added about 4 fF to the bitline.
+CHANNEL   = 2.40
+TAKE_IN   = 0.45
+TRACK_A   = 2.11
+TRACK_B   = 4.20
+OUT_TRACK = 0.40
+VREF_X    = 6.24
+GROUND_X  = 6.45
+
+
+def draw_pair(layout, wdrv, precharge, sa):
     (wdrv, w), (precharge, p), (sa, a) = wdrv, precharge, sa
-    s = Sketch(layout, "twiline_column", WIDTH)
+    s = Sketch(layout, "twiline_column_pair", SA_WIDTH)
+    height = a["height"]
     p_y = -w["height"] - p["height"]
-    a_y = p_y - a["height"]
-    s.cell.insert(db.DCellInstArray(wdrv.cell_index(), db.DCplxTrans(1, 0, True, 0, 0)))
-    s.cell.insert(db.DCellInstArray(precharge.cell_index(), db.DCplxTrans(0, p_y)))
-    s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(-WIDTH, a_y)))
-    s.rect("prBoundary", -WIDTH, a_y, WIDTH, 0)
+    top = p_y - CHANNEL
+    edge = top - height
+    bottom = edge - height
 
-    # VSS from the rail of row 0 to the amplifier's ground line
-    x, upper, lower = 0.83, -w["rail"], a_y + a["ground"]
-    s.up(x, upper, "Metal4")
-    s.square("Via3", x, lower, 0.19)
-    s.rect("Metal4", x - 0.10, lower - 0.145, x + 0.10, upper + 0.37)
+    def upper(y):
+        return snap(top - y)
 
-    # VDD from the write driver's tie to the amplifier's, and precharge to amplifier
-    upper, lower = -w["tie"], a_y + a["top_tie"]
-    target = a["supply"] - WIDTH
-    for x, y in ((1.895, upper), (target, lower)):
-        s.square("Via2", x, y, 0.19)
-        s.rect("Metal3", x - 0.10, y - 0.37, x + 0.10, y + 0.37)
-        s.square("Via3", x, y, 0.19)
-    s.rect("Metal4", 1.795, lower - 0.145, 1.995, upper + 0.37)
-    s.rect("Metal4", target - 0.145, lower - 0.145, 1.995, lower + 0.145)
-    s.rect("Metal1", 0, lower, WIDTH, p_y + p["rail"])
+    def lower(y):
+        return snap(bottom + y)
+
+    for x in (0, WIDTH):
+        s.cell.insert(db.DCellInstArray(wdrv.cell_index(), db.DCplxTrans(1, 0, True, x, 0)))
+        s.cell.insert(db.DCellInstArray(precharge.cell_index(), db.DCplxTrans(x, p_y)))
+    s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(1, 0, True, 0, top)))
+    s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(0, bottom)))
+    s.rect("prBoundary", 0, bottom, SA_WIDTH, 0)
+
+    # via stack with upright pads on the metals between its ends
+    def stack(x, y, lowest, highest, half=0.37):
+        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        first, last = metals.index(lowest), metals.index(highest)
+        for k in range(first, last):
+            s.square(f"Via{k + 1}", x, y, 0.19)
+            if k > first:
+                s.rect(metals[k], x - 0.10, y - half, x + 0.10, y + half)
+
+    # precharge rails and the write drivers' VDD tie
+    supply = WIDTH + 1.895
+    s.rect("Metal1", 0, p_y - 0.90, SA_WIDTH, p_y + 0.40)
+    stack(supply, p_y - 0.50, "Metal1", "Metal4")
+    for k in ("Via2", "Via3"):
+        s.square(k, supply, -w["tie"], 0.19)
+    s.rect("Metal3", supply - 0.10, -w["tie"] - 0.37, supply + 0.10, -w["tie"] + 0.37)
+    s.rect("Metal4", supply - 0.10, p_y - 0.645, supply + 0.10, -w["tie"] + 0.37)
+    s.rect("Metal4", supply - 0.10, p_y - 0.645, a["supply_x"] + 0.10, p_y - 0.355)
+    s.rect("Metal4", a["supply_x"] - 0.10, upper(a["supply_low"]), a["supply_x"] + 0.10, p_y - 0.355)
+
+    # VSS from the rail of row 0 to the upper amplifier's ground strap
+    ground = 1.895
+    s.up(ground, -w["rail"], "Metal4")
+    s.rect("Metal4", ground - 0.10, p_y - 1.345, ground + 0.10, -w["rail"] + 0.37)
+    s.rect("Metal4", ground - 0.10, p_y - 1.345, a["ground_x"] + 0.10, p_y - 1.055)
+    s.rect("Metal4", a["ground_x"] - 0.10, upper(a["ground_low"]), a["ground_x"] + 0.10, p_y - 1.055)
+
+    # amplifiers joined across the shared edge: VSS, VDD, SAE and VREF
+    for y in (upper(a["ground"]), lower(a["ground"])):
+        s.square("Via3", GROUND_X, y, 0.19)
+    s.rect("Metal4", GROUND_X - 0.10, lower(a["ground"]) - 0.145, GROUND_X + 0.10, upper(a["ground"]) + 0.145)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        s.rect(layer, a["supply_x"] - 0.10, edge - 0.20, a["supply_x"] + 0.10, edge + 0.20)
+    s.rect("Metal4", 0.30, lower(a["sae_high"]), 0.50, upper(a["sae_high"]))
+    for y in (upper(a["vref"]), lower(a["vref"])):
+        s.square("Via3", VREF_X, y, 0.19)
+        s.rect("Metal4", VREF_X - 0.10, y - 0.37, VREF_X + 0.10, y + 0.37)
+        s.square("Via4", VREF_X, y, 0.19)
+    s.rect("Metal5", VREF_X - 0.10, lower(a["vref"]) - 0.145, VREF_X + 0.10, upper(a["vref"]) + 0.145)
+
+    # Bitlines. Both leave Metal2 in the channel and run down through the
+    # upper amplifier on Metal5, under its MIM plate on Metal4, and return to
+    # Metal2 at the shared edge. The shorter run goes on past its turn, so
+    # that both bitlines carry the same length of each metal, because about
+    # 1 fF moves the amplifier's mean offset by 7 mV.
+    channel = p_y - 1.95
+    hop = (upper(a["plate"][1] + 0.40), upper(a["plate"][0] - 0.40))
+    turns = [[K0, TRACK_A, edge + TAKE_IN], [WIDTH + K0, TRACK_B, edge - TAKE_IN]]
+    lengths = [abs(track - column) + channel - turn + abs(track - WIDTH) for column, track, turn in turns]
+    for run, length in zip(turns, lengths):
+        run.append(run[2] - (max(lengths) - length))
+    for column, track, turn, end in turns:
+        s.rect("Metal2", column - 0.10, channel - 0.145, column + 0.10, p_y)
+        stack(column, channel, "Metal2", "Metal5")
+        s.rect("Metal5", min(column, track) - 0.145, channel - 0.145, max(column, track) + 0.145,
+               channel + 0.145)
+        s.rect("Metal5", track - 0.10, hop[1] - 0.145, track + 0.10, channel + 0.145)
+        s.rect("Metal4", track - 0.10, hop[0] - 0.145, track + 0.10, hop[1] + 0.145)
+        for y in hop:
+            s.square("Via4", track, y, 0.19)
+        s.rect("Metal5", track - 0.10, end - 0.145, track + 0.10, hop[0] + 0.145)
+        stack(WIDTH, turn, "Metal2", "Metal5", half=0.22)
+        for layer in ("Metal3", "Metal4"):
+            s.rect(layer, WIDTH - 0.17, turn - 0.22, WIDTH + 0.17, turn + 0.22)
+        s.rect("Metal5", min(WIDTH, track) - 0.145, turn - 0.145, max(WIDTH, track) + 0.145,
+               turn + 0.145)
+
+    # outputs down to the bottom edge, A on Metal5 beside the lower MIM, B on Metal4
+    # The OUT line is 0.2 um wide, too narrow to enclose Via1, so each via
+    # sits on a Metal1 pad.
+    out_x, out_y = a["out"]
+    for y in (upper(out_y), lower(out_y)):
+        s.square("Metal1", out_x, y, 0.29)
+    y = upper(out_y)
+    stack(out_x, y, "Metal1", "Metal5")
+    s.rect("Metal5", OUT_TRACK - 0.10, y - 0.145, out_x + 0.145, y + 0.145)
+    s.rect("Metal5", OUT_TRACK - 0.10, bottom, OUT_TRACK + 0.10, y + 0.145)
+    y = lower(out_y)
+    stack(out_x, y, "Metal1", "Metal4")
+    s.rect("Metal4", out_x - 0.10, bottom, out_x + 0.10, y + 0.37)
 
     # ports
-    s.text("Metal2", "BL", K0, -0.40)
-    s.text("Metal2", "LC", GB, -0.40)
-    s.text("Metal2", "LC_N", K3, -0.40)
-    s.text("Metal3", "DIN", 1.30, -w["din"])
-    s.text("Metal3", "WE", 1.00, -w["we"])
-    s.text("Metal3", "LO", 1.00, -w["lo"])
-    s.text("Metal3", "PRE_N", 1.00, p_y + p["pre_n"])
-    s.text("Metal3", "SAE", 1.00, a_y + a["sae"])
-    s.text("Metal3", "VREF", 1.00, a_y + a["vref"])
-    s.text("Metal1", "OUT", a["out"][0] - WIDTH, a_y + a["out"][1])
-    s.text("Metal1", "VDD", 1.00, upper)
-    s.text("Metal1", "VSS", 1.00, -w["rail"])
-    return s.cell, {"top_tie": upper, "bottom": a_y, "din": -w["din"], "we": -w["we"], "lo": -w["lo"],
-                    "pre_n": p_y + p["pre_n"], "sae": a_y + a["sae"], "vref": a_y + a["vref"],
-                    "out": (a["out"][0] - WIDTH, a_y + a["out"][1])}
+    marks = {"din": -w["din"], "we": -w["we"], "lo": -w["lo"], "pre_n": p_y + p["pre_n"],
+             "sae": lower(a["sae"]), "vref": lower(a["vref"]), "tie": -w["tie"],
+             "rail": -w["rail"], "bottom": bottom}
+    for side, x in (("A", 0), ("B", WIDTH)):
+        s.text("Metal2", f"BL_{side}", x + K0, -0.40)
+        s.text("Metal2", f"LC_{side}", x + GB, -0.40)
+        s.text("Metal2", f"LC_N_{side}", x + K3, -0.40)
+        s.text("Metal3", f"DIN_{side}", x + 1.30, marks["din"])
+    s.text("Metal5", "OUT_A", OUT_TRACK, bottom + 0.20)
+    s.text("Metal4", "OUT_B", out_x, bottom + 0.20)
+    for name in ("we", "lo", "pre_n", "sae", "vref"):
+        s.text("Metal3", name.upper(), 1.00, marks[name])
+    s.text("Metal1", "VDD", 1.00, marks["tie"])
+    s.text("Metal1", "VSS", 1.00, marks["rail"])
+    return s.cell, marks
+
+
+def pair_labels(cell, layout, x, marks, first):
+    for side, offset in (("A", 0), ("B", WIDTH)):
+        number = first + (side == "B")
+        label(cell, layout, "Metal3", f"DIN{number}", x + offset + 1.30, marks["din"])
+    label(cell, layout, "Metal5", f"OUT{first}", x + OUT_TRACK, marks["bottom"] + 0.20)
+    label(cell, layout, "Metal4", f"OUT{first + 1}", x + 1.40, marks["bottom"] + 0.20)
+
+
+# ------------------------------------------------------------------------------
+# Periphery row
+# ------------------------------------------------------------------------------
+# Eight pairs abutted, the periphery of all 16 columns, drawn to show that the
+# units abut cleanly. Lines and rails join across the units.
+
+def draw_periphery_row(layout, pair):
+    pair, marks = pair
+    row = layout.create_cell("twiline_periphery_row")
+    units = 8
+    for unit in range(units):
+        row.insert(db.DCellInstArray(pair.cell_index(), db.DTrans(unit * SA_WIDTH, 0)))
+    box(row, layout, "prBoundary", 0, marks["bottom"], units * SA_WIDTH, 0)
+    for unit in range(units):
+        x = unit * SA_WIDTH
+        pair_labels(row, layout, x, marks, 2 * unit)
+        for offset, number in ((0, 2 * unit), (WIDTH, 2 * unit + 1)):
+            label(row, layout, "Metal2", f"BL{number}", x + offset + K0, -0.40)
+            label(row, layout, "Metal2", f"LC{number}", x + offset + GB, -0.40)
+            label(row, layout, "Metal2", f"LC_N{number}", x + offset + K3, -0.40)
+    for name in ("we", "lo", "pre_n", "sae", "vref"):
+        label(row, layout, "Metal3", name.upper(), 1.00, marks[name])
+    label(row, layout, "Metal1", "VDD", 1.00, marks["tie"])
+    label(row, layout, "Metal1", "VSS", 1.00, marks["rail"])
+    return row
 
 
 # ------------------------------------------------------------------------------
 # Full tile
 # ------------------------------------------------------------------------------
-# The cells with the last column's periphery below them. The periphery's VSS
+# The cells with the pair of columns 14 and 15 below them. The pair's VSS
 # reaches the strap through the rail of row 0, its VDD through the write
-# driver's tie and an extension of the VDD strap.
+# drivers' tie and an extension of the VDD strap.
 
-def draw_full_tile(layout, cells, column):
-    column, marks = column
+def draw_full_tile(layout, cells, pair):
+    pair, marks = pair
     tile = layout.create_cell("twiline_tile")
-    x = (COLUMNS - 1) * WIDTH
+    x = (COLUMNS - 2) * WIDTH
     right = COLUMNS * WIDTH
     top = ROWS * HEIGHT
     bottom = marks["bottom"]
     tile.insert(db.DCellInstArray(cells.cell_index(), db.DTrans(0, 0)))
-    tile.insert(db.DCellInstArray(column.cell_index(), db.DTrans(x, 0)))
+    tile.insert(db.DCellInstArray(pair.cell_index(), db.DTrans(x, 0)))
     box(tile, layout, "prBoundary", -0.75, bottom, right + 0.75, top)
 
-    # VDD strap down to the write driver's tie
-    y = marks["top_tie"]
+    # VDD strap down to the write drivers' tie
+    y = marks["tie"]
     box(tile, layout, "Metal1", right, y - 0.15, right + 0.75, y + 0.15)
     square(tile, layout, "Via1", right + 0.375, y, 0.19)
     box(tile, layout, "Metal2", right + 0.20, y - 0.15, right + 0.55, 0)
 
     cell_labels(tile, layout)
-    number = FIRST_COLUMN + COLUMNS - 1
-    label(tile, layout, "Metal3", f"DIN{number}", x + 1.30, marks["din"])
-    label(tile, layout, "Metal1", f"OUT{number}", x + marks["out"][0], marks["out"][1])
+    pair_labels(tile, layout, x, marks, FIRST_COLUMN + COLUMNS - 2)
     for name in ("we", "lo", "pre_n", "sae", "vref"):
         label(tile, layout, "Metal3", name.upper(), x + 1.00, marks[name])
     label(tile, layout, "Metal2", "VDD", right + 0.375, top / 2)
@@ -885,10 +1005,11 @@ def main():
     precharge = draw_precharge(layout)
     wdrv = draw_wdrv(layout)
     sa = draw_sa(layout)
-    column = draw_column(layout, wdrv, precharge, sa)
-    tile = draw_full_tile(layout, cells, column)
+    pair = draw_pair(layout, wdrv, precharge, sa)
+    row = draw_periphery_row(layout, pair)
+    tile = draw_full_tile(layout, cells, pair)
 
-    for top in (cell, cells, precharge[0], wdrv[0], sa[0], column[0], tile):
+    for top in (cell, cells, precharge[0], wdrv[0], sa[0], pair[0], row, tile):
         path = folder / f"{top.name}.gds"
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())

@@ -2,8 +2,9 @@
 # ==============================================================================
 # gen_array.py  types out the tile, array and macro netlists
 # ==============================================================================
-"""Write cells/twiline_tile.spice, cells/twiline_array.spice and
-cells/twiline_macro.spice. The three files are generated; edit this script."""
+"""Write cells/twiline_tile.spice, cells/twiline_array.spice,
+cells/twiline_macro.spice and cells/twiline_periphery_row.spice. The files are
+generated; edit this script."""
 
 import argparse
 import pathlib
@@ -14,6 +15,7 @@ TILE_ROWS = range(0, 4)
 TILE_COLUMNS = range(12, 16)
 CRITICAL_ROW = 15
 CRITICAL_COLUMN = 15
+TILE_PAIR = 14
 
 # Wire of the cells outside the tile (fF a cell), from the extracted 4 x 4
 # tile of cells (signoff extract signoff/tile.toml twiline_tile_cells, BL13 to
@@ -51,24 +53,29 @@ def cell_line(row, column, every_cell=False):
     return f"Xload_{row}_{column} {ports} VDD VSS twiline_cell_load"
 
 
+def pair_line(first, din, controls):
+    a, b = first, first + 1
+    return (f"Xpair_{a} BL{a} BL{b} LC{a} LC{b} LC_N{a} LC_N{b} {din.format(a)} {din.format(b)} "
+            f"{controls} VREF OUT{a} OUT{b} VDD VSS twiline_column_pair")
+
+
 def tile():
     columns = list(TILE_COLUMNS)
     wordlines = " ".join(f"WL{r}" for r in TILE_ROWS)
     bitlines = " ".join(f"BL{c}" for c in columns)
     gates = " ".join(f"LC{c}" for c in columns) + " " + " ".join(f"LC_N{c}" for c in columns)
-    lines = header("twiline_tile", "4 x 4 cells with column 15 periphery")
+    lines = header("twiline_tile", "4 x 4 cells with the periphery of columns 14 and 15")
     lines.append(f".subckt twiline_tile {wordlines} {bitlines} {gates}")
-    lines.append(f"+ DIN{CRITICAL_COLUMN} WE LO PRE_N SAE VREF OUT{CRITICAL_COLUMN} VDD VSS")
+    lines.append(f"+ DIN{TILE_PAIR} DIN{TILE_PAIR + 1} WE LO PRE_N SAE VREF OUT{TILE_PAIR} "
+                 f"OUT{TILE_PAIR + 1} VDD VSS")
     lines.append("")
     lines.append("* cells, rows 0 to 3, columns 12 to 15")
     for row in TILE_ROWS:
         for column in columns:
             lines.append(cell_line(row, column))
     lines.append("")
-    lines.append("* column 15 periphery")
-    c = CRITICAL_COLUMN
-    lines.append(f"Xcolumn_{c} BL{c} LC{c} LC_N{c} DIN{c} WE LO PRE_N SAE VREF OUT{c} "
-                 "VDD VSS twiline_column")
+    lines.append("* periphery of columns 14 and 15")
+    lines.append(pair_line(TILE_PAIR, "DIN{}", "WE LO PRE_N SAE"))
     lines.append(".ends twiline_tile")
     return lines
 
@@ -120,7 +127,7 @@ def macro(name="twiline_macro", array_name="twiline_array"):
     lines = header(name, text)
     lines.append(f".include {array_name}.spice")
     lines.append(".include twiline_tile.spice")
-    lines.append(".include twiline_column.spice")
+    lines.append(".include twiline_column_pair.spice")
     lines.append("")
     lines.append(f".subckt {name} A0 A1 A2 A3 WLEN WE LO PRE_N SAE")
     lines.append(f"+ {din}")
@@ -153,20 +160,31 @@ def macro(name="twiline_macro", array_name="twiline_array"):
     lines.append("")
     lines.append("* tile")
     tile_columns = list(TILE_COLUMNS)
-    c = CRITICAL_COLUMN
     lines.append("Xtile " + " ".join(f"WL{r}" for r in TILE_ROWS))
     lines.append("+ " + " ".join(f"BL{k}" for k in tile_columns))
     lines.append("+ " + " ".join(f"LC{k}" for k in tile_columns) + " "
                  + " ".join(f"LC_N{k}" for k in tile_columns))
-    lines.append(f"+ DIN{c}_LINE {controls} VREF OUT{c} VDD VSS twiline_tile")
+    lines.append(f"+ DIN{TILE_PAIR}_LINE DIN{TILE_PAIR + 1}_LINE {controls} VREF OUT{TILE_PAIR} "
+                 f"OUT{TILE_PAIR + 1} VDD VSS twiline_tile")
     lines.append("")
-    lines.append("* column periphery, column 15 lives in the tile")
-    for k in range(COLUMNS):
-        if k == CRITICAL_COLUMN:
-            continue
-        lines.append(f"Xcolumn_{k} BL{k} LC{k} LC_N{k} DIN{k}_LINE {controls} VREF OUT{k} "
-                     "VDD VSS twiline_column")
+    lines.append("* column periphery in pairs, columns 14 and 15 live in the tile")
+    for first in range(0, COLUMNS, 2):
+        if first != TILE_PAIR:
+            lines.append(pair_line(first, "DIN{}_LINE", controls))
     lines.append(f".ends {name}")
+    return lines
+
+
+def periphery_row():
+    lines = header("twiline_periphery_row", "periphery of 16 columns, eight abutted pairs")
+    lines.append(".subckt twiline_periphery_row")
+    for net in ("BL", "LC", "LC_N", "DIN", "OUT"):
+        lines.append("+ " + " ".join(f"{net}{c}" for c in range(COLUMNS)))
+    lines.append("+ WE LO PRE_N SAE VREF VDD VSS")
+    lines.append("")
+    for first in range(0, COLUMNS, 2):
+        lines.append(pair_line(first, "DIN{}", "WE LO PRE_N SAE"))
+    lines.append(".ends twiline_periphery_row")
     return lines
 
 
@@ -181,7 +199,8 @@ def main():
              ("twiline_array", array()),
              ("twiline_macro", macro()),
              ("twiline_array_hold", array("twiline_array_hold", every_cell=True)),
-             ("twiline_macro_hold", macro("twiline_macro_hold", "twiline_array_hold")))
+             ("twiline_macro_hold", macro("twiline_macro_hold", "twiline_array_hold")),
+             ("twiline_periphery_row", periphery_row()))
     for name, lines in files:
         (out / f"{name}.spice").write_text("\n".join(lines) + "\n")
     count = sum(is_transistor(r, c) for r in range(ROWS) for c in range(COLUMNS))

@@ -16,9 +16,9 @@ in four cycles of a 400 MHz clock.
    A[3:0]  WLEN  WE                DIN[15:0]  WE  LO  PRE_N  SAE      VREF
      |      |     |                    |       |   |    |     |         |
   +--v------v-----v--------+   +-------v-------v---v----v-----v---------v---+
-  | twiline_rowdec         |   | 16 x twiline_column                        |
+  | twiline_rowdec         |   | 8 x twiline_column_pair                    |
   |  NAND3/NAND2 predecode |   |  precharge, write driver, StrongARM SA     |
-  |  NOR2, drivers on      |   |  column 15 sits in twiline_tile            |
+  |  NOR2, drivers on      |   |  columns 14 and 15 sit in twiline_tile     |
   |  twiline_wlboost rail  |   +------^------------------------------|------+
   +----------|-------------+          | BL, LC, LC_N [15:0]          | OUT[15:0]
              | WL[15:0]    +----------+-------------------+          v
@@ -61,15 +61,17 @@ Every sign-off run prints the whole list of rows, with the stretch rows, and
 the items still open are kept in signoff/pending. The drawn blocks have a
 configuration of their own, signoff/tile.toml, which holds DRC, LVS and a
 short bench on each drawn block alone. The areas are signoff's bounding boxes
-from that run.
+from a run of it on the column-pair layout, which replaced the single column
+of revision d9ec214.
 
 | block | area (um2) |
 |---|---|
 | twiline_cell (3.32 x 3.75 um pitch) | 15.3 |
 | twiline_tile_cells (4 x 4 cells) | 222.6 |
 | twiline_sa | 257.3 |
-| twiline_column | 388.5 |
-| twiline_tile (4 x 4 cells and column 15) | 1025.4 |
+| twiline_column_pair (two columns) | 662.9 |
+| twiline_periphery_row (eight pairs abutted) | 4990.2 |
+| twiline_tile (4 x 4 cells, columns 14 and 15) | 1595.1 |
 
 ## 3 Use
 
@@ -91,7 +93,7 @@ once):
 
     make fit TEMP=125 JOBS=4
 
-`make tile` draws the cell, the column periphery and the tiles into
+`make tile` draws the cell, the column pair, the periphery row and the tiles into
 build/layout, `make tile-image` redraws doc/twiline_tile.png, and `make rules`
 measures LU.b and the wide-metal spacing rules on the drawn tiles.
 
