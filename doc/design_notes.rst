@@ -1003,10 +1003,10 @@ left. The former column is the single column before the pair was drawn.
    * - VR, upper and lower amplifier
      - 4.7
      - 4.85 and 4.73
-     - 4.85 and 4.73
+     - 4.91 and 4.79
 
-The run through the upper amplifier adds about 3.8 fF to each bitline, and
-BL_A and BL_B couple by 1.25 fF. Column B also sees the VSS track of column
+The run through the upper amplifier adds about 4 fF to each bitline, 1.25 fF
+of it between BL_A and BL_B. Column B also sees the VSS track of column
 A's write driver, 0.25 um from its bitline along the driver, which adds about
 2.4 fF. In the row every column but column 0 sees the same track of its left
 neighbour, so the two bitlines of a unit differ by 0.6 fF there, while the
@@ -1047,6 +1047,13 @@ Read access at ss, 1.08 V, -40 C is 2.74 ns against 2.73 ns with the former
 column and the 4.5 ns row, and BL15 carries 957 mV of signal at sae (access
 bench, nominal, extracted tile, column pairs and cell, ``signoff sim
 signoff/twiline.toml access --corner ss --at vdd=1.08 --at temp=-40``).
+
+The margin bench now puts its full column on the lower amplifier of a column
+pair, whose upper amplifier reads through access devices as the 14 reduced
+columns do. At ff every read of the lower amplifier was correct over 40
+samples, with a read-0 signal of at least 1316 mV (mean - 3 sigma) (margin
+bench, default seeds, extracted column pair, ``signoff sim
+signoff/twiline.toml margin --corner ff``). ss and fs were not run.
 
 Two track placements were extracted and dropped. Metal4 tracks at 2.81 and
 3.83 um coupled BL_A and BL_B by 2.4 fF. Metal4 tracks at 2.11 and 4.53 um

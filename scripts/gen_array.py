@@ -64,7 +64,7 @@ def tile():
     wordlines = " ".join(f"WL{r}" for r in TILE_ROWS)
     bitlines = " ".join(f"BL{c}" for c in columns)
     gates = " ".join(f"LC{c}" for c in columns) + " " + " ".join(f"LC_N{c}" for c in columns)
-    lines = header("twiline_tile", "4 x 4 cells with the periphery of columns 14 and 15")
+    lines = header("twiline_tile", "4 x 4 cells with one column pair")
     lines.append(f".subckt twiline_tile {wordlines} {bitlines} {gates}")
     lines.append(f"+ DIN{TILE_PAIR} DIN{TILE_PAIR + 1} WE LO PRE_N SAE VREF OUT{TILE_PAIR} "
                  f"OUT{TILE_PAIR + 1} VDD VSS")
