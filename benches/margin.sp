@@ -78,8 +78,9 @@ CWL15 wl15 0 12.96f
 * Column B, on the lower amplifier, is the full column. Row 14 stores 0 and
 * row 15 stores 1, both as 7T cells. The other 14 cells store 0, so together
 * with row 14 they leak against the read of 1. Column A, on the upper
-* amplifier, reads the same data through access devices as a reduced column
-* does, with its own cell loads and wire.
+* amplifier, reads through access devices as a reduced column does, with its
+* own cell loads and wire. It holds the opposite data, so its falling bitline
+* pulls BL down through the coupling of the pair during the read of 1.
 
 Xpair  bla bl lca lc lcna lcn din din we lo pre_n sae vref outa out vdd 0 twiline_column_pair
 Xbuf   outbuf out vdd 0 sg13g2_buf_1
@@ -87,8 +88,8 @@ Xbufa  outbufa outa vdd 0 sg13g2_buf_1
 Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
 .ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
-XNA0   bla wl14 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNA1   bla wl15 vdd 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNA0   bla wl14 vdd 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNA1   bla wl15 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 Xload0  bl wl0 0 twiline_cell_access
 Xload1  bl wl1 0 twiline_cell_access

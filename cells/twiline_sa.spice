@@ -11,10 +11,11 @@
 * kickback of the latch moves both inputs alike and the 16 amplifiers do not
 * load the shared VREF line when they fire.
 XRREF VREF VF VSS rppd w=0.5u l=38u
-* 3.44 um square, about 18.3 fF, puts the mean offset near -1 mV at tt in the
-* column. It follows the cap corner while the bitline follows the process, so
-* the mean runs from +6 mV at ss to -12 mV at ff.
-XCREF VR VSS cap_cmim w=3.80u l=3.80u
+* Sized from the extracted bitline of the lower amplifier in the column pair,
+* which has the same neighbours as in the array. 3.80 x 4.64 um puts its mean
+* offset near -1 mV at tt. It follows the cap corner while the bitline follows
+* the process, so the mean runs from +10 mV at ss to -12 mV at ff.
+XCREF VR VSS cap_cmim w=3.80u l=4.64u
 
 * The switch opens while sae is high, so VR floats through the decision as the
 * bitline does and reset hands the kick charge back to VR. A VR that recovered

@@ -1091,13 +1091,76 @@ amplifiers of the pair at once, each with its own 16 load cells and wire.
      - -37.9
      - 4.63
 
-The mean moves by -16 and -25 mV, about 4 mV a fF of added bitline, and misses
-the sa_offset_mean row (-15 to 15 mV, stretch) at ff. The sigma stays below
-the 6 mV row. The reference MIM was sized against the former column
-(section 4.12) and is left as drawn. Centring the mean again needs a larger
-MIM, sized against the bitline of a column in the row. A read of 0 on one
-column of a pair moves the other bitline through the 1.25 fF between them,
-which no bench has measured yet.
+The mean moved by -16 and -25 mV, about 4 mV a fF of added bitline, and
+missed the sa_offset_mean row (-15 to 15 mV, stretch) at ff with the 3.80 um
+square MIM, which had been sized against the former column (section 4.12).
+The MIM was then sized again against the lower amplifier, whose bitline has
+the same neighbours as a column in the row. The table gives the nominal offset
+of the pair for four MIM sizes, from scratch copies of the offset deck with
+the MIM's width and length changed in the extracted netlist and the mismatch
+models left out (lower and upper amplifier, mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM (um, square)
+     - tt
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 125 C
+   * - 3.80
+     - -29.1 / -19.7
+     - -18.4 / -9.1
+     - -37.6 / -30.2
+   * - 4.00
+     - -14.1 / -5.3
+     - -3.4 / 5.9
+     - -24.0 / -16.6
+   * - 4.20
+     - -0.9 / 8.4
+     - 10.3 / 19.7
+     - -11.7 / -4.3
+   * - 4.40
+     - 12.2 / 20.9
+     - 23.4 / 32.8
+     - 0.0 / 7.4
+
+The MIM is drawn as a 3.80 by 4.64 um rectangle, the area of a 4.20 um
+square, so that the Metal5 tracks beside its plate keep their places. The
+pair, the row and the tile stay clean in DRC and LVS (``signoff run
+signoff/tile.toml``). The table gives the offset at ff on the redrawn pair
+(offset bench, 40 samples, extracted pair, ``signoff sim
+signoff/twiline.toml offset --corner ff``, with ``--seed 2`` for the second
+set).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - Mean, default seeds (mV)
+     - Sigma, default seeds (mV)
+     - Mean, seed 2 (mV)
+     - Sigma, seed 2 (mV)
+   * - Lower, column B (sign-off row)
+     - -12.1
+     - 4.71
+     - -12.7
+     - 5.04
+   * - Upper, column A (printed)
+     - -3.4
+     - 4.44
+     - -5.5
+     - 5.59
+
+The lower amplifier keeps the 15 % margin to the 6 mV row on both sets. The
+upper amplifier is the same circuit mirrored, and its 5.59 mV on seed 2 lies
+within the scatter of a 40-sample sigma. In the bench it lacks the
+neighbour's track that it has in the row, so its mean sits about 9 mV above
+the lower amplifier's.
+
+A read of 0 on one column of a pair pulls the other bitline down through the
+1.25 fF between them. The margin bench now gives column A the opposite data
+of column B, so the read of 1 on the lower amplifier is judged with the
+neighbour's bitline falling beside it.
 
 Read access at ss, 1.08 V, -40 C is 2.74 ns against 2.73 ns with the former
 column and the 4.5 ns row, and BL15 carries 957 mV of signal at sae (access
