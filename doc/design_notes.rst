@@ -711,7 +711,9 @@ with KLU as the solver (97 s with KLU alone). KLU took the margin bench from
 The write-1 and boost decks printed every 5 ps, which also set their largest
 step. A 25 ps step moved the write-1 margin by 0.3 mV (ss, -40 C, sample 1)
 and halved the run, and a 20 ps step moved the boost levels by 2 mV or less
-(ss, 1.08 V, -40 C) at a third of the run.
+(ss, 1.08 V, -40 C) at a third of the run. The offset search stops after
+eight halvings in place of ten, which leaves its result within 0.31 mV of
+the threshold and saves two of its twelve transients.
 
 The mismatch draws follow the order of the devices in the netlist, so a run
 with fewer load devices gives each cell and SA another draw. The write-1
