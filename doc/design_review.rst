@@ -187,7 +187,9 @@ that covers it. No limit of the specification was eased.
      - The SA is measured in its own column with 16 load cells, precharge,
        write driver and wire, and the mean is printed beside the sigma. The
        reference MIM was sized again from the extracted column (design notes
-       4.12). Sigma stays under 5.1 mV on two seed sets.
+       4.12), and once more from the lower amplifier of the extracted column
+       pair (design notes 7.8). At ff the sigma is 4.71 mV with the default
+       seeds and 5.04 mV with seed 2.
      - rows sa_offset and sa_offset_mean (stretch) at every corner.
    * - T5
      - The SNM reader gave 0.00 for a truncated sweep or a garbled first row,
