@@ -174,7 +174,7 @@ Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * reltol is relaxed for this deck alone to halve the run time. Against 1e-4
 * it moved the reference residual by 0.1 mV at ss and ff, nominal.
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 .control
 save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr)

@@ -94,54 +94,13 @@ CWLCNB lcnb 0 18.56f
 * Search
 * ------------------------------------------------------------------------------
 * The input is BL - VR just before sae, so the bitline's leakage through its
-* resistor does not count as offset. Both ends of the range are tried first,
-* and an offset outside it prints nan rather than a range end.
+* resistor does not count as offset.
 .control
 save v(outa) v(outb) v(bla) v(blb) v(xpair.xsa_a.vr) v(xpair.xsa_b.vr)
 let half  = vsup / 2
 let range = 0.08
 
 * Results are kept in variables, because destroy removes the vectors of a run.
-let level = vsup - 0.15 + range
-alter vbla dc = $&level
-alter vblb dc = $&level
-tran 10p 2n
-let outav = -1
-let outbv = -1
-meas tran outav find v(outa) at=1.9n
-meas tran outbv find v(outb) at=1.9n
-set top_a = 0
-set top_b = 0
-if outav > half
-  set top_a = 1
-end
-if outbv > half
-  set top_b = 1
-end
-destroy all
-
-let level = vsup - 0.15 - range
-alter vbla dc = $&level
-alter vblb dc = $&level
-tran 10p 2n
-let outav = -1
-let outbv = -1
-meas tran outav find v(outa) at=1.9n
-meas tran outbv find v(outb) at=1.9n
-set bottom_a = 1
-set bottom_b = 1
-if outav > -0.5
-  if outav < half
-    set bottom_a = 0
-  end
-end
-if outbv > -0.5
-  if outbv < half
-    set bottom_b = 0
-  end
-end
-destroy all
-
 * Each pass applies BL = VREF + mid on both bitlines and fires once. OUT
 * high means the threshold lies below mid. Eight halvings leave 0.63 mV
 * between the ends, so their midpoint is within 0.31 mV of the threshold.
@@ -156,6 +115,10 @@ set input_low_a  = "$&low"
 set input_high_a = "$&high"
 set input_low_b  = "$&low"
 set input_high_b = "$&high"
+set seen_high_a = 0
+set seen_low_a  = 0
+set seen_high_b = 0
+set seen_low_b  = 0
 let step = 0
 while step < 8
   let mid_a = ($low_a + $high_a) / 2
@@ -201,20 +164,91 @@ while step < 8
   if outav > half
     set high_a = $mid_a
     set input_high_a = "$&input"
+    set seen_high_a = 1
   else
     set low_a = $mid_a
     set input_low_a = "$&input"
+    set seen_low_a = 1
   end
   let input = blbv - vrbv
   if outbv > half
     set high_b = $mid_b
     set input_high_b = "$&input"
+    set seen_high_b = 1
   else
     set low_b = $mid_b
     set input_low_b = "$&input"
+    set seen_low_b = 1
   end
   destroy all
   let step = step + 1
+end
+
+* An end that the search never crossed is fired once, so that an offset
+* outside the range prints nan rather than the end. Both amplifiers share
+* the run, each at its own end.
+set top_a    = 1
+set bottom_a = 0
+set top_b    = 1
+set bottom_b = 0
+set check_a  = 0
+set check_b  = 0
+let level_a  = vsup - 0.15
+let level_b  = vsup - 0.15
+if $seen_high_a = 0
+  set check_a = 1
+  let level_a = vsup - 0.15 + range
+end
+if $seen_low_a = 0
+  set check_a = 2
+  let level_a = vsup - 0.15 - range
+end
+if $seen_high_b = 0
+  set check_b = 1
+  let level_b = vsup - 0.15 + range
+end
+if $seen_low_b = 0
+  set check_b = 2
+  let level_b = vsup - 0.15 - range
+end
+let checks = $check_a + $check_b
+if checks > 0
+  alter vbla dc = $&level_a
+  alter vblb dc = $&level_b
+  tran 10p 2n
+  let outav = -1
+  let outbv = -1
+  meas tran outav find v(outa) at=1.9n
+  meas tran outbv find v(outb) at=1.9n
+  if $check_a = 1
+    set top_a = 0
+    if outav > half
+      set top_a = 1
+    end
+  end
+  if $check_a = 2
+    set bottom_a = 1
+    if outav > -0.5
+      if outav < half
+        set bottom_a = 0
+      end
+    end
+  end
+  if $check_b = 1
+    set top_b = 0
+    if outbv > half
+      set top_b = 1
+    end
+  end
+  if $check_b = 2
+    set bottom_b = 1
+    if outbv > -0.5
+      if outbv < half
+        set bottom_b = 0
+      end
+    end
+  end
+  destroy all
 end
 
 * An end never crossed keeps the applied level, which differs from the

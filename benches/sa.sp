@@ -15,12 +15,15 @@ VDD vdd    0 {vdd}
 VSA vdd_sa 0 {vdd}
 
 * BL is held through 1 MOhm, so it floats through the decision like a read
-* bitline and takes the kick as the floating reference does.
+* bitline and takes the kick as the floating reference does. CBL is the
+* bitline of column B in the extracted column pair at tt, outside the SA:
+* 54.7 fF at its BL in an AC run of the offset deck's pair, less the 23.2 fF
+* that the extracted SA puts there itself.
 VREF vrefs 0 {vdd-0.114}
 RREF vrefs vref 1k
 VBL  bls   0 {vdd-0.05}
 RBL  bls   bl 1meg
-CBL  bl    0 19.4f
+CBL  bl    0 31.5f
 
 * sae at 3.5 ns and reset at 8.5 ns, edge 2 and edge 4 of an access, through
 * 300 Ohm with 50 ps edges

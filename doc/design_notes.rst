@@ -715,6 +715,21 @@ and halved the run, and a 20 ps step moved the boost levels by 2 mV or less
 eight halvings in place of ten, which leaves its result within 0.31 mV of
 the threshold and saves two of its twelve transients.
 
+With these changes and the column pair, the whole ``.ci/run`` of revision
+88c7ea7 took 33 min of wall time and 254 CPU-minutes, still over the budget.
+The pattern took 88 minutes of one core over its five corners, the margin
+bench 47, the offset bench 41 and write-1 22. Three more changes followed.
+The pattern deck uses trapezoidal integration, which took a 60 ns part at tt
+from 94 to 75 s (a looser reltol of 2e-3 gave 82 s and was not taken). The
+margin deck had lost its KLU option in the merge of the column pair and has
+it again. The offset search no longer fires both ends of its range before it
+starts. It fires an end only when the search never crossed it, so that an
+offset outside the range still prints nan, and it gave the same offsets as
+before on two samples at ff and nan on copies with a 5 mV range. Trapezoidal
+integration, a 20 ps step and KLU in the offset deck, and trapezoidal
+integration in the margin and write-1 decks, saved 10 % or less each and were
+not taken.
+
 The mismatch draws follow the order of the devices in the netlist, so a run
 with fewer load devices gives each cell and SA another draw. The write-1
 spread at ss, -40 C went from 23.75 to 25.28 mV (limit 30 mV) and the 3 sigma
@@ -1163,6 +1178,17 @@ A read of 0 on one column of a pair pulls the other bitline down through the
 1.25 fF between them. The margin bench now gives column A the opposite data
 of column B, so the read of 1 on the lower amplifier is judged with the
 neighbour's bitline falling beside it.
+
+The sa bench loaded the SA with a fixed 19.4 fF bitline, the typical
+bitline of the first schematic. Against the larger MIM its read of 1 with the
+smallest budgeted signal at ss, 1.08 V, -40 C resolved to 0 and the bench
+gave no figure (CI run of revision 88c7ea7). An AC run of a copy of the
+offset deck at tt puts 54.7 fF on BL of column B in the extracted pair, of
+which the extracted SA itself puts 23.2 fF (AC run of a copy of the sa deck),
+so the bench now loads BL with 31.5 fF. The SA then resolves in 0.416 ns at
+ss, 1.08 V, -40 C against 0.506 ns before and the 0.3 ns row, and takes
+151.6 fJ a decision at tt (sa bench, extracted SA, ``signoff sim
+signoff/twiline.toml sa``).
 
 Read access at ss, 1.08 V, -40 C is 2.74 ns against 2.73 ns with the former
 column and the 4.5 ns row, and BL15 carries 957 mV of signal at sae (access
