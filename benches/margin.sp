@@ -136,9 +136,9 @@ CLCNA lcna 0 18.56f
 * Each keeps its SA, reference filter and precharge. The bitline reads 0 on
 * row 14 through an access device with its source low and 1 on row 15 through
 * one with its source high. The wire, the idle cells and the write driver are
-* lumped into 23.9 fF (the 17.5 fF of the schematic column, with the cells'
-* wire of the extracted tile and the write driver's extracted bitline wire), so
-* that the amplifier kicks the shared VREF as a real column does.
+* lumped into 29.8 fF, so that the amplifier kicks the shared VREF as a real
+* column does. BL of column B in the extracted column pair takes 54.7 fF at tt
+* in an AC run, and a reduced column without CBL 24.9 fF.
 
 .subckt margin_column WL14 WL15 PRE_N SAE VREF VDD VSS
 XSA  BL VREF SAE OUT VDD VSS twiline_sa
@@ -146,7 +146,7 @@ XBUF OUTBUF OUT VDD VSS sg13g2_buf_1
 XPRE BL PRE_N VDD twiline_precharge
 XN0  BL WL14 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XN1  BL WL15 VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-CBL  BL VSS 23.9f
+CBL  BL VSS 29.8f
 .ends margin_column
 
 Xcol1  wl14 wl15 pre_n sae vref vdd 0 margin_column

@@ -125,8 +125,9 @@ echo "write1_qb_edge2_mv = $&qb_edge2_mv"
 echo "write1_q_end_mv = $&q_end_mv"
 
 * trip point of P2/N3
+* 5 mV steps move the interpolated trip point by 0.03 mV against 1 mV.
 alter RQF 1m
-dc VQF 0 $&vsup 1m
+dc VQF 0 $&vsup 5m
 meas dc trip when v(qb)=v(q)
 
 let trip_mv = trip * 1000

@@ -728,7 +728,17 @@ offset outside the range still prints nan, and it gave the same offsets as
 before on two samples at ff and nan on copies with a 5 mV range. Trapezoidal
 integration, a 20 ps step and KLU in the offset deck, and trapezoidal
 integration in the margin and write-1 decks, saved 10 % or less each and were
-not taken.
+not taken, as was trapezoidal integration in the access deck, which moved
+the read access at ss, 1.08 V, -40 C by 24 ps.
+
+The run of revision 6619f38 took 29.6 min and 227 CPU-minutes. The planted
+boost fault took about 20 of them, because its row, write1_settled, reran
+all 80 write-1 samples. It is now caught by boost_write_level, which the
+boost bench gives from 11 short runs: with the plate grounded the write level
+at ss, 1.08 V, -40 C falls to 1.045 V against the 1.25 V row. The write-1
+deck sweeps the trip point in 5 mV steps in place of 1 mV, which moved the
+interpolated trip point by 0.03 mV (ss, -40 C, sample 11) and took a fifth
+off the run.
 
 The mismatch draws follow the order of the devices in the netlist, so a run
 with fewer load devices gives each cell and SA another draw. The write-1
@@ -1188,7 +1198,11 @@ which the extracted SA itself puts 23.2 fF (AC run of a copy of the sa deck),
 so the bench now loads BL with 31.5 fF. The SA then resolves in 0.416 ns at
 ss, 1.08 V, -40 C against 0.506 ns before and the 0.3 ns row, and takes
 151.6 fJ a decision at tt (sa bench, extracted SA, ``signoff sim
-signoff/twiline.toml sa``).
+signoff/twiline.toml sa``). The margin bench's reduced columns carried
+23.9 fF of lumped bitline for the same former column. A reduced column
+without it takes 24.9 fF at BL at tt (AC run of a copy of the margin deck),
+so the lumped load is now 29.8 fF, which gives its SA the 54.7 fF of column
+B in the pair.
 
 Read access at ss, 1.08 V, -40 C is 2.74 ns against 2.73 ns with the former
 column and the 4.5 ns row, and BL15 carries 957 mV of signal at sae (access
