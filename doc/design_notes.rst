@@ -738,7 +738,10 @@ boost bench gives from 11 short runs: with the plate grounded the write level
 at ss, 1.08 V, -40 C falls to 1.045 V against the 1.25 V row. The write-1
 deck sweeps the trip point in 5 mV steps in place of 1 mV, which moved the
 interpolated trip point by 0.03 mV (ss, -40 C, sample 11) and took a fifth
-off the run.
+off the run. The whole ``.ci/run`` of revision 4e0252b then took 23.5 min of
+wall time and 179 CPU-minutes on 8 cores. Of these the pattern took 65.7
+minutes of one core, the margin bench 37.2, the offset bench 28.6 and write-1
+14.3 (run folders' file times).
 
 The mismatch draws follow the order of the devices in the netlist, so a run
 with fewer load devices gives each cell and SA another draw. The write-1

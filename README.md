@@ -32,29 +32,29 @@ in four cycles of a 400 MHz clock.
 ## 2 Results
 
 The table gives the figures of the sign-off run that `.ci/run` made on a
-clean clone of revision d9ec214 (`signoff run signoff/twiline.toml`, fixed
-seeds), read from its run folders while it ran. The write-1, margin, boost, decoder
-and SA benches had not finished when this table was written, so their
-figures are not in it. The pattern at ss, 1.08 V, 125 C also read back with
-no error in the crossing run (results/crossings.txt). The cell, the precharge device, the write driver, the SA, the column
-and the 4 by 4 tile with column 15's periphery are simulated from their
-extracted layouts (capacitance only), and the decoder, the boost, the line
-drivers and the cells outside the tile from their schematics with estimated
-wire. "Where" names the corner of the worst figure.
+clean clone of revision 4e0252b (`signoff run signoff/twiline.toml`, fixed
+seeds), from its spec/table.md. The cell, the precharge device, the write
+driver, the SA, the column pairs and the 4 by 4 tile with the periphery of
+columns 14 and 15 are simulated from their extracted layouts (capacitance
+only). The decoder, the boost, the line drivers and the cells outside the
+tile are simulated from their schematics with estimated wire, which is why
+signoff labels most rows "on the schematic". "Where" names the corner of the
+worst figure.
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
-| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C | snm | >= 60 mV (stretch 90) | 105.7 mV | fs |
-| SA offset sigma, 40 runs | offset | <= 6 mV | 5.05 mV | ff |
-| SA mean offset, 40 runs (stretch row) | offset | -15 to 15 mV | -12.7 mV | ff |
-| read access, wordline edge to valid SA output | access | <= 4.5 ns | 2.73 ns | ss, -40 C |
-| bitline-limited access (printed) | access | | 0.90 ns | ss, -40 C |
-| bitline signal at sae, read of 0 | access | >= 400 mV | 982 mV | ss, 125 C |
+| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C, extracted cell | snm | >= 60 mV (stretch 90) | 105.7 mV | fs |
+| SA offset sigma, 40 runs, lower SA of its extracted column pair | offset | <= 6 mV | 4.71 mV | ff |
+| SA mean offset, 40 runs (stretch row) | offset | -15 to 15 mV | -12.1 mV | ff |
+| read access, wordline edge to valid SA output, extracted tile | access | <= 4.5 ns | 2.71 ns | ss, -40 C |
+| bitline signal at sae, read of 0 | access | >= 400 mV | 934 mV | ss, 125 C |
+| read of 1 after a read of 0, 16 SAs, 40 runs, errors | margin | 0 | 0 | ss, ff, fs |
 | checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
 | checkerboard and inverse, words correct | pattern | 32 | 32 | tt |
+| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 114.3 mV | ss, -40 C |
 | hold leakage per bit, whole macro | leakage | <= 40 nA (stretch 20) | 21.3 nA | ff |
-| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 335.6 uW (missed, pending) | tt |
-| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.506 ns (missed, pending) | ss, -40 C |
+| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 346.9 uW (missed, pending) | tt |
+| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.416 ns (missed, pending) | ss, -40 C |
 | model against transistors on read access | model | <= 15 % | not built | |
 
 Every sign-off run prints the whole list of rows, with the stretch rows, and
@@ -82,10 +82,11 @@ default:
     make pattern
     make pattern CORNER=fast VDD=1.32 TEMP=-40
 
-The pattern deck sets reltol = 1e-3, because it is a functional check and the
-sign-off tolerance of 1e-4 doubles its run time. The access and power decks do
-the same on the extracted netlists (design notes 6.6). One pattern run takes
-about 17 to 20 minutes of one core, so the bench allows 40 minutes.
+The pattern deck sets reltol = 1e-3 with trapezoidal integration and KLU,
+because it is a functional check and the sign-off tolerance of 1e-4 doubles
+its run time. The access and power decks set reltol = 1e-3 on the extracted
+netlists (design notes 6.6 and 6.7). One pattern run takes about 11 to 14
+minutes of one core, and the bench allows 60 minutes.
 
 The cell sizing fit sweeps the driver and load widths, fits the quadratic
 surfaces and re-simulates the chosen pair (JOBS sets the ngspice runs at
@@ -101,7 +102,8 @@ Two records are made outside CI. `make crossings` runs each block's shortest
 bench at the crossings of the ranges (results/crossings.txt), and `make
 slowclock` stretches the first cycle of a write and of a read at fs and ff,
 125 C (results/slowclock.txt, STRETCH_WRITE and STRETCH_READ in seconds).
-Their configuration is crossings/crossings.toml.
+Their configuration is crossings/crossings.toml. The slow-clock record was
+made on revision 1901a16, before the column pair was drawn.
 
 The tests (Python measurement, fit and rule tests, the controller's Icarus
 bench) and the whole sign-off run on every configuration in signoff/:
@@ -122,11 +124,11 @@ and Python from apt where they are missing, puts NumPy, pytest and klayout
 into a virtual environment under build/, and stops with a message when a tool
 that apt can't give is missing or too old.
 
-The whole `.ci/run` was not timed to its end on this revision. The last run
-that finished whole, on the schematic netlists of the first cut, took 24 min
-50 s of wall time and 157 CPU-minutes. On this revision one pattern corner
-takes about 22 to 26 minutes of one core on the extracted netlists, and the
-five pattern corners alone about 120 CPU-minutes.
+The whole `.ci/run` of revision 4e0252b on a clean clone with an empty HOME,
+on a machine with 8 cores, took 23 min 32 s of wall time and 179
+CPU-minutes (user time of `time .ci/run`). At the same CPU time, 2 cores
+would need about 90 minutes of wall time; that was not run. Design notes 6.7
+gives the share of each bench.
 
 ## 5 Layout of the repository
 
