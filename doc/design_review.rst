@@ -156,9 +156,9 @@ that covers it. No limit of the specification was eased.
        minimum devices, which took about 45 uW off. Charge sharing between LC
        and LC_N and clamped loop-gate levels were tried and dropped (design
        notes 3.4 and 3.5). That gave 284.8 uW on the schematic. On the
-       extracted cell, column and tile the drawn line and bitline wire lifts
-       it to about 340 uW, so the row is missed and listed in
-       signoff/pending (design notes 8.6). The cell was redrawn with lighter
+       extracted cell, column pairs and tile the drawn line and bitline wire
+       lifts it to 346.9 uW, so the row is missed and listed in
+       signoff/pending (design notes 8.6 and 8.7). The cell was redrawn with lighter
        loop-gate lines.
      - row analog_power (power bench at tt, net and drawn power printed).
        The benches take sae after the macro's driver.
