@@ -1480,24 +1480,27 @@ was kept as it is, because the change moves a row that is already missed
 devices, at ss 1.08 V -40 C, ff 1.08 V 125 C, ff 1.32 V -40 C, ss 1.32 V
 125 C, and with the passives against the devices (ss devices with resistors
 and capacitors at bcs, 1.08 V, -40 C, and ff devices with them at wcs, 1.32 V,
-125 C), on revision 1901a16 with the extracted cell, periphery, column and
-tile. results/crossings.txt holds every run. Every bench ran, every read of
-the margin bench was correct, the boost peaked at 1.590 V at most, and the
+125 C). results/crossings.txt holds every run. The run was made on revision
+b10bc54, whose circuits and benches are those of the sign-off run on 4e0252b,
+with the extracted cell, column pairs and tile. Every bench ran, every read
+of the margin bench was correct, the boost peaked at 1.590 V at most, and the
 decoder took 0.295 ns at most. The pattern at ss, 1.08 V, 125 C wrote and read
-the checkerboard and its inverse with no bit error. Its first run stopped at
-the bench's former 20 minute limit, and the limit is now 40 minutes. Two
-results are worth a note.
+the checkerboard and its inverse with no bit error. An earlier run on
+revision 1901a16, with the single column, gave the same verdicts. Two results
+are worth a note.
 
-The mean offset of the SA moves with the passives. The nominal offset is
--4.9 mV at ss, 1.08 V, -40 C with typical passives and -20.1 mV with light
-ones, and +13.0 mV at ff with heavy passives, because the reference MIM
-follows the capacitor corner while the bitline is mostly junction and wire.
-The margin bench still read every bit at both, with VREF shifted by 36 mV. No
-row holds the mean at these corners, so the case is listed here and the
-stretch row sa_offset_mean holds it at the five sign-off corners.
+The mean offset of the SA moves with the passives. The nominal offset of the
+lower amplifier is -3.4 mV at ss, 1.08 V, -40 C with typical passives and
+-18.4 mV with light ones, and +12.9 mV at ff with heavy passives, because the
+reference MIM follows the capacitor corner while the bitline is mostly
+junction and wire. The margin bench still read every bit at both, with VREF
+shifted by 36 mV. No row holds the mean at these corners, so the case is
+listed here and the stretch row sa_offset_mean holds it at the five sign-off
+corners.
 
-sa_resolve is missed at the crossings as at the sign-off corners (0.525 ns at
-ss, 1.08 V, -40 C and 0.582 ns with light passives), which is the pending row.
+sa_resolve is missed at the crossings as at the sign-off corners (0.446 ns at
+ss, 1.08 V, -40 C and 0.485 ns with light passives), which is the pending row.
+These two sa runs end with exit status 1 because the row is missed.
 
 9.2 Slow clock
 --------------
