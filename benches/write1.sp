@@ -60,8 +60,8 @@ XrowO blx wl15 0 twiline_cell_access
 VLCX  lcx  0 {vdd}
 VLCNX lcnx 0 0
 
-* wire estimate, row 15 wordline
-CWL15 wl15 0 10f
+* wire of 16 cells on row 15, per cell as in the array netlist (extracted 4 x 4 tile)
+CWL15 wl15 0 12.96f
 
 * ------------------------------------------------------------------------------
 * Column 15
@@ -88,10 +88,13 @@ Xload13 bl wl13 0 twiline_cell_access
 Xload14 bl wl14 0 twiline_cell_access
 Xgates lc lcn vdd 0 twiline_cell_gates wgate=9u
 
-* wire estimates (CBL holds the sense-amplifier input too)
-CBL   bl  0 12f
-CLC   lc  0 10f
-CLCN  lcn 0 10f
+* CBL holds the SA input, the run through the column pair and the cells'
+* wire. BL of column B in the extracted pair takes 54.7 fF at tt in an AC run
+* of the offset deck, and this column without CBL 13.4 fF. LC and LC_N carry
+* the wire of 16 cells as in the array netlist (extracted 4 x 4 tile).
+CBL   bl  0 41.3f
+CLC   lc  0 17.60f
+CLCN  lcn 0 18.56f
 
 * ------------------------------------------------------------------------------
 * Trip point probe

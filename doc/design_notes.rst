@@ -1207,6 +1207,17 @@ without it takes 24.9 fF at BL at tt (AC run of a copy of the margin deck),
 so the lumped load is now 29.8 fF, which gives its SA the 54.7 fF of column
 B in the pair.
 
+The write-1 deck had kept the wire estimates of the first schematic: 12 fF on
+BL for the SA input and all wire, 10 fF on each loop-gate line and on WL15.
+Its column without CBL takes 13.4 fF at tt (AC run of a copy of the deck), so
+CBL is now 41.3 fF, and LC, LC_N and WL15 carry the wire of 16 cells from the
+extracted tile (17.60, 18.56 and 12.96 fF). The write-1 margin at ss, 1.08 V,
+-40 C went from 114.3 to 109.6 mV (mean - 3 sigma, limit 30 mV), its sigma
+from 25.3 to 25.6 mV (limit 30 mV), and QB at the loop-closing edge reaches
+20.1 mV at most (limit 100 mV) (write1 bench, 40 samples at ss and sf,
+extracted cell, precharge and write driver, ``signoff sim
+signoff/twiline.toml write1``).
+
 Read access at ss, 1.08 V, -40 C is 2.74 ns against 2.73 ns with the former
 column and the 4.5 ns row, and BL15 carries 957 mV of signal at sae (access
 bench, nominal, extracted tile, column pairs and cell, ``signoff sim

@@ -51,7 +51,7 @@ worst figure.
 | read of 1 after a read of 0, 16 SAs, 40 runs, errors | margin | 0 | 0 | ss, ff, fs |
 | checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
 | checkerboard and inverse, words correct | pattern | 32 | 32 | tt |
-| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 114.3 mV | ss, -40 C |
+| write-1 margin, mean - 3 sigma of 40 runs (rerun with the extracted wire loads, design notes 7.8) | write1 | >= 30 mV | 109.6 mV | ss, -40 C |
 | hold leakage per bit, whole macro | leakage | <= 40 nA (stretch 20) | 21.3 nA | ff |
 | analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 346.9 uW (missed, pending) | tt |
 | SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.416 ns (missed, pending) | ss, -40 C |
