@@ -154,6 +154,7 @@ if valid = 1
 else
   echo "Error: read access not measured"
 end
+wrdata access_waves.txt v(xmacro.wl15) v(xmacro.bl15) v(xmacro.xtile.xpair_14_xsa_b_vr) v(xmacro.sae_line) v(out15)
 .endc
 
 .end

@@ -32,11 +32,29 @@ RQ   qs  q   1m
 VQB  qbs 0   0
 RQB  qbs qb  1e12
 
+* ------------------------------------------------------------------------------
+* Cell widths
+* ------------------------------------------------------------------------------
+* Widths of zero keep the cell as drawn, which the extracted cell needs because
+* it has no parameters. Other widths (in metres) are set on the schematic cell
+* with alterparam, because ngspice checks instance parameters even in a dead
+* .if branch.
+
+.param wdrv=0 wload=0
+
 .csparam vsup={vdd}
+.csparam cell_wdrv={wdrv}
+.csparam cell_wload={wload}
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+if $&cell_wdrv > 0 | $&cell_wload > 0
+  alterparam twiline_cell wdrv = $&cell_wdrv
+  alterparam twiline_cell wload = $&cell_wload
+  reset
+end
 
 * Q forced, QB recorded
 dc VQ 0 $&vsup 2m

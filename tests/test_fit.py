@@ -129,15 +129,64 @@ def test_table_round_trip(tmp_path):
     assert fit.read_table(tmp_path / "grid.csv") == rows
 
 
-@pytest.mark.parametrize("text", ["power_nw = ", "other = 3", "power_nw = nan", "power_nw = 3O",
-                                  "power_nw = 1\npower_nw = 2"])
-def test_bad_log_figure_fails(text):
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+
+GRID = [(0.30, 0.15), (0.30, 0.20), (0.60, 0.15), (0.60, 0.20)]
+
+
+def test_command_gives_widths_in_metres():
+    words = fit.command("cell_write1", "ss", 1.08, -40.0, GRID, 2, Path("out"), {"boost": 1.2})
+    assert words[:4] == ["signoff", "sim", "twiline/fit.toml", "cell_write1"]
+    assert "--schematic" in words
+    assert words[words.index("--samples") + 1] == "0"
+    at = [words[index + 1] for index, word in enumerate(words) if word == "--at"]
+    assert at == ["vdd=1.08", "temp=-40", "wdrv=3e-07,6e-07", "wload=1.5e-07,2e-07", "boost=1.2"]
+
+
+def test_command_refuses_pairs_off_a_grid():
+    with pytest.raises(fit.FitError, match="grid"):
+        fit.command("snm", "ss", 1.08, 125.0, [(0.30, 0.15), (0.60, 0.20)], 2, Path("out"))
+
+
+def test_output_values_go_to_their_pairs():
+    text = (CASES / "sim_grid.txt").read_text()
+    expected = {(0.3, 0.15): 184.11, (0.3, 0.2): 183.66, (0.6, 0.15): 211.02, (0.6, 0.2): 210.68}
+    for lines in (text, "\n".join(reversed(text.splitlines()))):
+        values, failures = fit.parse_output(lines, "snm", "read_snm_mv", GRID)
+        assert values == expected and failures == {}
+
+
+def test_output_picks_the_named_figure():
+    text = (CASES / "sim_hold.txt").read_text()
+    values, _ = fit.parse_output(text, "cell_hold", "cell_hold_nw", [(0.30, 0.15), (0.60, 0.20)])
+    assert values == {(0.3, 0.15): 9.8843, (0.6, 0.2): 13.518}
+
+
+def test_failed_run_is_kept():
+    values, failures = fit.parse_output((CASES / "sim_failed_run.txt").read_text(), "snm", "read_snm_mv", GRID)
+    assert sorted(values) == [(0.3, 0.15), (0.6, 0.15), (0.6, 0.2)]
+    assert "timestep too small" in failures[(0.3, 0.2)]
+
+
+def test_other_bench_is_not_read():
+    with pytest.raises(fit.FitError, match="no result"):
+        fit.parse_output((CASES / "sim_grid.txt").read_text(), "cell_hold", "cell_hold_nw", GRID)
+
+
+@pytest.mark.parametrize("name", ["sim_missing_pair.txt", "sim_garbled_value.txt", "sim_empty_value.txt",
+                                  "sim_nan_value.txt", "sim_other_figure.txt", "sim_mixed.txt",
+                                  "sim_twice.txt", "sim_unknown_pair.txt", "sim_no_widths.txt",
+                                  "sim_mismatch_line.txt"])
+def test_bad_output_fails(name):
     with pytest.raises(fit.FitError):
-        fit.figure(text, "power_nw")
+        fit.parse_output((CASES / name).read_text(), "snm", "read_snm_mv", GRID)
 
 
-def test_log_figure():
-    assert fit.figure("x\n  power_nw = 12.5 \n", "power_nw") == 12.5
+def test_empty_output_fails():
+    with pytest.raises(fit.FitError):
+        fit.parse_output("", "snm", "read_snm_mv", GRID)
 
 
 # ------------------------------------------------------------------------------
@@ -145,7 +194,7 @@ def test_log_figure():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("arguments", [[], ["--temp"], ["--temp", "hot"], ["--temp", "200"],
-                                       ["--temp", "125", "--jobs", "8"]])
+                                       ["--temp", "125", "--jobs", "8"], ["--temp", "125", "--jobs", "0"]])
 def test_bad_arguments_fail(arguments):
     result = subprocess.run([sys.executable, "-m", "twiline.fit", *arguments], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)

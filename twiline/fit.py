@@ -10,20 +10,15 @@ Usage: python3 -m twiline.fit --temp 125
 import argparse
 import csv
 import math
-import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from twiline import snm as snm_measure
-
 ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "cells" / "twiline_cell.spice"
-PRECHARGE = ROOT / "cells" / "twiline_precharge.spice"
+CONFIG = ROOT / "twiline" / "fit.toml"
 
 # ------------------------------------------------------------------------------
 # Sweep settings
@@ -32,14 +27,19 @@ PRECHARGE = ROOT / "cells" / "twiline_precharge.spice"
 WDRV_UM = (0.30, 0.45, 0.60, 0.80, 1.00)
 WLOAD_UM = (0.15, 0.20, 0.30, 0.45, 0.60)
 MESH = 101
-JOBS = 3
-TIMEOUT_S = 600
+JOBS = 2
+MAX_JOBS = 4
+TIMEOUT_S = 1800
 
-SNM_CORNER = ("ss", 1.08)
-POWER_CORNER = ("ff", 1.32)
-WRITE_CORNER = ("ss", 1.08, -40.0)
 WRITE_BOOST = 1.20
 WRITE_MIN_MV = 100.0
+
+# figure: bench, printed name, corner, VDD, temperature (None for --temp), more parameters
+MEASUREMENTS = {
+    "snm_mv":   ("snm",         "read_snm_mv",           "ss", 1.08, None,  {}),
+    "power_nw": ("cell_hold",   "cell_hold_nw",          "ff", 1.32, None,  {}),
+    "write_mv": ("cell_write1", "cell_write1_margin_mv", "ss", 1.08, -40.0, {"boost": WRITE_BOOST}),
+}
 
 TEMP_RANGE = (-40.0, 125.0)
 COLUMNS = ("wdrv_um", "wload_um", "snm_mv", "power_nw", "write_mv", "failure")
@@ -150,191 +150,115 @@ def read_table(path):
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Bench runs
 # ------------------------------------------------------------------------------
 
-def header(process, vdd, temp):
-    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    return (f"* twiline fit point\n"
-            f".lib {models}/cornerMOSlv.lib mos_{process}\n"
-            f".option method=gear reltol=1e-4\n"
-            f".temp {temp}\n"
-            f".param vdd={vdd}\n"
-            f".include {CELL}\n"
-            f".include {PRECHARGE}\n")
+def width_text(width_um):
+    """A width in um as the metres that the benches take."""
+    return f"{width_um * 1e-6:.6g}"
 
 
-def snm_deck(wdrv, wload, temp):
-    process, vdd = SNM_CORNER
-    return header(process, vdd, temp) + f"""
-VDD  vdd 0 {{vdd}}
-VWL  wls 0 {{vdd}}
-RWL  wls wl 300
-VBL  bls 0 {{vdd}}
-RBL  bls bl 300
-VLC  lcs 0 {{vdd}}
-RLC  lcs lc 300
-VLCN lcns 0 0
-RLCN lcns lcn 300
-Xcell bl wl lc lcn q qb vdd 0 twiline_cell wdrv={wdrv}u wload={wload}u
-VQ   qs 0 0
-RQ   qs q 1m
-VQB  qbs 0 0
-RQB  qbs qb 1e12
-.csparam vsup={{vdd}}
-.control
-set wr_singlescale
-set wr_vecnames
-dc VQ 0 $&vsup 2m
-wrdata {snm_measure.FORWARD_FILE} v(qb)
-alter RQ 1e12
-alter RQB 1m
-dc VQB 0 $&vsup 2m
-wrdata {snm_measure.BACKWARD_FILE} v(q)
-.endc
-.end
-"""
+def command(bench, corner, vdd, temp, pairs, jobs, out, settings=None):
+    """signoff sim of one bench on the schematic cell over the widths of pairs.
+    The widths sweep as a product, so pairs must be a whole grid."""
+    wdrv = sorted({pair[0] for pair in pairs})
+    wload = sorted({pair[1] for pair in pairs})
+    if len(wdrv) * len(wload) != len(set(pairs)):
+        raise FitError("the width pairs do not form a grid")
+    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--schematic", "--samples", "0",
+            "--corner", corner, "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+            "--at", "wdrv=" + ",".join(width_text(width) for width in wdrv),
+            "--at", "wload=" + ",".join(width_text(width) for width in wload),
+            *[word for name, value in (settings or {}).items() for word in ("--at", f"{name}={value:g}")],
+            "-j", str(jobs), "--out", str(out)]
 
 
-def power_deck(wdrv, wload, temp):
-    process, vdd = POWER_CORNER
-    return header(process, vdd, temp) + f"""
-VDD0  vdd0 0 {{vdd}}
-VDD1  vdd1 0 {{vdd}}
-VLOW  lows 0 0
-RWL   lows wl 300
-RPRE  lows pre_n 300
-RLCN  lows lcn 300
-RLC0  vdd0 lc0 300
-RLC1  vdd1 lc1 300
-Xpre0  bl0 pre_n vdd0 twiline_precharge
-Xcell0 bl0 wl lc0 lcn q0 qb0 vdd0 0 twiline_cell wdrv={wdrv}u wload={wload}u
-Xpre1  bl1 pre_n vdd1 twiline_precharge
-Xcell1 bl1 wl lc1 lcn q1 qb1 vdd1 0 twiline_cell wdrv={wdrv}u wload={wload}u
-.ic v(q0)=0 v(qb0)={{vdd}} v(q1)={{vdd}} v(qb1)=0
-.csparam vsup={{vdd}}
-.control
-save v(q0) v(q1) i(vdd0) i(vdd1)
-tran 100p 200n
-meas tran q0_end find v(q0) at=200n
-meas tran q1_end find v(q1) at=200n
-meas tran i0 avg i(vdd0) from=150n to=200n
-meas tran i1 avg i(vdd1) from=150n to=200n
-if q0_end > 0.1 * $&vsup
-  echo "Error: the cell storing 0 lost its state"
-end
-if q1_end < 0.9 * $&vsup
-  echo "Error: the cell storing 1 lost its state"
-end
-let p0 = -i0 * $&vsup * 1e9
-let p1 = -i1 * $&vsup * 1e9
-let worst = (p0 + p1 + abs(p0 - p1)) / 2
-echo "power_nw = $&worst"
-.endc
-.end
-"""
+RUN_LINE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?P<settings>(?: [A-Za-z_]\w*=[^\s:,]+)+): (?P<rest>.*)$")
+SETTING = re.compile(r"([A-Za-z_]\w*)=([^\s:,]+)")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S*)$")
 
 
-def write_deck(wdrv, wload):
-    process, vdd, temp = WRITE_CORNER
-    boosted = WRITE_BOOST * vdd
-    return header(process, vdd, temp) + f"""
-VDD   vdd  0 {{vdd}}
-VWL   wls  0 PWL(0 0 0.975n 0 1.025n {boosted:.4f})
-RWL   wls  wl 300
-VLC   lcs  0 PWL(0 {{vdd}} 0.975n {{vdd}} 1.025n 0)
-RLC   lcs  lc 300
-VLCN  lcns 0 PWL(0 0 0.975n 0 1.025n {{vdd}})
-RLCN  lcns lcn 300
-VBL   bls  0 {{vdd}}
-RBL   bls  bl 300
-CBL   bl   0 20f
-Xcell bl wl lc lcn q qb vdd 0 twiline_cell wdrv={wdrv}u wload={wload}u
-VQF   qfs 0 0
-RQF   qfs q 1e12
-.ic v(q)=0 v(qb)={{vdd}}
-.csparam vsup={{vdd}}
-.control
-save v(q) v(qb)
-tran 5p 4n
-meas tran q_edge2 find v(q) at=3.5n
-let q_edge2_mv = q_edge2 * 1000
-set q_edge2_mv = $&q_edge2_mv
-alter RQF 1m
-dc VQF 0 $&vsup 1m
-meas dc trip when v(qb)=v(q)
-let margin = $q_edge2_mv - trip * 1000
-echo "write_mv = $&margin"
-.endc
-.end
-"""
+def parse_output(text, bench, name, pairs):
+    """The figure name of bench at each width pair, from the lines that signoff
+    sim prints. Returns {pair: value} and {pair: failure text} for the runs that
+    failed. A missing pair, a pair printed twice, or a garbled or missing figure
+    in a run that printed figures raises FitError."""
+    pairs = [(round(wdrv, 6), round(wload, 6)) for wdrv, wload in pairs]
+    values, failures = {}, {}
+    for line in text.splitlines():
+        match = RUN_LINE.match(line.strip())
+        if not match or match["bench"] != bench:
+            continue
+        settings = dict(SETTING.findall(match["settings"]))
+        try:
+            pair = (round(float(settings["wdrv"]) * 1e6, 6), round(float(settings["wload"]) * 1e6, 6))
+        except (KeyError, ValueError):
+            raise FitError(f"{bench}: no widths in {line.strip()[:120]!r}") from None
+        if pair not in pairs:
+            raise FitError(f"{bench}: a run at widths {pair} um that was not asked for")
+        if pair in values or pair in failures:
+            raise FitError(f"{bench}: widths {pair} um printed twice")
+
+        rest = match["rest"].strip()
+        figures = [FIGURE.match(item.strip()) for item in rest.split(",")]
+        if not any(figures):
+            failures[pair] = f"{bench}: {rest}"
+            continue
+        if not all(figures):
+            raise FitError(f"{bench}: garbled figures at widths {pair} um: {rest[:120]!r}")
+        found = dict(figure.groups() for figure in figures)
+        if name not in found:
+            raise FitError(f"{bench}: no {name} at widths {pair} um")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise FitError(f"{bench}: {name} at widths {pair} um is not a number: {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise FitError(f"{bench}: {name} at widths {pair} um is not finite")
+        values[pair] = value
+    missing = [pair for pair in pairs if pair not in values and pair not in failures]
+    if missing:
+        raise FitError(f"{bench}: signoff sim printed no result for {len(missing)} of {len(pairs)} width pairs, "
+                       f"first {missing[0]} um")
+    return values, failures
 
 
-# ------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------
-
-LOG_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                       r"no such vector|failed!|unable to open", re.I | re.M)
-
-
-def spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    models = sorted(osdi.glob("*.osdi"))
-    if not models:
-        raise FitError(f"no OSDI models in {osdi}")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi '{path}'" for path in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def figure(text, name):
-    """The value printed as 'name = number' in an ngspice log."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise FitError(f"{name}: printed {len(found)} times, expected once")
+def run_bench(key, pairs, temp, jobs, out):
+    """Run one measurement over pairs and return its values and failures."""
+    bench, name, corner, vdd, fixed_temp, settings = MEASUREMENTS[key]
+    arguments = command(bench, corner, vdd, temp if fixed_temp is None else fixed_temp, pairs, jobs, out, settings)
     try:
-        value = float(found[0])
-    except ValueError:
-        raise FitError(f"{name}: not a number: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise FitError(f"{name}: not finite")
-    return value
-
-
-def simulate(folder, deck):
-    """Run one deck in its own folder and return the log text."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError:
-        raise FitError("ngspice is not installed") from None
+        raise FitError("signoff is not installed") from None
     except subprocess.TimeoutExpired:
-        raise FitError(f"{folder.name}: ngspice timed out after {TIMEOUT_S} s") from None
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    errors = LOG_ERROR.findall(text)
-    if result.returncode != 0 or errors:
-        line = next((line.strip() for line in text.splitlines() if LOG_ERROR.search(line)), f"exit {result.returncode}")
-        raise FitError(f"{folder.name}: {line[:160]}")
-    return text
+        raise FitError(f"{bench}: signoff sim timed out after {TIMEOUT_S} s") from None
+    out.mkdir(parents=True, exist_ok=True)
+    (out.parent / f"{out.name}.log").write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        last = (result.stdout + result.stderr).strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+        raise FitError(f"{bench}: signoff sim failed: {last[0][:160]}")
+    values, failures = parse_output(result.stdout, bench, name, pairs)
+    if result.returncode == 1 and not failures:
+        raise FitError(f"{bench}: signoff sim exited 1 and no run failed")
+    return values, failures
 
 
-def point(folder, wdrv, wload, temp):
-    """SNM, hold power and write margin of one width pair; failures are kept."""
-    row = {"wdrv_um": wdrv, "wload_um": wload, "snm_mv": None, "power_nw": None, "write_mv": None, "failure": None}
-    name = f"wdrv{wdrv:.3f}_wload{wload:.3f}"
-    try:
-        simulate(folder / name / "snm", snm_deck(wdrv, wload, temp))
-        row["snm_mv"] = snm_measure.read_snm(folder / name / "snm") * 1000
-        row["power_nw"] = figure(simulate(folder / name / "power", power_deck(wdrv, wload, temp)), "power_nw")
-        row["write_mv"] = figure(simulate(folder / name / "write", write_deck(wdrv, wload)), "write_mv")
-    except (FitError, snm_measure.CurveError) as error:
-        row["failure"] = str(error).replace(",", ";")
-    return row
+def simulate(folder, pairs, temp, jobs):
+    """Rows of SNM, hold power and write margin for every pair. A pair that
+    fails in any bench keeps its failure and the figures that were measured."""
+    rows = {pair: {"wdrv_um": pair[0], "wload_um": pair[1], "snm_mv": None, "power_nw": None,
+                   "write_mv": None, "failure": None} for pair in pairs}
+    for key in ("snm_mv", "power_nw", "write_mv"):
+        values, failures = run_bench(key, pairs, temp, jobs, folder / MEASUREMENTS[key][0])
+        for pair, row in rows.items():
+            pair = (round(pair[0], 6), round(pair[1], 6))
+            if pair in values:
+                row[key] = values[pair]
+            else:
+                text = failures[pair].replace(",", ";")
+                row["failure"] = text if row["failure"] is None else f"{row['failure']}; {text}"
+    return [rows[pair] for pair in pairs]
 
 
 # ------------------------------------------------------------------------------
@@ -381,7 +305,7 @@ def parse(argv):
     parser.add_argument("--temp", required=True, help="temperature of the SNM and power runs, in C")
     parser.add_argument("--write-min", default=str(WRITE_MIN_MV),
                         help=f"least predicted write-1 margin in mV (default {WRITE_MIN_MV:g})")
-    parser.add_argument("--jobs", default=str(JOBS), help=f"ngspice runs at once, at most {JOBS}")
+    parser.add_argument("--jobs", default=str(JOBS), help=f"ngspice runs at once (default {JOBS}, at most {MAX_JOBS})")
     args = parser.parse_args(argv)
     try:
         args.temp = float(args.temp)
@@ -391,31 +315,39 @@ def parse(argv):
         parser.error("--temp and --write-min take numbers, --jobs a whole number")
     if not (math.isfinite(args.temp) and TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]):
         parser.error(f"--temp must lie from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
-    if not 1 <= args.jobs <= JOBS:
-        parser.error(f"--jobs must lie from 1 to {JOBS}")
+    if not 1 <= args.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must lie from 1 to {MAX_JOBS}")
     return args
+
+
+def conditions(temp, write_min):
+    """Header lines that name each run of the record."""
+    lines = [f"Each figure is from signoff sim {CONFIG.relative_to(ROOT)} BENCH --schematic --samples 0 --corner C",
+             "--at vdd=V --at temp=T, with the widths in metres as wdrv and wload, on the schematic cell",
+             "with nominal devices.", "",
+             f"  {'figure':<10} {'bench':<12} {'printed as':<22} {'corner':<7} {'VDD':>6} {'temp':>7}  more"]
+    for key, (bench, name, corner, vdd, fixed_temp, settings) in MEASUREMENTS.items():
+        at = temp if fixed_temp is None else fixed_temp
+        more = " ".join(f"{setting}={value:g}" for setting, value in settings.items())
+        lines.append(f"  {key.split('_')[0]:<10} {bench:<12} {name:<22} {corner:<7} {vdd:4.2f} V {at:5g} C  {more}".rstrip())
+    return lines + ["",
+                    "snm is the read SNM, power the hold power of the worse stored state, and write the write-1",
+                    f"margin (Q 2.5 ns after the wordline edge minus the P2/N3 trip point, wordline at {WRITE_BOOST:g} x VDD).",
+                    f"Pairs are allowed where the fitted write-1 margin is at least {write_min:g} mV.", ""]
 
 
 def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
-    if "PDK_ROOT" not in os.environ:
-        print("fit: PDK_ROOT is not set", file=sys.stderr)
-        return 2
     label = f"{args.temp:g}C"
     folder = ROOT / "build" / "fit" / label
     record_path = ROOT / "results" / f"fit_{label}.txt"
     record = [f"Twiline cell width fit at {args.temp:g} C",
               f"Generated by python3 -m twiline.fit --temp {args.temp:g}; do not edit.", "",
-              f"read SNM at {SNM_CORNER[0]}, {SNM_CORNER[1]} V, {args.temp:g} C, nominal devices",
-              f"hold power (worst stored state) at {POWER_CORNER[0]}, {POWER_CORNER[1]} V, {args.temp:g} C",
-              f"write-1 margin at {WRITE_CORNER[0]}, {WRITE_CORNER[1]} V, {WRITE_CORNER[2]:g} C, "
-              f"wordline at {WRITE_BOOST:g} x VDD, Q at 2.5 ns minus the P2/N3 trip point",
-              f"pairs allowed where the fitted write-1 margin is at least {args.write_min:g} mV", ""]
+              *conditions(args.temp, args.write_min)]
     status = 0
     try:
         grid = [(wdrv, wload) for wdrv in WDRV_UM for wload in WLOAD_UM]
-        with ThreadPoolExecutor(args.jobs) as pool:
-            rows = list(pool.map(lambda pair: point(folder / "grid", *pair, args.temp), grid))
+        rows = simulate(folder / "grid", grid, args.temp, args.jobs)
         write_table(folder / "grid.csv", rows)
         rows = read_table(folder / "grid.csv")
         record += ["1 Grid", *table_text(rows), ""]
@@ -435,7 +367,8 @@ def main(argv=None):
                    f"  normalized power/SNM = {pick['ratio']:.4f} (maxima {pick['power_max_nw']:.3f} nW, {pick['snm_max_mv']:.1f} mV)",
                    f"  share of the range allowed by the write-1 margin = {pick['allowed_share']:.2f}", ""]
 
-        check = point(folder / "check", round(pick["wdrv_um"], 3), round(pick["wload_um"], 3), args.temp)
+        chosen = (round(pick["wdrv_um"], 3), round(pick["wload_um"], 3))
+        check = simulate(folder / "check", [chosen], args.temp, 1)[0]
         record += ["4 Fit against simulation at the chosen pair",
                    f"{'figure':>16} {'fit':>10} {'simulated':>10}"]
         for name, unit in (("snm_mv", "mV"), ("power_nw", "nW"), ("write_mv", "mV")):
