@@ -5,7 +5,7 @@
 `timescale 1ps / 1ps
 
 module twiline_seq #(
-    parameter int PROGRAM = 0,   // 0 checkerboard, 1 read access, 2 power, 3 slow clock
+    parameter int PROGRAM = 0,   // 0 checkerboard, 1 read access, 2 power, 3 slow clock, 4 reset in a write
     parameter int WORD    = 15   // word of the power program
 ) (
     input  logic [19:0] in_vec,
@@ -41,9 +41,11 @@ module twiline_seq #(
     assign {clk, rst_n, report_select, sa_out} = in_vec;
     assign out_vec = {pre_n, wl_en, we, lo, sae, row_addr, din, report};
 
+    logic        bench_reset;
+
     twiline_ctrl ctrl (
         .clk         (clk),
-        .rst_n       (rst_n),
+        .rst_n       (rst_n && !bench_reset),
         .req         (req),
         .write       (write),
         .addr        (addr),
@@ -65,8 +67,9 @@ module twiline_seq #(
     // Access programs
     // -------------------------------------------------------------------------
 
-    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : (PROGRAM == 3) ? 34 : 24;
-    localparam int READS  = (PROGRAM == 3) ? 17 : LENGTH / 2;
+    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : (PROGRAM == 3) ? 34 :
+                            (PROGRAM == 4) ? 9 : 24;
+    localparam int READS  = (PROGRAM == 3) ? 17 : (PROGRAM == 4) ? 8 : LENGTH / 2;
 
     function automatic logic [15:0] checkerboard(input int word, input bit inverse);
         logic [15:0] value;
@@ -107,7 +110,25 @@ module twiline_seq #(
                     return {1'b0, 4'd15, 16'h0000};
                 return {1'b0, 4'(index - 18), 16'h0000};
             end
+            // The deck stores FFFF in the tile's words and in the words one
+            // address bit away from 15. A write of 0000 into word 15 is cut by
+            // a reset in its first cycle, and the eight words are read back.
+            4: begin
+                if (index == 0)
+                    return {1'b1, 4'd15, 16'h0000};
+                return {1'b0, reset_word(index - 1), 16'h0000};
+            end
             default: return {!index[0], 4'(WORD), index[1] ? 16'h5555 : 16'hAAAA};
+        endcase
+    endfunction
+
+    function automatic logic [3:0] reset_word(input int index);
+        case (index)
+            0, 1, 2, 3: return 4'(index);
+            4:          return 4'd7;
+            5:          return 4'd11;
+            6:          return 4'd13;
+            default:    return 4'd14;
         endcase
     endfunction
 
@@ -141,6 +162,28 @@ module twiline_seq #(
     end
 
     // -------------------------------------------------------------------------
+    // Reset in a write
+    // -------------------------------------------------------------------------
+    // The reset falls 1.25 ns after edge 1 of the cut write, while the loop
+    // gates are open, and is held across one rising and one falling edge.
+
+    int reset_edges;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bench_reset <= 1'b0;
+            reset_edges <= 0;
+        end else if (PROGRAM == 4) begin
+            if (!bench_reset && reset_edges == 0 && requested == 1 && ctrl.wl_en && ctrl.lo) begin
+                bench_reset <= 1'b1;
+                reset_edges <= 1;
+            end else if (bench_reset) begin
+                bench_reset <= 1'b0;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Check
     // -------------------------------------------------------------------------
 
@@ -167,6 +210,9 @@ module twiline_seq #(
             done          <= 1'b0;
             for (int w = 0; w < 16; w++)
                 shadow[w] <= 16'd0;
+            if (PROGRAM == 4)
+                for (int w = 0; w < 8; w++)
+                    shadow[reset_word(w)] <= 16'hFFFF;
         end else begin
             if (req && ready) begin
                 if (write)

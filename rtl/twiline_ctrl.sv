@@ -40,13 +40,15 @@ module twiline_ctrl (
         CYCLE3 = 3'd4
     } state_t;
 
-    state_t state;
-    state_t state_next;
-    logic   is_write;
-    logic   accept;
+    state_t      state;
+    state_t      state_next;
+    logic        is_write;
+    logic        accept;
+    logic [3:0]  addr_next;
+    logic [15:0] data_next;
 
     // A request is taken while precharge is on, so the address and data
-    // settle a full cycle before the wordline rises.
+    // settle half a cycle before the wordline rises.
     assign accept = req && ready;
 
     always_comb begin
@@ -75,8 +77,6 @@ module twiline_ctrl (
             we          <= 1'b0;
             lo          <= 1'b0;
             sae         <= 1'b0;
-            row_addr    <= 4'd0;
-            din         <= 16'd0;
             rdata       <= 16'd0;
             rdata_valid <= 1'b0;
         end else begin
@@ -84,13 +84,8 @@ module twiline_ctrl (
             ready       <= (state_next == IDLE) || (state_next == CYCLE3);
             rdata_valid <= 1'b0;
 
-            // address and data load, wordline low
-            if (accept) begin
+            if (accept)
                 is_write <= write;
-                row_addr <= addr;
-                if (write)
-                    din <= wdata;
-            end
 
             case (state)
                 // edge 1
@@ -126,6 +121,31 @@ module twiline_ctrl (
                 default: ;
             endcase
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Address and data
+    // -------------------------------------------------------------------------
+    // A reset drops wl_en and we at once, so the address and data must not move
+    // in the same step or a wordline can glitch while the loop gates are open.
+    // Their next values are set on the rising edge that takes a request or sees
+    // the reset, and reach the macro on the falling edge after it. rst_n must
+    // therefore be held across one rising and the following falling edge of clk.
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            addr_next <= 4'd0;
+            data_next <= 16'd0;
+        end else if (accept) begin
+            addr_next <= addr;
+            if (write)
+                data_next <= wdata;
+        end
+    end
+
+    always_ff @(negedge clk) begin
+        row_addr <= addr_next;
+        din      <= data_next;
     end
 
 endmodule

@@ -6,8 +6,11 @@
 
 module twiline_ctrl_tb;
 
-    localparam int PERIOD = 2500;
-    localparam int SAMPLE = 200;
+    localparam int PERIOD       = 2500;
+    localparam int SAMPLE       = 200;
+    localparam int READY_CYCLES = 8;
+    localparam int MAX_CYCLES   = 2000;
+    localparam int MAX_LINES    = 20;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -53,7 +56,7 @@ module twiline_ctrl_tb;
     // -------------------------------------------------------------------------
     // Reference model
     // -------------------------------------------------------------------------
-    // phase 0 idle, 1 address loaded, 2..4 after edges 1..3 of the access
+    // phase 0 idle, 1 request taken, 2..4 after edges 1..3 of the access
 
     int          failures = 0;
     int          unknown_outputs = 0;
@@ -61,8 +64,16 @@ module twiline_ctrl_tb;
     int          phase = 0;
     bit          ref_write = 1'b0;
     bit          ref_ready = 1'b0;
-    logic [3:0]  ref_addr = 4'd0;
-    logic [15:0] ref_din = 16'd0;
+    logic [3:0]  ref_addr = 4'bx;
+    logic [15:0] ref_din = 16'bx;
+    bit          ref_load = 1'b0;
+    bit          ref_load_write = 1'b0;
+    logic [3:0]  ref_addr_taken = 4'd0;
+    logic [15:0] ref_data_taken = 16'd0;
+    bit          ref_reset_seen = 1'b0;
+    bit          bus_defined = 1'b0;
+    int          lines_printed = 0;
+    int          cycles = 0;
     logic [15:0] ref_rdata = 16'd0;
     bit          ref_valid = 1'b0;
     int          accesses = 0;
@@ -71,11 +82,28 @@ module twiline_ctrl_tb;
     int          edge_count = 0;
     int          min_spacing = 1000;
 
-    wire [40:0] outputs_now = {ready, rdata, rdata_valid, pre_n, wl_en, we, lo, sae, row_addr, din};
+    wire [20:0] sequence_outputs = {ready, rdata, rdata_valid, pre_n, wl_en, we, lo, sae};
+    wire [19:0] bus_outputs      = {row_addr, din};
+    wire [40:0] outputs_now      = {sequence_outputs, bus_outputs};
+
+    task automatic note(input string line);
+        lines_printed++;
+        if (lines_printed <= MAX_LINES)
+            $display("%s", line);
+        else if (lines_printed == MAX_LINES + 1)
+            $display("further failures are counted but not printed");
+    endtask
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0t ps: %s", $time, what);
+        note($sformatf("FAIL at %0t ps: %s", $time, what));
+    endtask
+
+    task automatic report();
+        $display("accesses = %0d", accesses);
+        $display("reads_checked = %0d", reads_checked);
+        $display("sequence_failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
     endtask
 
     task automatic expect_bit(input string name, input logic got, input logic want);
@@ -83,10 +111,12 @@ module twiline_ctrl_tb;
             fail($sformatf("%s is %b, expected %b (phase %0d)", name, got, want, phase));
     endtask
 
+    // row_addr and din are unknown until the first falling edge after a
+    // rising edge in reset.
     task automatic check_outputs();
-        if ($isunknown(outputs_now)) begin
+        if (bus_defined ? $isunknown(outputs_now) : $isunknown(sequence_outputs)) begin
             unknown_outputs++;
-            $display("UNKNOWN at %0t ps: outputs %b", $time, outputs_now);
+            note($sformatf("UNKNOWN at %0t ps: outputs %b", $time, outputs_now));
         end
 
         expect_bit("ready", ready, ref_ready);
@@ -104,12 +134,12 @@ module twiline_ctrl_tb;
             fail($sformatf("rdata is %h, expected %h", rdata, ref_rdata));
     endtask
 
+    // row_addr and din keep their values until the reset reaches them
     task automatic reference_reset();
         phase     = 0;
         ref_write = 1'b0;
         ref_ready = 1'b0;
-        ref_addr  = 4'd0;
-        ref_din   = 16'd0;
+        ref_load  = 1'b0;
         ref_rdata = 16'd0;
         ref_valid = 1'b0;
     endtask
@@ -117,6 +147,8 @@ module twiline_ctrl_tb;
     // Advance the model on every rising edge, from the inputs held before it.
     always @(posedge clk) begin
         bit take;
+
+        ref_reset_seen = !rst_n;
 
         if (rst_n) begin
             edge_count++;
@@ -136,11 +168,13 @@ module twiline_ctrl_tb;
                 default: phase = take ? 1 : 0;
             endcase
 
+            ref_load = take;
             if (take) begin
-                ref_write = write;
-                ref_addr  = addr;
+                ref_write      = write;
+                ref_load_write = write;
+                ref_addr_taken = addr;
                 if (write)
-                    ref_din = wdata;
+                    ref_data_taken = wdata;
                 accesses++;
             end
 
@@ -151,6 +185,20 @@ module twiline_ctrl_tb;
             end
 
             ref_ready = (phase == 0) || (phase == 4);
+        end
+    end
+
+    // Address and data move on the falling edge after the rising edge that
+    // took a request or saw the reset.
+    always @(negedge clk) begin
+        if (ref_reset_seen) begin
+            ref_addr    = 4'd0;
+            ref_din     = 16'd0;
+            bus_defined = 1'b1;
+        end else if (ref_load) begin
+            ref_addr = ref_addr_taken;
+            if (ref_load_write)
+                ref_din = ref_data_taken;
         end
     end
 
@@ -173,19 +221,43 @@ module twiline_ctrl_tb;
             reads_checked++;
     end
 
-    // Outputs may move only just after a clock edge or on reset.
-    time last_edge = 0;
-    always @(posedge clk) last_edge = $time;
+    always @(negedge clk) begin
+        #(SAMPLE);
+        if (reset_seen)
+            check_outputs();
+    end
 
-    always @(outputs_now) begin
-        if (reset_seen && rst_n && $time - last_edge > SAMPLE)
-            fail($sformatf("outputs changed %0t ps after the clock edge", $time - last_edge));
+    // The sequence outputs may move only just after a rising edge or on
+    // reset, row_addr and din only just after a falling edge.
+    time last_rise = 0;
+    time last_fall = 0;
+    always @(posedge clk) last_rise = $time;
+    always @(negedge clk) last_fall = $time;
+
+    always @(sequence_outputs) begin
+        if (reset_seen && rst_n && $time - last_rise > SAMPLE)
+            fail($sformatf("outputs changed %0t ps after the rising edge", $time - last_rise));
+    end
+
+    always @(bus_outputs) begin
+        if (reset_seen && $time - last_fall > SAMPLE)
+            fail($sformatf("row_addr or din changed %0t ps after the falling edge", $time - last_fall));
     end
 
     // Address and data may change only while the wordline is off.
     always @(row_addr or din) begin
-        if (reset_seen && rst_n && (wl_en !== 1'b0 || we !== 1'b0))
+        if (reset_seen && (wl_en !== 1'b0 || we !== 1'b0))
             fail("row_addr or din changed while wl_en or we was high");
+    end
+
+    // Watchdog on the cycle count, so that a stuck handshake ends the run
+    always @(posedge clk) begin
+        cycles++;
+        if (cycles > MAX_CYCLES) begin
+            fail($sformatf("watchdog, the run passed %0d cycles", MAX_CYCLES));
+            report();
+            $fatal(1, "twiline_ctrl bench stopped by its watchdog");
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -208,11 +280,20 @@ module twiline_ctrl_tb;
         end
     endtask
 
-    // One access, held until the controller takes it.
+    // One access, held until the controller takes it
     task automatic access(input bit w, input logic [3:0] a, input logic [15:0] d);
+        int waited;
+
         drive(1'b1, w, a, d);
-        while (!(ready === 1'b1))
+        waited = 0;
+        while (ready !== 1'b1 && waited < READY_CYCLES) begin
             drive(1'b1, w, a, d);
+            waited++;
+        end
+        if (ready !== 1'b1) begin
+            fail($sformatf("ready stayed low for %0d cycles", READY_CYCLES));
+            return;
+        end
         @(posedge clk);
         #(SAMPLE);
     endtask
@@ -289,10 +370,7 @@ module twiline_ctrl_tb;
         if (reads_checked < 20)
             fail($sformatf("only %0d reads returned data", reads_checked));
 
-        $display("accesses = %0d", accesses);
-        $display("reads_checked = %0d", reads_checked);
-        $display("sequence_failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        report();
         if (failures != 0 || unknown_outputs != 0)
             $fatal(1, "twiline_ctrl bench failed");
         $finish;
