@@ -27,7 +27,7 @@ at             := --at vdd=$(or $(VDD),$(vdd_default)) --at temp=$(or $(TEMP),$(
 RTL_SOURCES := rtl/twiline_ctrl.sv
 SEQ_SOURCES := benches/twiline_seq.sv
 
-.PHONY: all netlists rtl logic pattern crossings slowclock fit test check tile tile-image rules model datasheet clean
+.PHONY: all netlists rtl sequence logic pattern crossings slowclock fit plots test check tile tile-image rules model datasheet clean
 
 all: netlists rtl tile
 
@@ -38,7 +38,7 @@ all: netlists rtl tile
 netlists:
 	$(PYTHON) scripts/gen_array.py --out cells
 
-rtl: $(BUILD)/rtl/pattern_seq.vvp $(BUILD)/rtl/access_seq.vvp $(BUILD)/rtl/power_seq.vvp \
+rtl: $(BUILD)/rtl/pattern_seq.vvp $(BUILD)/rtl/access_seq.vvp $(BUILD)/rtl/power_seq.vvp $(BUILD)/rtl/reset_seq.vvp \
      $(BUILD)/rtl/slowclock_seq.vvp
 
 $(BUILD)/rtl/%_seq.vvp: benches/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES)
@@ -49,7 +49,15 @@ $(BUILD)/rtl/twiline_ctrl_tb.vvp: tests/rtl/twiline_ctrl_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL_SOURCES) $<
 
-logic: $(BUILD)/rtl/twiline_ctrl_tb.vvp
+$(BUILD)/rtl/twiline_model_tb.vvp: tests/rtl/twiline_model_tb.sv $(RTL_SOURCES) model/twiline_model.sv \
+                                   model/params/tt/twiline_model_params.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -I model/params/tt -o $@ $(RTL_SOURCES) model/twiline_model.sv $<
+
+sequence: $(BUILD)/rtl/twiline_ctrl_tb.vvp
+	@vvp -n $<
+
+logic: $(BUILD)/rtl/twiline_model_tb.vvp
 	@vvp -n $<
 
 # ------------------------------------------------------------------------------
@@ -83,11 +91,22 @@ fit:
 	@test -n "$(TEMP)" || { echo "usage: make fit TEMP=125"; exit 2; }
 	$(PYTHON) -m twiline.fit --temp $(TEMP) $(if $(JOBS),--jobs $(JOBS))
 
+# Datasheet plots in doc/ from runs in build/plots and the grid table of
+# make fit TEMP=125. REUSE=1 reads finished runs back instead of rerunning them.
+plots: netlists rtl tile
+	$(PYTHON) scripts/plots.py $(if $(REUSE),--reuse)
+
+# Stock ORFS flow on the controller, with its slow and fast timing. Logs and
+# results go to build/flow.
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test: logic
+test: sequence
 	$(PYTHON) -m pytest -q tests
 
 check: all test rules
@@ -117,8 +136,21 @@ rules: tile
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# The model bench runs the block decks at the corner, derives the parameters,
+# runs the model and the transistor read access, and prints both. The
+# parameters are kept in model/params/CORNER, where the logic bench takes the
+# typical set.
+model: netlists rtl tile
+	@test -n "$(process)" || { echo "unknown CORNER '$(CORNER)' (typical, slow, fast, tt, ss, ff, sf, fs)"; exit 2; }
+	@rm -rf $(BUILD)/model/$(process)
+	signoff sim $(CONFIG) model --corner $(process) $(at) -j 1 --out $(BUILD)/model/$(process)
+	@mkdir -p model/params/$(process)
+	@cp $(BUILD)/model/$(process)/spec/model/*/model/twiline_model_params.svh model/params/$(process)/
+	@cat model/params/$(process)/twiline_model_params.svh
+	@grep -E "^(parameter|[a-z_]+ = )" $(BUILD)/model/$(process)/spec/model/*/command.log
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --out doc/datasheet.rst
 
 clean:
 	rm -rf $(BUILD)

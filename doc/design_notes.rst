@@ -618,6 +618,86 @@ takes 9 to 11 minutes a corner.
 ``within`` is a keyword in SystemVerilog, and Icarus wants a cast where an enum
 is assigned from ``?:``. Both were rewritten.
 
+5.4 Falling-edge outputs against a full-cycle budget
+----------------------------------------------------
+
+The controller's flow first gave row_addr and din the same 1.0 ns output delay
+as the other macro lines. They are launched on the falling edge, so only 0.15 ns
+of the half period was left for the clock tree, the register and the output
+buffer, and din[12] missed by 0.784 ns at the slow corner (flow bench, routed
+and extracted, 5% derate). The macro needs them only by the rising edge that
+raises wl_en, because the decoder settles while wl_en itself is launched and
+buffered. Their output delay is now 0 ns against that edge, and din[12] meets
+it with 0.19 ns to spare.
+
+5.5 Reset bound in the controller's timing
+------------------------------------------
+
+rst_n was first bounded by a one-period set_max_delay with its hold side
+dropped. OpenSTA timed the recovery paths under it, but once the controller
+sampled rst_n on a clock edge (section 5.7), check_setup reported the port
+without an input delay and the sampling register as an unconstrained endpoint,
+so the flow bench stopped
+with an Error line. rst_n now has the host's input delays, so its release is
+held to recovery and removal checks at every register. The worst recovery slack
+is 0.23 ns at the slow corner, and the worst removal slack is 0.090 ns at the
+fast corner (flow bench, routed and extracted, 5% derate).
+
+5.6 Hold buffers on sa_out
+--------------------------
+
+With a 0.1 ns minimum input delay on sa_out, the flow put a delay cell
+(sg13g2_dlygate4sd3_1, 0.63 ns at the slow corner) on each SA output to meet
+hold at the fast corner, and the read-data setup slack fell to 0.01 ns at the
+slow corner. The SA moves only after an sae edge, and sae leaves this block no
+sooner than 0.37 ns after the clock edge at the fast corner, ahead of the line
+buffer, the macro's driver and the SA. The minimum delay is now 0.5 ns, the
+delay cells are gone and the read-data setup slack is 0.65 ns.
+
+The binding path was then the half-cycle path from the request flags through
+the 16 din enables to the falling-edge registers, with 0.0037 ns of setup
+slack at the slow corner and -0.021 ns after a further flag was added (flow
+bench, routed and extracted, 5% derate). Section 5.7 gives the fix.
+
+5.7 Reset during an access
+--------------------------
+
+A reset during an access cleared row_addr and din in the same step that wl_en
+and we fell. The decoder could then select another row for a moment while the
+loop gates were still open, and write the old or cleared data into it. The
+controller now sets the next address and data on the rising edge that takes a
+request, or that sees rst_n low, and copies them to row_addr and din on the
+following falling edge, with no logic between the two registers. The address
+and data therefore move at least half a cycle after wl_en and we have fallen,
+and rst_n must be held across one rising and the following falling edge of
+clk. The half-cycle path is a register-to-register copy, and the flow bench
+gives 0.119 ns of setup slack at the slow corner after the change (routed and
+extracted, 5% derate).
+
+The reset bench (benches/reset.sp) stores FFFF in the tile's words and in the
+words one address bit away from 15, starts a write of 0000 into word 15 and
+resets the controller 1.25 ns after edge 1, with the loop gates open. All 20
+transistor bits of the eight words read back as 1 at tt (reset bench, 2.1
+minutes of one core). The first controller, run once in the same bench, also
+read every bit back at tt, so the drawn decoder did not pass the glitch to a
+cell there. The hazard is shown by the model bench instead, where an address
+change under a raised write wordline makes every word unknown. With the first
+controller the model counted one such access and read the eight words as
+unknown, and with the repaired one it counts none.
+
+5.8 Bounded waits in the logic benches
+--------------------------------------
+
+The controller's own bench waited for ready with no limit, and a controller
+whose ready stuck low kept it running and printing for good. Every wait in the
+controller bench and in the bench around the model now has a bound of 8
+cycles, each bench has a watchdog by cycle count, and at most 20 failure lines
+are printed. The controller bench prints sequence_failures, and the bench
+around the model prints failures and unknown_outputs, which the rows
+ctrl_bench and ctrl_reset hold. The bench around the model ends normally
+whatever it found, so that its figures reach the rows, while the controller
+bench, which runs in ``make test``, stops with an error.
+
 6. Benches
 ==========
 
@@ -1526,3 +1606,48 @@ storing 0 on those bitlines pull them below the reference. A 0.1 us read cycle
 held at fs. The lowest clock at which the macro holds its data is therefore
 10 MHz (a first read cycle of 0.1 us), set by the read at fs, 125 C. Clocks
 between 1 and 10 MHz were not run.
+
+10. Real-number model
+=====================
+
+10.1 Structure
+--------------
+
+model/twiline_model.sv computes each read from its parts. The wordline rises
+at the far cell a decoder delay after wl_en, the bitline falls at the cell
+read current over the bitline capacitance, sae reaches the amplifiers a line
+delay after its pin, and the amplifier decides in a + b ln(100 mV / signal),
+with its own a and b for reads of 0 and of 1. A read whose signal at sae is
+below six sigma of the specification's offset limit (36 mV) returns x on that
+bit. Energies per access come from the control and column runs and hold
+leakage per bit from the cell, column pair and control hold currents. The
+model bench (twiline/model_bench.py) takes every parameter from block runs at
+the corner it is given: the line drivers, decoder and boost with their line
+and wordline loads, the column pair of columns 14 and 15 with its 32 cells, the
+SA alone, and a cell and column pair in hold.
+
+10.2 Bitline-limited access
+---------------------------
+
+The first model gave 0.390 ns of bitline-limited access at tt against 0.4725
+ns on the transistors (model bench, tt, extracted cell, column pair and tile),
+an error of 17.5%, while the clock-referenced access agreed within 1%. The
+access run's waveforms showed two causes. The bitline fell at the modelled
+rate of 0.97 V/ns only from about 40 ps after the wordline's midpoint, once
+the access device had most of its gate drive, and the SA took 0.245 ns on the
+full read-0 signal, where the fitted law extrapolated to 0.199 ns. The model
+now starts the discharge half a wordline rise (10 to 90%) after the midpoint,
+and holds the decision time at its value for the largest signal of the SA run
+(400 mV for a read of 0 and 140 mV for a read of 1), where the input pair is
+fully steered. The larger of the two errors is then at most 3.5% over the
+five corners, on the bitline-limited access at ss.
+
+10.3 Energy against the power bench
+-----------------------------------
+
+The model's power at tt for alternating reads and writes on word 15 is
+printed beside the power bench's figure. It counts the energy drawn from VDD
+in each block run, while the power bench nets out the charge that flows back
+after a boosted write, so the model reads higher. The two are compared in the
+datasheet.
+

@@ -45,7 +45,8 @@ run that covers it. No limit of the specification was eased.
      - medium
      - Reset and idle hold lo low and precharge on. The lowest clock frequency
        goes into the datasheet.
-     - ``make slowclock`` is not built yet (listed in signoff/pending).
+     - ``make slowclock`` at fs and ff, 125 C, recorded in results/slowclock.txt
+       (design notes 9.2).
    * - R4
      - A minimum loop gate gives a read ratio of 1 and too little SNM under
        mismatch.
@@ -68,7 +69,7 @@ run that covers it. No limit of the specification was eased.
      - medium
      - The power bench alternates reads and writes on word 15, whose cells are
        all transistors.
-     - power bench at tt. The run on word 5 is not made yet.
+     - power bench at tt. The run on word 5 is recorded in design notes 8.3.
    * - R7
      - The checkerboard never runs slow and hot.
      - low
@@ -231,3 +232,65 @@ that covers it. No limit of the specification was eased.
      - low
      - See results/crossings.txt and design notes 9.
      - make crossings, recorded outside CI.
+
+4. Fourth round
+===============
+
+The first circuit's controller and its benches were reviewed again, with the
+real-number model and the controller's flow. Each finding gives the failing
+case, its severity, the fix and the row or run that covers it. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - A reset during an access cleared row_addr and din in the same step
+       that wl_en and we fell, so a wordline could glitch while the loop
+       gates were open.
+     - high
+     - The next address and data are set on the rising edge that takes a
+       request or sees the reset and reach the macro on the following falling
+       edge, so they move at least half a cycle after wl_en and we. rst_n
+       must span one rising and one falling edge (design notes 5.7).
+     - rows reset_disturb and reset_coverage (reset bench, co-simulated, reset
+       1.25 ns after edge 1 of a write), the bench around the model (resets
+       after each edge of reads and writes, disturbed accesses counted), and
+       the controller bench's check that row_addr and din move only while
+       wl_en and we are low.
+   * - U2
+     - The controller bench waited for ready with no limit and ran for good on
+       a controller whose ready stuck low.
+     - medium
+     - Every wait has a bound of 8 cycles, each logic bench has a watchdog by
+       cycle count, and failure lines are capped (design notes 5.8).
+     - ``make sequence`` and the logic bench.
+   * - U3
+     - The logic bench printed sequence_failures while the locked row reads
+       logic.failures, so ctrl_bench was judged on nothing.
+     - medium
+     - The logic bench is now the bench around the model and prints failures
+       and unknown_outputs. The controller's own bench runs in ``make test``.
+     - rows ctrl_bench and ctrl_reset, and the planted fault
+       rdata_latched_at_edge2.
+   * - U4
+     - The model's bitline-limited access was 17.5% short of the transistors
+       at tt, because the discharge does not start at the wordline's
+       midpoint and the SA does not keep speeding up above 400 mV.
+     - medium
+     - Discharge start and decision time limit added (design notes 10.2).
+     - row model_access at every corner.
+   * - U5
+     - The half-cycle path to the falling-edge address and data registers
+       had 0.004 ns of setup slack at the slow corner.
+     - low
+     - The falling-edge registers copy values set on the rising edge, with no
+       logic between (design notes 5.6 and 5.7).
+     - rows ctrl_setup_slow and ctrl_setup_fast (flow bench).
+

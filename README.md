@@ -105,24 +105,43 @@ slowclock` stretches the first cycle of a write and of a read at fs and ff,
 Their configuration is crossings/crossings.toml. The slow-clock record was
 made on revision 1901a16, before the column pair was drawn.
 
-The tests (Python measurement, fit and rule tests, the controller's Icarus
-bench) and the whole sign-off run on every configuration in signoff/:
+The real-number model runs its block decks at a corner, derives its
+parameters, runs the model and the transistor read access at the same corner,
+and prints the parameters, the read access and the bitline-limited access of
+both, the energy per read and per write and the hold leakage per bit. CORNER,
+VDD and TEMP are as for the pattern run. The parameters go to
+model/params/CORNER, and the logic bench takes the typical set.
+
+    make model
+    make model CORNER=slow
+
+The controller is checked around the model (`make logic`, the bench of the
+rows ctrl_bench and ctrl_reset), by its own sequence bench (`make sequence`),
+and through the kit's stock OpenROAD flow (`make flow`, logs in build/flow).
+
+`make datasheet` types out doc/datasheet.rst from the last sign-off run's
+tables in build/signoff (run `make check` or `signoff run` on both
+configurations first), and `make plots` redraws the datasheet's plots from
+fresh bench runs.
+
+The tests (Python measurement, model bench, fit and rule tests, the
+controller's sequence bench) and the whole sign-off run on every
+configuration in signoff/:
 
     make check
-
-`make model` and `make datasheet` are not built yet and stop with an error.
 
 ## 4 Tools
 
 The project needs ngspice 45 with d_cosim and its Icarus library, Icarus
-Verilog 12 or newer, KLayout's Python module, Python 3 with NumPy and pytest,
+Verilog 12 or newer, KLayout's Python module, Python 3 with NumPy, pytest and
+Matplotlib, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`,
 and the IHP SG13G2 PDK in `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command installed on the project's machines. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Items that are not met or not built yet are
 listed in signoff/pending, and CI prints that list. `.ci/run` installs make
-and Python from apt where they are missing, puts NumPy, pytest and klayout
-into a virtual environment under build/, and stops with a message when a tool
-that apt can't give is missing or too old.
+and Python from apt where they are missing, puts NumPy, pytest, klayout
+and Matplotlib into a virtual environment under build/, and stops with a
+message when a tool that apt can't give is missing or too old.
 
 The whole `.ci/run` of revision 4e0252b on a clean clone with an empty HOME,
 on a machine with 8 cores, took 23 min 32 s of wall time and 179
@@ -139,10 +158,13 @@ This table lists the folders.
 | cells | hand-written SPICE blocks, and the tile, array and macro netlists typed out by scripts/gen_array.py |
 | layout | the klayout.db script that draws the cell, the periphery and the tiles, and the drawn blocks' own benches |
 | rtl | the controller |
+| model | the real-number model, its block decks and its typical parameters |
+| flow | the controller's OpenROAD settings, constraints and flow script |
 | benches | ngspice decks, the co-simulation harness and the bench sequencers |
-| twiline | SNM measurement, the sizing fit and the LU.b and wide-metal rule script |
-| tests | pytest cases, the controller bench, planted faults |
+| twiline | SNM measurement, the sizing fit, the model bench and the LU.b and wide-metal rule script |
+| tests | pytest cases, the logic benches, planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configuration and the script of the runs made outside CI |
-| doc | design review, design notes and the tile picture |
+| doc | datasheet, design review, design notes and the plots |
 | results | recorded results of `make fit`, `make crossings` and `make slowclock` |
+| scripts | netlist, clock and datasheet generators and the plot script |
