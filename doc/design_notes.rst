@@ -1645,9 +1645,12 @@ five corners, on the bitline-limited access at ss.
 10.3 Energy against the power bench
 -----------------------------------
 
-The model's power at tt for alternating reads and writes on word 15 is
-printed beside the power bench's figure. It counts the energy drawn from VDD
-in each block run, while the power bench nets out the charge that flows back
-after a boosted write, so the model reads higher. The two are compared in the
-datasheet.
-
+The model's power at tt for alternating reads and writes on word 15 came to
+391 uW against 346.9 uW net and 349.6 uW drawn on the transistors (model bench
+and power bench, tt, run on revision fd369b4). The model's energy per write
+held 838 fJ of line charge where the rising data bits account for 155 fJ:
+Icarus counted twelve rising address bits on every write although the address
+did not change, with the masks a & ~last_a and din & ~last_din written inside
+the real expression. The masks are now computed into 4- and 16-bit variables
+first, so a write of 5555 after AAAA counts eight rising data bits and no
+address bit, and the model gives 352.9 uW at tt, within 2% of the power bench.

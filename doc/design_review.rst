@@ -294,3 +294,36 @@ specification was eased.
        logic between (design notes 5.6 and 5.7).
      - rows ctrl_setup_slow and ctrl_setup_fast (flow bench).
 
+5. Planted faults
+=================
+
+Each planted fault is a slip a designer could make, applied as a patch to a
+copy of the project by the sign-off run, which must turn a passing row into a
+failing one. The table lists them with the row that catches each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - boost_plate_grounded
+     - The boost capacitor's lower plate is wired to VSS in place of the
+       pump driver, so a write gets no boost.
+     - row boost_write_level (boost bench, ss, 1.08 V, -40 C).
+   * - wordline_driver_narrow
+     - The wordline driver's PMOS is typed as 0.4 um in place of 4 um. The
+       model's wordline delay follows it (0.53 to 0.88 ns at ss, 1.08 V,
+       -40 C in the model bench's control run).
+     - row wordline_delay (rowdec bench, 0.652 ns against 0.4 ns at ss,
+       1.08 V, -40 C).
+   * - rdata_latched_at_edge2
+     - The controller latches rdata on edge 2, before the SA has decided.
+     - row ctrl_bench (bench around the model, 415 failures in a run on a
+       patched copy).
+   * - sa_bitline_via_dropped
+     - The via that joins the input pair's BL gate contact to the bitline
+       track is left out of the sense amplifier, so the BL gates float.
+     - LVS of the tile configuration (signoff/tile.toml).
+

@@ -161,8 +161,11 @@ module twiline_model (
     // Address and data lines charge on their rising bits, and the energy goes
     // to the access that follows.
     always @(a or din) begin
-        line_energy_fj += ADDRESS_CYCLE_FJ * $countones(a & ~last_a)
-                          + DIN_CYCLE_FJ * $countones(din & ~last_din);
+        logic [3:0]  a_rising;
+        logic [15:0] din_rising;
+        a_rising   = a & ~last_a;
+        din_rising = din & ~last_din;
+        line_energy_fj += ADDRESS_CYCLE_FJ * $countones(a_rising) + DIN_CYCLE_FJ * $countones(din_rising);
         last_a   = a;
         last_din = din;
     end

@@ -6,6 +6,9 @@
 * BL15 is swept over the read-0 signal range, then held at its middle while
 * WL15 rises. The gate charge of each control follows. @NAME@ fields are filled by twiline/model_bench.py.
 
+* Energies and currents are read to a few tenths of a percent, so the deck
+* uses the simulator's usual relative tolerance, as the access deck does.
+.options reltol=1e-3
 .csparam vsup={vdd}
 .csparam swing=@SIGNAL_RANGE_V@
 

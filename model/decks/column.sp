@@ -6,6 +6,9 @@
 * pair, and rows 4 to 15 of both columns. Word 15 is written with 0, read,
 * written with 1 and read. @NAME@ fields are filled by twiline/model_bench.py.
 
+* Energies and currents are read to a few tenths of a percent, so the deck
+* uses the simulator's usual relative tolerance, as the access deck does.
+.options reltol=1e-3
 .csparam vsup={vdd}
 
 VDD  vdd  0 {vdd}

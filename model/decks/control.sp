@@ -4,6 +4,9 @@
 * ==============================================================================
 * @NAME@ fields are filled by twiline/model_bench.py from earlier block runs.
 
+* Energies and currents are read to a few tenths of a percent, so the deck
+* uses the simulator's usual relative tolerance, as the access deck does.
+.options reltol=1e-3
 .csparam vsup={vdd}
 
 * ------------------------------------------------------------------------------
