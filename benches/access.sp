@@ -9,8 +9,10 @@
 VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 
 * The extracted tile and columns took over 10 minutes a corner at the sign-off
-* tolerance, so the deck uses the simulator's usual relative tolerance.
-.options reltol=1e-3
+* tolerance, so the deck uses the simulator's usual relative tolerance, with
+* KLU and the trapezoidal rule. Both moved read access by 15 ps or less against
+* a run at the sign-off tolerance.
+.options reltol=1e-3 klu method=trap
 
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/access_seq.vvp"] delay=100p
 

@@ -832,6 +832,22 @@ step, while the cell's own DC trip point moved from 499.1 to 509.2 mV between
 the netlists. The loads do not reach that trip point, so the shift is the new
 draw of the cell.
 
+6.8 CPU time with the model and the controller's benches
+--------------------------------------------------------
+
+The model bench, which runs the access deck at each of the five corners, the
+reset bench, the flow and the two new faults took the whole ``.ci/run`` of
+revision 100cb65 to 27 min 22 s of wall time and 207 CPU-minutes, over the
+200 CPU-minute budget. The access deck ran seven times in that run (twice in
+the access bench and five times in the model bench), at about 3.7 minutes of
+one core each. With KLU and trapezoidal integration, as in the pattern and
+reset decks, it takes 1 min 43 s at ss, 1.08 V, -40 C. Against a run at the
+sign-off tolerance (gear, reltol = 1e-4, 6 min 7 s), which gave 2.6996 ns of
+read access and 0.8909 ns of bitline-limited access, gear at reltol = 1e-3
+read 9.6 ps and 12.5 ps longer and the trapezoidal rule at reltol = 1e-3 read
+14.2 ps and 4.8 ps shorter. The two errors are alike, so the access deck now
+uses KLU and the trapezoidal rule.
+
 7. Layout
 =========
 
@@ -1599,7 +1615,10 @@ These two sa runs end with exit status 1 because the row is missed.
 ``make slowclock`` stretches the first cycle of a write of word 15, while every
 loop gate of the array is open, and of the following read of word 15, while
 its bitline floats, and then reads every word back. results/slowclock.txt
-holds the runs (revision 1901a16, extracted cell, periphery, column and tile).
+holds the runs (circuits, controller and benches of revision fd369b4, with
+the extracted cell, column pairs and tile, and the address and data moving on
+the falling edge). The runs on revision 1901a16, with the single column, gave
+the same verdicts.
 A 5 us write cycle held every bit at fs and ff, 125 C. A 1 us read cycle held
 at ff and lost 7 of the 8 ones of word 15 at fs, 125 C, where the cells
 storing 0 on those bitlines pull them below the reference. A 0.1 us read cycle
@@ -1624,7 +1643,10 @@ leakage per bit from the cell, column pair and control hold currents. The
 model bench (twiline/model_bench.py) takes every parameter from block runs at
 the corner it is given: the line drivers, decoder and boost with their line
 and wordline loads, the column pair of columns 14 and 15 with its 32 cells, the
-SA alone, and a cell and column pair in hold.
+SA alone, and a cell and column pair in hold. The control, column and bitline
+decks run at reltol = 1e-3, as the access deck does. Against reltol = 1e-4 at
+tt no parameter moved by more than 0.6% (DIN_CYCLE_FJ), and the rest by 0.2%
+or less.
 
 10.2 Bitline-limited access
 ---------------------------

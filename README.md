@@ -103,7 +103,8 @@ bench at the crossings of the ranges (results/crossings.txt), and `make
 slowclock` stretches the first cycle of a write and of a read at fs and ff,
 125 C (results/slowclock.txt, STRETCH_WRITE and STRETCH_READ in seconds).
 Their configuration is crossings/crossings.toml. The slow-clock record was
-made on revision 1901a16, before the column pair was drawn.
+made on the circuits and controller of revision fd369b4, and the crossings on
+revision b10bc54.
 
 The real-number model runs its block decks at a corner, derives its
 parameters, runs the model and the transistor read access at the same corner,
