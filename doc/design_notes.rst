@@ -845,8 +845,19 @@ reset decks, it takes 1 min 43 s at ss, 1.08 V, -40 C. Against a run at the
 sign-off tolerance (gear, reltol = 1e-4, 6 min 7 s), which gave 2.6996 ns of
 read access and 0.8909 ns of bitline-limited access, gear at reltol = 1e-3
 read 9.6 ps and 12.5 ps longer and the trapezoidal rule at reltol = 1e-3 read
-14.2 ps and 4.8 ps shorter. The two errors are alike, so the access deck now
-uses KLU and the trapezoidal rule.
+14.2 ps and 4.8 ps shorter. The access deck now uses KLU and the trapezoidal
+rule, and the whole ``.ci/run`` of revision 14c96b9 took 25 min 16 s and 191
+CPU-minutes.
+
+The same comparison at ff, 1.32 V, 125 C, made after that run on the model
+bench's access deck, is less even. The reference gave 2.6040 ns and 0.3230
+ns, gear at reltol = 1e-3 read 7.7 ps shorter and 7.8 ps longer, and the
+trapezoidal rule 28 ps and 17 ps shorter, 5.3% of the bitline-limited access.
+The read access row is held at ss, where the rule reads 0.5% short of the
+reference against a 4.5 ns limit with 1.8 ns to spare. At ff the model's
+bitline-limited access of 0.3329 ns is 8.9% longer than the trapezoidal run,
+which is the figure of the model_access row there, and 3.1% longer than the
+reference.
 
 7. Layout
 =========
@@ -1661,8 +1672,12 @@ full read-0 signal, where the fitted law extrapolated to 0.199 ns. The model
 now starts the discharge half a wordline rise (10 to 90%) after the midpoint,
 and holds the decision time at its value for the largest signal of the SA run
 (400 mV for a read of 0 and 140 mV for a read of 1), where the input pair is
-fully steered. The larger of the two errors is then at most 3.5% over the
-five corners, on the bitline-limited access at ss.
+fully steered. The larger of the two errors was then at most 3.5% over the
+five corners, on the bitline-limited access at ss, against the access deck
+with gear integration. Against the deck with the trapezoidal rule (section
+6.8) it is 5.9% at tt, 1.6% at ss, 8.9% at ff, 1.6% at sf and 1.4% at fs, each
+on the bitline-limited access (model bench in the sign-off run of revision
+14c96b9).
 
 10.3 Energy against the power bench
 -----------------------------------
@@ -1675,4 +1690,5 @@ Icarus counted twelve rising address bits on every write although the address
 did not change, with the masks a & ~last_a and din & ~last_din written inside
 the real expression. The masks are now computed into 4- and 16-bit variables
 first, so a write of 5555 after AAAA counts eight rising data bits and no
-address bit, and the model gives 352.9 uW at tt, within 2% of the power bench.
+address bit, and the model gives 352.7 uW at tt, within 2% of the power bench (sign-off
+run of revision 14c96b9).

@@ -32,30 +32,40 @@ in four cycles of a 400 MHz clock.
 ## 2 Results
 
 The table gives the figures of the sign-off run that `.ci/run` made on a
-clean clone of revision 4e0252b (`signoff run signoff/twiline.toml`, fixed
+clean clone of revision 14c96b9 (`signoff run signoff/twiline.toml`, fixed
 seeds), from its spec/table.md. The cell, the precharge device, the write
 driver, the SA, the column pairs and the 4 by 4 tile with the periphery of
 columns 14 and 15 are simulated from their extracted layouts (capacitance
 only). The decoder, the boost, the line drivers and the cells outside the
 tile are simulated from their schematics with estimated wire, which is why
-signoff labels most rows "on the schematic". "Where" names the corner of the
-worst figure.
+signoff labels most rows "on the schematic". The model rows compare the
+real-number model with the same transistors. "Where" names the corner of the
+worst figure. doc/datasheet.rst is built from the same run.
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
 | read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C, extracted cell | snm | >= 60 mV (stretch 90) | 105.7 mV | fs |
 | SA offset sigma, 40 runs, lower SA of its extracted column pair | offset | <= 6 mV | 4.71 mV | ff |
 | SA mean offset, 40 runs (stretch row) | offset | -15 to 15 mV | -12.1 mV | ff |
-| read access, wordline edge to valid SA output, extracted tile | access | <= 4.5 ns | 2.71 ns | ss, -40 C |
+| read access, wordline edge to valid SA output, extracted tile | access | <= 4.5 ns | 2.69 ns | ss, -40 C |
 | bitline signal at sae, read of 0 | access | >= 400 mV | 934 mV | ss, 125 C |
 | read of 1 after a read of 0, 16 SAs, 40 runs, errors | margin | 0 | 0 | ss, ff, fs |
 | checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
 | checkerboard and inverse, words correct | pattern | 32 | 32 | tt |
-| write-1 margin, mean - 3 sigma of 40 runs (rerun with the extracted wire loads, design notes 7.8) | write1 | >= 30 mV | 109.6 mV | ss, -40 C |
+| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 109.6 mV | ss, -40 C |
 | hold leakage per bit, whole macro | leakage | <= 40 nA (stretch 20) | 21.3 nA | ff |
 | analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 346.9 uW (missed, pending) | tt |
 | SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.416 ns (missed, pending) | ss, -40 C |
-| model against transistors on read access | model | <= 15 % | not built | |
+| model against transistors on read access | model | <= 15 % | 8.9 % | ff |
+| reset in the first cycle of a write, bit errors in 8 other words | reset | 0 | 0 | tt |
+| failures of the controller bench around the model | logic | 0 | 0 | |
+| unknown controller outputs after reset | logic | 0 | 0 | |
+| routed controller, setup slack, slow and fast corners, 5% derate | flow | >= 0 ns | 0.119 ns | slow |
+| routed controller, hold slack, slow and fast corners, 5% derate | flow | >= 0 ns | 0.073 ns | fast |
+| routed controller, detailed-route violations | flow | 0 | 0 | |
+
+The model's power at tt, 352.7 uW, stands beside the power bench's 346.9 uW
+net and 349.6 uW drawn (model bench and power bench of the same run).
 
 Every sign-off run prints the whole list of rows, with the stretch rows, and
 the items still open are kept in signoff/pending. The drawn blocks have a
@@ -144,11 +154,11 @@ and Python from apt where they are missing, puts NumPy, pytest, klayout
 and Matplotlib into a virtual environment under build/, and stops with a
 message when a tool that apt can't give is missing or too old.
 
-The whole `.ci/run` of revision 4e0252b on a clean clone with an empty HOME,
-on a machine with 8 cores, took 23 min 32 s of wall time and 179
+The whole `.ci/run` of revision 14c96b9 on a clean clone with an empty HOME,
+on a machine with 8 cores, took 25 min 16 s of wall time and 191
 CPU-minutes (user time of `time .ci/run`). At the same CPU time, 2 cores
-would need about 90 minutes of wall time; that was not run. Design notes 6.7
-gives the share of each bench.
+would need about 96 minutes of wall time; that was not run. Design notes 6.7
+and 6.8 give the share of each bench.
 
 ## 5 Layout of the repository
 
