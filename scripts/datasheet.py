@@ -188,8 +188,9 @@ def pins():
         ["vdd", "supply", "macro supply, 1.08 to 1.32 V"],
         ["vss", "supply", "ground"],
     ]
-    return ("The macro's pins are listed below. Every input is one inverter of the "
-            "macro's own line drivers, so a minimum logic buffer drives it.\n\n"
+    return ("The macro's pins are listed below. Every logic input is one inverter of the "
+            "macro's own line drivers, so a minimum logic buffer drives it (sg13g2_buf_1, "
+            "and sg13g2_buf_2 for sae, whose first stage is wider).\n\n"
             + list_table(["Pin", "Direction", "Function"], rows, [14, 10, 60]))
 
 
@@ -294,16 +295,18 @@ def leakage(values, model_fast):
 
 def layout(tile_table):
     blocks = [
-        ["twiline_cell", "3.80 x 4.02 um (3.32 x 3.75 um pitch)", "one cell, mirrored in both directions in the array"],
+        ["twiline_cell", "3.80 x 4.02 um (3.32 x 3.75 um pitch)", "one cell, odd rows mirrored in y"],
         ["twiline_column_pair", "7.12 x 93.10 um", "two columns of precharge, write driver and SA"],
         ["twiline_tile", "14.78 x 107.92 um", "4 x 4 cells and the column pair of columns 14 and 15"],
     ]
     rows = [[row["Row"], row["Limit"], f"{row['Worst']} {row['Unit']}", row["Where"], row["Status"]]
             for row in tile_table]
     return ("A klayout.db script (layout/twiline_tile.py) draws the cell, the column pair "
-            "and the tile under the kit's logic rules. The SA's input pair is a common-"
-            "centroid quad, and the reference MIM (3.80 x 4.64 um) sits over the SA. The "
-            "drawn bounding boxes are listed below (make tile).\n\n"
+            "and the tile under the kit's logic rules. The SA is mirrored about its centre "
+            "line, and its input pair is one stack of finger pairs in ABBA order with a "
+            "dummy at each end, so both devices share one centroid. The reference MIM "
+            "(3.80 x 4.64 um) lies above the input pair. The drawn bounding boxes are "
+            "listed below (make tile).\n\n"
             + list_table(["Cell", "Size", "Content"], blocks, [22, 20, 50])
             + "\nThe tile's own configuration checks DRC and LVS of every drawn block and "
             "holds these rows on the extracted layouts (signoff run signoff/tile.toml).\n\n"
