@@ -847,7 +847,11 @@ read access and 0.8909 ns of bitline-limited access, gear at reltol = 1e-3
 read 9.6 ps and 12.5 ps longer and the trapezoidal rule at reltol = 1e-3 read
 14.2 ps and 4.8 ps shorter. The access deck now uses KLU and the trapezoidal
 rule, and the whole ``.ci/run`` of revision 14c96b9 took 25 min 16 s and 191
-CPU-minutes.
+CPU-minutes. A second run, on revision 966646d with the same circuits and
+benches, took 27 min 11 s and 206 CPU-minutes, so the run sits at the budget.
+The trapezoidal rule was also tried on the margin bench (two samples at ss
+and at ff). It took the same time a sample and moved the read-1 droop by 2.4
+mV at ff, so the margin bench keeps gear.
 
 The same comparison at ff, 1.32 V, 125 C, made after that run on the model
 bench's access deck, is less even. The reference gave 2.6040 ns and 0.3230
