@@ -847,8 +847,13 @@ read access and 0.8909 ns of bitline-limited access, gear at reltol = 1e-3
 read 9.6 ps and 12.5 ps longer and the trapezoidal rule at reltol = 1e-3 read
 14.2 ps and 4.8 ps shorter. The access deck now uses KLU and the trapezoidal
 rule, and the whole ``.ci/run`` of revision 14c96b9 took 25 min 16 s and 191
-CPU-minutes. A second run, on revision 966646d with the same circuits and
-benches, took 27 min 11 s and 206 CPU-minutes, so the run sits at the budget.
+CPU-minutes. Two later runs with the same circuits and benches, on revisions
+966646d and ecf6375, took 206 and 211 CPU-minutes, so the whole run is at the
+budget and over it in two of three runs. In the run of ecf6375 the pattern
+took 69 minutes of one core, the margin 41, the offset 24, the model 23 (of
+which the access deck 12), the write-1 14, the leakage 9 and the power 8. The
+next cuts to try are KLU in the power deck and in the model's control and
+column decks, which left the margin figures unchanged to seven digits.
 The trapezoidal rule was also tried on the margin bench (two samples at ss
 and at ff). It took the same time a sample and moved the read-1 droop by 2.4
 mV at ff, so the margin bench keeps gear.

@@ -156,12 +156,13 @@ message when a tool that apt can't give is missing or too old.
 
 The whole `.ci/run` of revision 14c96b9 on a clean clone with an empty HOME,
 on a machine with 8 cores, took 25 min 16 s of wall time and 191
-CPU-minutes (user time of `time .ci/run`). A second run, on revision 966646d
-with the same circuits and benches, took 27 min 11 s and 206 CPU-minutes, so
-the CPU time moves by about 8% from run to run and sits at the 200
-CPU-minute budget. At 206 CPU-minutes, 2 cores would need about 103 minutes
-of wall time; that was not run. Design notes 6.7 and 6.8 give the share of
-each bench.
+CPU-minutes (user time of `time .ci/run`). Two later runs with the same
+circuits and benches, on revisions 966646d and ecf6375, took 27 min 11 s and
+206 CPU-minutes, and 27 min 49 s and 211 CPU-minutes. The CPU time therefore
+moves by about 10% from run to run and is over the 200 CPU-minute budget in
+two of the three runs. At 211 CPU-minutes, 2 cores would need about 106
+minutes of wall time, under the 120-minute stop; that was not run. Design
+notes 6.7 and 6.8 give the share of each bench.
 
 ## 5 Layout of the repository
 
