@@ -10,8 +10,8 @@ VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 
 * The extracted tile and columns took over 10 minutes a corner at the sign-off
 * tolerance, so the deck uses the simulator's usual relative tolerance, with
-* KLU and the trapezoidal rule. Both moved read access by 15 ps or less against
-* a run at the sign-off tolerance.
+* KLU and the trapezoidal rule. Against a run at the sign-off tolerance this
+* reads 14 ps short at ss, 1.08 V, -40 C and 28 ps short at ff, 1.32 V, 125 C.
 .options reltol=1e-3 klu method=trap
 
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/access_seq.vvp"] delay=100p

@@ -77,6 +77,24 @@ meets the binding row and misses the stretch row. The fit scores SNM at ss with
 nominal devices, while the binding corner is fs with mismatch, so the cell
 keeps wdrv = 0.6 um and wload = 0.2 um (115.3 mV at fs).
 
+1.4 Widths in the signed-off benches
+------------------------------------
+
+The fit once typed its own copies of the SNM and hold decks with its own model
+line, so a change to a bench did not reach it. It now runs benches/snm.sp and
+two cell decks (benches/cell_hold.sp, benches/cell_write1.sp) through
+``signoff sim --schematic`` with the widths as parameters. Passing wdrv and
+wload on the cell's instance line failed on the extracted cell, which has no
+parameters, and ngspice rejected the instance parameters even inside an .if
+branch that was not taken. The decks now keep the widths at zero by default,
+which leaves the drawn cell as it is, and set other widths on the schematic
+cell with alterparam and reset. With the extracted cell and nonzero widths
+ngspice stops with a crash, so a run without ``--schematic`` fails loudly.
+The snm bench gave 151.69 mV nominal and 105.68 mV over 40 samples at fs,
+1.08 V, 125 C before and after the change (extracted cell, default seeds), and
+``make fit TEMP=125`` chose the same pair with the same figures (schematic
+cell, nominal devices).
+
 2. Row decoder and boost
 ========================
 
@@ -678,7 +696,8 @@ The reset bench (benches/reset.sp) stores FFFF in the tile's words and in the
 words one address bit away from 15, starts a write of 0000 into word 15 and
 resets the controller 1.25 ns after edge 1, with the loop gates open. All 20
 transistor bits of the eight words read back as 1 at tt (reset bench, 2.1
-minutes of one core). The first controller, run once in the same bench, also
+minutes of one core, extracted cell, column pairs and tile, schematic decoder,
+boost and line drivers). The first controller, run once in the same bench, also
 read every bit back at tt, so the drawn decoder did not pass the glitch to a
 cell there. The hazard is shown by the model bench instead, where an address
 change under a raised write wordline makes every word unknown. With the first
@@ -841,7 +860,8 @@ revision 100cb65 to 27 min 22 s of wall time and 207 CPU-minutes, over the
 200 CPU-minute budget. The access deck ran seven times in that run (twice in
 the access bench and five times in the model bench), at about 3.7 minutes of
 one core each. With KLU and trapezoidal integration, as in the pattern and
-reset decks, it takes 1 min 43 s at ss, 1.08 V, -40 C. Against a run at the
+reset decks, it takes 1 min 43 s at ss, 1.08 V, -40 C (access bench, extracted
+tile, column pairs and cell, schematic decoder, boost and line drivers). Against a run at the
 sign-off tolerance (gear, reltol = 1e-4, 6 min 7 s), which gave 2.6996 ns of
 read access and 0.8909 ns of bitline-limited access, gear at reltol = 1e-3
 read 9.6 ps and 12.5 ps longer and the trapezoidal rule at reltol = 1e-3 read
@@ -1686,14 +1706,15 @@ five corners, on the bitline-limited access at ss, against the access deck
 with gear integration. Against the deck with the trapezoidal rule (section
 6.8) it is 5.9% at tt, 1.6% at ss, 8.9% at ff, 1.6% at sf and 1.4% at fs, each
 on the bitline-limited access (model bench in the sign-off run of revision
-14c96b9).
+14c96b9, model against the extracted cell, column pairs and tile).
 
 10.3 Energy against the power bench
 -----------------------------------
 
 The model's power at tt for alternating reads and writes on word 15 came to
 391 uW against 346.9 uW net and 349.6 uW drawn on the transistors (model bench
-and power bench, tt, run on revision fd369b4). The model's energy per write
+and power bench, tt, run on revision fd369b4, model against the extracted cell,
+column pairs and tile). The model's energy per write
 held 838 fJ of line charge where the rising data bits account for 155 fJ:
 Icarus counted twelve rising address bits on every write although the address
 did not change, with the masks a & ~last_a and din & ~last_din written inside
@@ -1701,3 +1722,24 @@ the real expression. The masks are now computed into 4- and 16-bit variables
 first, so a write of 5555 after AAAA counts eight rising data bits and no
 address bit, and the model gives 352.7 uW at tt, within 2% of the power bench (sign-off
 run of revision 14c96b9).
+
+Two parts of the macro's draw are counted differently in the model. The model
+takes no energy from VREF, which the power bench counts with VDD. The control
+run feeds the 16 cells of row 15, which load the wordline, from the same VDD as
+the line drivers and decoder, so their hold current is counted in
+CONTROL_HOLD_NA as well as in CELL_HOLD_NA. At ff, 1.32 V, 125 C that is
+sixteen cells' supply current in 1886 nA of control hold current, a few tenths
+of a nA in the model's 21.7 nA per bit. Neither was changed in this revision.
+
+10.4 Slips in the block decks
+-----------------------------
+
+The first control run gave no wordline or sae edge at all, because the line
+capacitors were typed without the f of femtofarads and each line carried
+farads. Its measures failed and the bench stopped with an Error line, as it
+must. The first column run gave a read-1 energy of -1.2 fJ, because the hold
+current was averaged at 1.5 to 1.95 ns, while the cells still settled from
+their initial conditions (26 uA against a settled -1.4 uA at 1.8 ns and
+falling). The hold window of the column and control runs now lies after the
+last access, and the bitline run's windows start 4 ns later.
+
