@@ -85,11 +85,20 @@ of revision d9ec214.
 
 ## 3 Use
 
-The pattern run writes a checkerboard and its inverse into every word and reads
-both back through the co-simulated controller, at the typical corner by
-default:
+On a fresh clone, with the tools of section 4 on the machine, two commands do
+all of the set-up themselves. The first writes a checkerboard and its inverse
+into every word and reads both back at the typical corner, and the second runs
+the tests and the whole sign-off:
 
     make pattern
+    make check
+
+Each target builds what it simulates (the netlists, the co-simulated
+controller and the drawn layouts), and the first one also makes the Python
+virtual environment in build/venv. Other corners are chosen by name, with the
+supply and temperature inside the specified ranges of 1.08 to 1.32 V and -40
+to 125 C. A value outside them is refused with a message.
+
     make pattern CORNER=fast VDD=1.32 TEMP=-40
 
 The pattern deck sets reltol = 1e-3 with trapezoidal integration and KLU,
