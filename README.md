@@ -159,9 +159,10 @@ and the IHP SG13G2 PDK in `$PDK_ROOT`. It also needs `signoff`, the sign-off
 command installed on the project's machines. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Items that are not met or not built yet are
 listed in signoff/pending, and CI prints that list. `.ci/run` installs make
-and Python from apt where they are missing, puts NumPy, pytest, klayout
-and Matplotlib into a virtual environment under build/, and stops with a
-message when a tool that apt can't give is missing or too old.
+and Python with its venv module from apt where they are missing, and stops
+with a message when a tool that apt can't give is missing or too old. The
+Makefile puts NumPy, pytest, klayout and Matplotlib into a virtual
+environment under build/venv on first use.
 
 The whole `.ci/run` of revision 14c96b9 on a clean clone with an empty HOME,
 on a machine with 8 cores, took 25 min 16 s of wall time and 191
