@@ -179,12 +179,12 @@ def pins():
         ["a[3:0]", "in", "word address, stable while wlen is high"],
         ["wlen", "in", "wordline enable, high in cycles 1 and 2 of an access"],
         ["we", "in", "write enable, with wlen on a write"],
-        ["lo", "in", "loop open, cycle 1 of a write"],
+        ["lo", "in", "loop open, cycle 1 of a write, in the columns whose din is 1"],
         ["pre_n", "in", "precharge off while high"],
         ["sae", "in", "sense enable, cycles 2 and 3 of a read"],
         ["din[15:0]", "in", "write data, stable while we is high"],
         ["out[15:0]", "out", "SA outputs, valid a decision time after sae, low while sae is low"],
-        ["vref", "in", "read reference, VDD - 150 mV through 1 kOhm"],
+        ["vref", "in", "read reference, VDD - 150 mV through 1 kOhm from outside the macro"],
         ["vdd", "supply", "macro supply, 1.08 to 1.32 V"],
         ["vss", "supply", "ground"],
     ]
@@ -268,11 +268,18 @@ def power(values, model, power_drawn):
         ["Model energy per write", f"{float(figures['model_write_energy_fj']) / 1000:.2f} pJ", "model bench, tt"],
         ["SA energy per decision", f"{value(values, 'sa_charge'):.0f} fJ", "sa bench, extracted SA"],
     ]
+    verdict = ("meets" if measured <= 300 else "misses (section 12)")
     return ("Analog power is the energy from VDD and VREF at the macro's pins over whole "
-            "accesses, for alternating reads and writes of word 15 at 100 MHz, tt, "
-            "1.2 V, 27 C. The logic supply of the controller and the pin buffers is "
-            "excluded, and the macro's own line drivers are included. The "
-            "specification's limit is 300 uW, which the macro misses (section 12). The "
+            "accesses at 100 MHz, tt, 1.2 V, 27 C. The power bench writes and reads "
+            "words 15 and 0 in turn (15 AAAA, 0 AAAA, 15 5555, 0 5555, each write "
+            "followed by a read), so every address line switches, every cell written "
+            "flips and every read returns eight zeros. Both words are transistor cells "
+            "in its netlist. The logic supply of the controller and the pin buffers is "
+            "excluded, and the macro's own line drivers are included. VREF is a bench "
+            "reference whose generator is outside the macro. Its pin takes no net "
+            "current over an access, because each SA's reference filter only "
+            "exchanges charge with it, so its generator is not counted. The "
+            f"specification's limit is 300 uW, which the macro {verdict}. The "
             "model's power, from the energies of its block runs on the same program, is "
             "given beside it. The model counts the energy drawn from VDD, and the power "
             f"bench's drawn power is {drawn:.1f} uW.\n\n"
