@@ -90,11 +90,18 @@ let lc_on   = -1
 let lcn_off = -1
 let bl_held = -1
 meas tran bl_zero trig v(we) val=$&half rise=1 targ v(bl)   val=$&low  fall=1
-meas tran lc_off  trig v(lo) val=$&half rise=1 targ v(lc)   val=$&low  fall=1
-meas tran lcn_on  trig v(lo) val=$&half rise=1 targ v(lc_n) val=$&high rise=1
-meas tran lc_on   trig v(lo) val=$&half fall=1 targ v(lc)   val=$&high rise=1
-meas tran lcn_off trig v(lo) val=$&half fall=1 targ v(lc_n) val=$&low  fall=1
 meas tran bl_held find v(bl) at=16.9n
+
+* The loop gate opens on the write of 1 alone, so its edges are timed on the
+* second LO pulse, and the lines must stay still through the write of 0.
+meas tran lc_off  trig v(lo) val=$&half rise=2 targ v(lc)   val=$&low  fall=1
+meas tran lcn_on  trig v(lo) val=$&half rise=2 targ v(lc_n) val=$&high rise=1
+meas tran lc_on   trig v(lo) val=$&half fall=2 targ v(lc)   val=$&high rise=1
+meas tran lcn_off trig v(lo) val=$&half fall=2 targ v(lc_n) val=$&low  fall=1
+let lc_low   = -1
+let lcn_high = -1
+meas tran lc_low   min v(lc)   from=1.5n to=9n
+meas tran lcn_high max v(lc_n) from=1.5n to=9n
 
 * The write of 1 is timed to 0.9 x VDD, the level the settling row names. The
 * fighting access device holds BL a little lower, and that sag is printed.
@@ -103,6 +110,7 @@ meas tran bl_one  trig v(we) val=$&half rise=2 targ v(bl)   val=$&high rise=1
 let wdrv_bl_ns  = max(bl_zero, bl_one) * 1e9
 let wdrv_lc_ns  = max(max(lc_off, lcn_on), max(lc_on, lcn_off)) * 1e9
 let bl_droop_mv = (vsup - bl_held) * 1000
+let wdrv_lc_still_mv = max(vsup - lc_low, lcn_high) * 1000
 if bl_zero > 0 & bl_one > 0
   echo "wdrv_bl_ns = $&wdrv_bl_ns"
 else
@@ -115,6 +123,11 @@ else
 end
 if bl_held > 0
   echo "bl_droop_mv = $&bl_droop_mv"
+end
+if lc_low > -1 & lcn_high > -1
+  echo "wdrv_lc_still_mv = $&wdrv_lc_still_mv"
+else
+  echo "Error: the loop-gate lines were not measured through the write of 0"
 end
 .endc
 .end

@@ -30,15 +30,20 @@ XNB1 PD    DIN_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.255p ps=3.68u
 * ------------------------------------------------------------------------------
 * Loop-gate drivers
 * ------------------------------------------------------------------------------
-* LC falls one stage after LO and LC_N rises one stage later, so the two lines
-* cross within a gate delay. The loop has until the boost completes to open and
-* until WL falls to close, so minimum drivers do, at about 0.7 ns a line at ss.
-* Wider ones mostly add their own drain and gate charge to every write.
-XNC1 LC   LO   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* LC is a NAND of LO and DIN, so the loop opens only in a column that writes a
+* 1. A write of 0 pulls Q down through N1 against P4 with the loop closed, and
+* the column's LC and LC_N lines stay still. LC_N follows LC through one
+* inverter. The loop has until the boost completes to open and until WL falls
+* to close, so the drivers are kept small, because their own gate and drain
+* charge is spent on every write of 1.
+* NAND pair at twice the inverter width, so LC falls about as fast as from one 0.3 um NMOS
+XNC1 LC   LO   MC  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.102p ad=0.204p ps=0.34u pd=1.88u
+XNC2 MC   DIN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.34u
+* one PMOS raises LC to close the loop, as the former 0.6 um inverter device did
 XPC1 LC   LO   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPC2 LC   DIN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XNC2 LO_N LO   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPC2 LO_N LO   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNC3 LC_N LO_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPC3 LC_N LO_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6 um NMOS shares the NAND's diffusion, and lowers LC_N as fast as the PMOS lifts it
+XNC3 LC_N LC   VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPC3 LC_N LC   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends twiline_wdrv

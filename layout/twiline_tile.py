@@ -253,10 +253,8 @@ NAND_P             = 0.6    # XPU1, XPU2 and XPI, which share one stack
 PULLUP_WIDTH       = 5.0
 PULLUP_FINGERS     = 4
 PULLDOWN_WIDTH     = 1.5
-LOOP_N             = 0.3    # XNC1 and XNC3, which share one stack
-LOOP_P             = 0.6    # XPC1 and XPC3, which share one stack
-LOOP_INVERTER_N    = 0.3
-LOOP_INVERTER_P    = 0.6
+LOOP_N             = 0.6    # XNC1, XNC2 and XNC3, which share one stack
+LOOP_P             = 0.6    # XPC1, XPC2 and XPC3, which share one stack
 
 INPUT_WIDTH        = 22.0
 INPUT_LENGTH       = 0.18
@@ -417,23 +415,26 @@ def draw_precharge(layout):
 # ------------------------------------------------------------------------------
 # Drawn with VSS at y = 0, which faces the cells once the column mirrors it.
 # Loop-gate drivers sit next to the cells so that LC and LC_N stay short, the
-# bitline driver, its NAND and the data inverter follow.
+# bitline driver, its NAND and the data inverter follow. In the loop-gate
+# drivers DIN runs on the left spine and LO on the right, and the LC_N
+# inverter's gates lie at the outer ends of both stacks, each with its own
+# contact to LC beyond the stack.
 
 def draw_wdrv(layout):
     s = Sketch(layout, "twiline_wdrv", WIDTH)
     x1, left, right = 0.91, 0.40, 2.92
     din_n, vdd, pu_n, vss = 0.69, 1.895, 2.70, 3.13
+    din_up = 0.69
 
-    # loop-gate drivers
+    # loop-gate NAND and LC_N inverter
     rail = s.tie(0, "p", offset=0.40)
-    n3 = Stack(s, x1, LOOP_N, 0.53, ["LC", "VSS", "LC_N"], "LR", left=left, right=right)
-    n4 = Stack(s, x1, LOOP_INVERTER_N, n3.top + 0.21, ["VSS", "LO_N"], "L", left=left, right=right)
-    lo = snap(n4.top + 0.31)
-    p4 = Stack(s, x1, LOOP_INVERTER_P, n4.top + 0.62, ["LO_N", "VDD"], "L", pmos=True,
+    lc_low = 0.645
+    n3 = Stack(s, x1, LOOP_N, 0.935, ["LC_N", "VSS", "MC", "LC"], "LLR", left=left, right=right)
+    lo = snap(n3.top + 0.31)
+    p3 = Stack(s, x1, LOOP_P, n3.top + 0.89, ["VDD", "LC", "VDD", "LC_N"], "LRL", pmos=True,
                left=left, right=right)
-    p3 = Stack(s, x1, LOOP_P, p4.top + 0.21, ["LC", "VDD", "LC_N"], "LR", pmos=True,
-               left=left, right=right)
-    tie = s.tie(p3.top + 0.25, "n")
+    lc_high = snap(p3.n[-1] + 0.44)
+    tie = s.tie(p3.top + 0.625, "n")
 
     # bitline pull-up, NAND and data inverter
     pull = Stack(s, x1, PULLUP_WIDTH / PULLUP_FINGERS, tie + 0.16 + 0.25,
@@ -450,17 +451,32 @@ def draw_wdrv(layout):
     s.rect("NWell", -0.24, lo, WIDTH + 0.24, din)
     s.rect("prBoundary", 0, 0, WIDTH, height)
 
-    # LO and LO_N spines through the loop-gate drivers
-    s.spine(left, n3.g[0], p3.g[0])
-    s.gate_contact(left, lo)
-    s.jog(lo, left, 0.83)
-    s.up(0.83, lo)
+    # LO on the right spine, up to its line beside the LC track
+    s.spine(right, n3.g[2], p3.g[1])
+    s.gate_contact(right, lo)
+    s.jog(lo, vdd, right)
+    s.up(vdd, lo)
     s.line("LO", lo)
-    s.spine(right, n3.g[1], p3.g[1])
-    for stack in (n4, p4):
-        y = stack.rows("LO_N")[0]
-        s.gate_contact(right, y)
-        s.jog(y, stack.contacts[-1], right)
+
+    # DIN on the left spine, brought up on Metal2 from the pull-up's edge
+    s.spine(left, n3.g[1], p3.g[0])
+    s.gate_contact(left, lo)
+    s.jog(lo, left, din_up)
+    s.drop(din_up, lo)
+    s.track(din_up, lo, pull.n[0])
+    s.gate_contact(left, pull.n[0])
+    s.jog(pull.n[0], left, din_up)
+    s.drop(din_up, pull.n[0])
+
+    # LC into the inverter gates at both ends
+    s.spine(left, lc_low, n3.g[0])
+    s.gate_contact(left, lc_low)
+    s.jog(lc_low, left, GB)
+    s.drop(GB, lc_low)
+    s.spine(left, p3.g[2], lc_high)
+    s.gate_contact(left, lc_high)
+    s.jog(lc_high, left, GB)
+    s.drop(GB, lc_high)
 
     # PU_N into the pull-up
     s.spine(right, pull.g[0], pull.g[-1])
@@ -469,7 +485,7 @@ def draw_wdrv(layout):
     s.drop(pu_n, pull.n[1])
 
     # DIN and WE, and DIN_N into the pull-down
-    s.spine(left, gates.g[0], nand.g[0])
+    s.spine(left, pull.n[0], nand.g[0])
     s.gate_contact(left, din)
     s.jog(din, left, 1.30)
     s.up(1.30, din)
@@ -486,8 +502,8 @@ def draw_wdrv(layout):
 
     # node rows to tracks
     connections = [
-        (n3, "LC", GB), (n3, "VSS", vss), (n3, "LC_N", K3), (n4, "VSS", vss),
-        (p4, "VDD", vdd), (p3, "VDD", vdd), (p3, "LC", GB), (p3, "LC_N", K3),
+        (n3, "LC_N", K3), (n3, "VSS", vss), (n3, "LC", GB),
+        (p3, "VDD", vdd), (p3, "LC", GB), (p3, "LC_N", K3),
         (pull, "VDD", vdd), (pull, "BL", K0),
         (gates, "DIN_N", din_n), (gates, "VDD", vdd), (gates, "PU_N", pu_n),
         (inverter, "DIN_N", din_n), (inverter, "VSS", vss),
@@ -502,10 +518,10 @@ def draw_wdrv(layout):
     s.drop(vdd, tie)
 
     s.rect("Metal2", K0 - 0.10, 0, K0 + 0.10, height)
-    s.rect("Metal2", GB - 0.10, 0, GB + 0.10, p3.rows("LC")[0] + 0.145)
+    s.rect("Metal2", GB - 0.10, 0, GB + 0.10, lc_high + 0.145)
     s.rect("Metal2", K3 - 0.10, 0, K3 + 0.10, p3.rows("LC_N")[0] + 0.145)
     s.track(vss, rail, down.n[0])
-    s.track(vdd, p4.n[1], gates.n[-1])
+    s.track(vdd, p3.n[0], gates.n[-1])
     s.track(din_n, gates.n[0], down.n[1])
     s.track(pu_n, pull.n[1], nand.n[-1])
 
