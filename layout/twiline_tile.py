@@ -418,20 +418,21 @@ def draw_precharge(layout):
 # bitline driver, its NAND and the data inverter follow. In the loop-gate
 # drivers DIN runs on the left spine and LO on the right, and the LC_N
 # inverter's gates lie at the outer ends of both stacks, each with its own
-# contact to LC beyond the stack.
+# contact to LC beyond the stack. DIN reaches the NAND on Metal3 at the DIN
+# pin's x, because a Metal2 track beside the bitline added 1 fF to it.
 
 def draw_wdrv(layout):
     s = Sketch(layout, "twiline_wdrv", WIDTH)
     x1, left, right = 0.91, 0.40, 2.92
     din_n, vdd, pu_n, vss = 0.69, 1.895, 2.70, 3.13
-    din_up = 0.69
+    din_x = 1.30
 
     # loop-gate NAND and LC_N inverter
     rail = s.tie(0, "p", offset=0.40)
     lc_low = 0.645
     n3 = Stack(s, x1, LOOP_N, 0.935, ["LC_N", "VSS", "MC", "LC"], "LLR", left=left, right=right)
     lo = snap(n3.top + 0.31)
-    p3 = Stack(s, x1, LOOP_P, n3.top + 0.89, ["VDD", "LC", "VDD", "LC_N"], "LRL", pmos=True,
+    p3 = Stack(s, x1, LOOP_P, n3.top + 0.89, ["VDD", "LC", "VDD", "LC_N"], "LRR", pmos=True,
                left=left, right=right)
     lc_high = snap(p3.n[-1] + 0.44)
     tie = s.tie(p3.top + 0.625, "n")
@@ -458,24 +459,22 @@ def draw_wdrv(layout):
     s.up(vdd, lo)
     s.line("LO", lo)
 
-    # DIN on the left spine, brought up on Metal2 from the pull-up's edge
-    s.spine(left, n3.g[1], p3.g[0])
-    s.gate_contact(left, lo)
-    s.jog(lo, left, din_up)
-    s.drop(din_up, lo)
-    s.track(din_up, lo, pull.n[0])
-    s.gate_contact(left, pull.n[0])
-    s.jog(pull.n[0], left, din_up)
-    s.drop(din_up, pull.n[0])
+    # DIN on the left spine, down from the pin on Metal3
+    s.spine(left, n3.g[1], lc_high)
+    s.gate_contact(left, lc_high)
+    s.jog(lc_high, left, din_n)
+    s.up(din_n, lc_high)
+    s.rect("Metal3", din_n - 0.145, lc_high - 0.10, din_x + 0.10, lc_high + 0.10)
+    s.rect("Metal3", din_x - 0.10, lc_high - 0.10, din_x + 0.10, din)
 
     # LC into the inverter gates at both ends
     s.spine(left, lc_low, n3.g[0])
     s.gate_contact(left, lc_low)
     s.jog(lc_low, left, GB)
     s.drop(GB, lc_low)
-    s.spine(left, p3.g[2], lc_high)
-    s.gate_contact(left, lc_high)
-    s.jog(lc_high, left, GB)
+    s.spine(right, p3.g[2], lc_high)
+    s.gate_contact(right, lc_high)
+    s.jog(lc_high, GB, right)
     s.drop(GB, lc_high)
 
     # PU_N into the pull-up
@@ -485,7 +484,7 @@ def draw_wdrv(layout):
     s.drop(pu_n, pull.n[1])
 
     # DIN and WE, and DIN_N into the pull-down
-    s.spine(left, pull.n[0], nand.g[0])
+    s.spine(left, gates.g[0], nand.g[0])
     s.gate_contact(left, din)
     s.jog(din, left, 1.30)
     s.up(1.30, din)
