@@ -172,13 +172,20 @@ Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
 * VDD/2, so an unresolved latch is an error too. The reference residual is VR
 * less the VREF source just before the second sae.
 
+* Q of the cell read as 1 is forced only in the DC sweep after the transient:
+* RQF is 1 TOhm until it is altered to 1 mOhm, so the P2/N3 trip point comes
+* from the same mismatch draw.
+VQF   qfs  0  0
+RQF   qfs  q15 1e12
+
 * reltol is relaxed for this deck alone to halve the run time. Against 1e-4
 * it moved the reference residual by 0.1 mV at ss and ff, nominal.
 .option reltol=1e-3 klu
 
 .control
-save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr)
-tran 50p 16.2n
+save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr) v(q15) v(qb15)
+* The run goes on past the fall of WL15, so that the stored 1 is seen after the read.
+tran 50p 17n
 
 let half = vsup / 2
 
@@ -196,6 +203,8 @@ let out1  = -100
 let outb0 = -100
 let outb1 = -100
 let vr1   = -100
+let q1min = -100
+let q1end = -100
 meas tran bl0   find v(bl) at=$&sae0
 meas tran bl1   find v(bl) at=$&sae1
 meas tran out0  find v(out) at=5.8n
@@ -203,6 +212,8 @@ meas tran out1  find v(out) at=15.8n
 meas tran outb0 find v(xpair.xsa_b.outb) at=5.8n
 meas tran outb1 find v(xpair.xsa_b.outb) at=15.8n
 meas tran vr1   find v(xpair.xsa_b.vr) at=13.45n
+meas tran q1min min  v(q15) from=11n to=16.2n
+meas tran q1end find v(q15) at=17n
 
 let valid = 1
 if sae0 < 3e-9
@@ -232,6 +243,12 @@ end
 if vr1 < -50
   let valid = 0
 end
+if q1min < -50
+  let valid = 0
+end
+if q1end < -50
+  let valid = 0
+end
 
 let read0_errors = 1
 if out0 < half
@@ -258,6 +275,30 @@ if valid = 1
   echo "vr_residual_mv = $&vr_residual_mv"
 else
   echo "Error: a measure of the read margins failed"
+end
+
+* stored 1 through the read, against the trip point of P2/N3
+let q1min_mv = q1min * 1000
+let q1end_mv = q1end * 1000
+set q1min_mv = $&q1min_mv
+set q1end_mv = $&q1end_mv
+set valid = $&valid
+alter RQF 1m
+dc VQF 0 $&vsup 5m
+let trip = -1
+meas dc trip when v(qb15)=v(q15)
+if trip <= 0 | trip >= $&vsup
+  set valid = 0
+end
+let trip_mv = trip * 1000
+let q1margin_mv = $q1min_mv - trip_mv
+if $valid = 1
+  echo "read1_q_min_mv = $q1min_mv"
+  echo "read1_q_end_mv = $q1end_mv"
+  echo "read1_trip_mv = $&trip_mv"
+  echo "read1_q_margin_mv = $&q1margin_mv"
+else
+  echo "Error: the stored 1 or the trip point of the read cell not measured"
 end
 .endc
 
