@@ -279,7 +279,7 @@ def plot_distributions(reuse):
 
 def plot_fit(table, temp):
     rows = fit.read_table(table)
-    fits, pick, _ = fit.fit_all(rows, fit.WRITE_MIN_MV)
+    fits, pick, _ = fit.fit_all(rows, fit.WRITE_MIN_MV, fit.WRITE0_MIN_MV)
     good = [row for row in rows if row["failure"] is None]
     wn = numpy.array([row["wdrv_um"] for row in good])
     wp = numpy.array([row["wload_um"] for row in good])
@@ -291,9 +291,10 @@ def plot_fit(table, temp):
         surface = fit.evaluate(fits[key], mesh_n, mesh_p)
         filled = axes.contourf(mesh_n, mesh_p, surface, levels=12, cmap="viridis")
         figure.colorbar(filled, ax=axes)
-        write = fit.evaluate(fits["write_mv"], mesh_n, mesh_p)
-        if write.min() < fit.WRITE_MIN_MV < write.max():
-            axes.contour(mesh_n, mesh_p, write, levels=[fit.WRITE_MIN_MV], colors="white", linewidths=1)
+        for name, bound, style in (("write_mv", fit.WRITE_MIN_MV, "solid"), ("write0_mv", fit.WRITE0_MIN_MV, "dashed")):
+            write = fit.evaluate(fits[name], mesh_n, mesh_p)
+            if write.min() < bound < write.max():
+                axes.contour(mesh_n, mesh_p, write, levels=[bound], colors="white", linewidths=1, linestyles=style)
         axes.plot(wn, wp, "k.", markersize=3, clip_on=False)
         axes.plot(pick["wdrv_um"], pick["wload_um"], "r*", markersize=12, clip_on=False, zorder=5)
         axes.set_xlabel("wdrv, N3 and N5 (um)")

@@ -68,7 +68,7 @@ def test_non_finite_value_fails():
 # ------------------------------------------------------------------------------
 
 def test_power_minimum_is_found():
-    pick = fit.choose(constant(150.0), bowl(0.60, 0.30), constant(500.0), RANGE_N, RANGE_P, 100.0)
+    pick = fit.choose(constant(150.0), bowl(0.60, 0.30), constant(500.0), constant(500.0), RANGE_N, RANGE_P, 100.0, 100.0)
     assert pick["wdrv_um"] == pytest.approx(0.60, abs=STEP)
     assert pick["wload_um"] == pytest.approx(0.30, abs=STEP)
     assert pick["power_nw"] == pytest.approx(10.0, abs=0.01)
@@ -79,7 +79,7 @@ def test_power_minimum_is_found():
 def test_larger_snm_end_is_picked(slope, wdrv):
     snm = constant(150.0)
     snm[1, 0] = slope
-    pick = fit.choose(snm, constant(10.0), constant(500.0), RANGE_N, RANGE_P, 100.0)
+    pick = fit.choose(snm, constant(10.0), constant(500.0), constant(500.0), RANGE_N, RANGE_P, 100.0, 100.0)
     assert pick["wdrv_um"] == pytest.approx(wdrv, abs=1e-9)
 
 
@@ -87,14 +87,14 @@ def test_larger_snm_end_is_picked(slope, wdrv):
 def test_smaller_power_end_is_picked(slope, wload):
     power = constant(10.0)
     power[0, 1] = slope
-    pick = fit.choose(constant(150.0), power, constant(500.0), RANGE_N, RANGE_P, 100.0)
+    pick = fit.choose(constant(150.0), power, constant(500.0), constant(500.0), RANGE_N, RANGE_P, 100.0, 100.0)
     assert pick["wload_um"] == pytest.approx(wload, abs=1e-9)
 
 
 def test_write_margin_moves_the_pick():
     write = constant(200.0)
     write[1, 0] = -300.0
-    pick = fit.choose(constant(150.0), bowl(0.60, 0.30), write, RANGE_N, RANGE_P, 100.0)
+    pick = fit.choose(constant(150.0), bowl(0.60, 0.30), write, constant(500.0), RANGE_N, RANGE_P, 100.0, 100.0)
     assert pick["wdrv_um"] == pytest.approx(1 / 3, abs=STEP)
     assert pick["wdrv_um"] <= 1 / 3
     assert pick["write_mv"] >= 100.0
@@ -102,7 +102,21 @@ def test_write_margin_moves_the_pick():
 
 def test_no_allowed_pair_fails():
     with pytest.raises(fit.FitError, match="write-1 margin"):
-        fit.choose(constant(150.0), bowl(0.60, 0.30), constant(50.0), RANGE_N, RANGE_P, 100.0)
+        fit.choose(constant(150.0), bowl(0.60, 0.30), constant(50.0), constant(500.0), RANGE_N, RANGE_P, 100.0, 100.0)
+    with pytest.raises(fit.FitError, match="write-0 margin"):
+        fit.choose(constant(150.0), bowl(0.60, 0.30), constant(500.0), constant(50.0), RANGE_N, RANGE_P, 100.0, 100.0)
+
+
+@pytest.mark.parametrize("start, slope, power_slope, wload", [(300.0, -600.0, -4.0, 1 / 3),
+                                                              (-60.0, 600.0, 4.0, 160 / 600)])
+def test_write0_margin_moves_the_pick(start, slope, power_slope, wload):
+    write0 = constant(start)
+    write0[0, 1] = slope
+    power = constant(10.0)
+    power[0, 1] = power_slope
+    pick = fit.choose(constant(150.0), power, constant(500.0), write0, RANGE_N, RANGE_P, 100.0, 100.0)
+    assert pick["wload_um"] == pytest.approx(wload, abs=STEP)
+    assert pick["write0_mv"] >= 100.0
 
 
 # ------------------------------------------------------------------------------
@@ -117,14 +131,33 @@ def test_failed_point_is_kept():
 
 
 @pytest.mark.parametrize("name", ["grid_garbled.csv", "grid_short_row.csv", "grid_no_header.csv",
-                                  "grid_empty_value.csv", "grid_missing.csv"])
+                                  "grid_empty_value.csv", "grid_missing.csv", "grid_no_write0.csv"])
 def test_bad_table_fails(name):
     with pytest.raises(fit.FitError):
         fit.read_table(CASES / name)
 
 
+def test_pair_failing_only_on_write0_is_excluded():
+    """grid_write0_bound.csv holds SNM 150 mV, power 10 + 4 Wn - 4 Wp nW,
+    write-1 250 mV and write-0 350 - 500 Wp mV. The least power lies at
+    (0.30, 0.60) um, where the write-0 margin is 50 mV, so the pick moves to
+    the widest load with 100 mV, 0.50 um."""
+    rows = fit.read_table(CASES / "grid_write0_bound.csv")
+    corner = next(row for row in rows if (row["wdrv_um"], row["wload_um"]) == (0.3, 0.6))
+    assert corner["write_mv"] >= 100.0 and corner["write0_mv"] < 100.0
+
+    _, free, _ = fit.fit_all(rows, 100.0, -numpy.inf)
+    assert (free["wdrv_um"], free["wload_um"]) == pytest.approx((0.30, 0.60), abs=1e-9)
+
+    _, pick, _ = fit.fit_all(rows, 100.0, 100.0)
+    assert pick["wdrv_um"] == pytest.approx(0.30, abs=1e-9)
+    assert pick["wload_um"] == pytest.approx(0.50, abs=STEP)
+    assert pick["write0_mv"] == pytest.approx(100.0, abs=5.0)
+
+
 def test_table_round_trip(tmp_path):
-    rows = [{"wdrv_um": 0.3, "wload_um": 0.15, "snm_mv": 150.25, "power_nw": 9.125, "write_mv": -12.5, "failure": None}]
+    rows = [{"wdrv_um": 0.3, "wload_um": 0.15, "snm_mv": 150.25, "power_nw": 9.125, "write_mv": -12.5,
+             "write0_mv": 480.5, "failure": None}]
     fit.write_table(tmp_path / "grid.csv", rows)
     assert fit.read_table(tmp_path / "grid.csv") == rows
 

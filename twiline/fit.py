@@ -33,16 +33,19 @@ TIMEOUT_S = 1800
 
 WRITE_BOOST = 1.20
 WRITE_MIN_MV = 100.0
+WRITE0_MIN_MV = 100.0
 
 # figure: bench, printed name, corner, VDD, temperature (None for --temp), more parameters
 MEASUREMENTS = {
     "snm_mv":   ("snm",         "read_snm_mv",           "ss", 1.08, None,  {}),
     "power_nw": ("cell_hold",   "cell_hold_nw",          "ff", 1.32, None,  {}),
     "write_mv": ("cell_write1", "cell_write1_margin_mv", "ss", 1.08, -40.0, {"boost": WRITE_BOOST}),
+    "write0_mv": ("cell_write0", "cell_write0_margin_mv", "sf", 1.08, 125.0, {"boost": WRITE_BOOST}),
 }
 
 TEMP_RANGE = (-40.0, 125.0)
-COLUMNS = ("wdrv_um", "wload_um", "snm_mv", "power_nw", "write_mv", "failure")
+COLUMNS = ("wdrv_um", "wload_um", "snm_mv", "power_nw", "write_mv", "write0_mv", "failure")
+FIGURES = ("snm_mv", "power_nw", "write_mv", "write0_mv")
 
 
 class FitError(Exception):
@@ -79,26 +82,30 @@ def evaluate(coefficients, wn, wp):
     return terms(wn, wp) @ numpy.asarray(coefficients).ravel()
 
 
-def choose(snm_fit, power_fit, write_fit, wn_range, wp_range, write_min, mesh=MESH):
-    """Mesh point with the least normalized power/SNM among those whose write
-    margin holds. Returns a dict of the pair, predictions and the maxima used."""
+def choose(snm_fit, power_fit, write_fit, write0_fit, wn_range, wp_range, write_min, write0_min, mesh=MESH):
+    """Mesh point with the least normalized power/SNM among those whose write-1
+    and write-0 margins both hold. Returns a dict of the pair, predictions and
+    the maxima used."""
     wn, wp = numpy.meshgrid(numpy.linspace(*wn_range, mesh), numpy.linspace(*wp_range, mesh), indexing="ij")
     snm_value = evaluate(snm_fit, wn, wp)
     power_value = evaluate(power_fit, wn, wp)
     write_value = evaluate(write_fit, wn, wp)
+    write0_value = evaluate(write0_fit, wn, wp)
     snm_max, power_max = float(snm_value.max()), float(power_value.max())
     if snm_max <= 0 or power_max <= 0:
         raise FitError("the fitted SNM or power is nowhere positive over the range")
 
-    allowed = (write_value >= write_min) & (snm_value > 0) & (power_value > 0)
+    allowed = (write_value >= write_min) & (write0_value >= write0_min) & (snm_value > 0) & (power_value > 0)
     if not allowed.any():
-        raise FitError(f"no pair in the range has a predicted write-1 margin of {write_min:g} mV or more")
+        raise FitError(f"no pair in the range has a predicted write-1 margin of {write_min:g} mV "
+                       f"and a write-0 margin of {write0_min:g} mV or more")
     ratio = numpy.where(allowed, (power_value / power_max) / numpy.where(snm_value > 0, snm_value / snm_max, 1), numpy.inf)
     index = numpy.unravel_index(numpy.argmin(ratio), ratio.shape)
     return {
         "wdrv_um": float(wn[index]), "wload_um": float(wp[index]),
         "snm_mv": float(snm_value[index]), "power_nw": float(power_value[index]),
-        "write_mv": float(write_value[index]), "ratio": float(ratio[index]),
+        "write_mv": float(write_value[index]), "write0_mv": float(write0_value[index]),
+        "ratio": float(ratio[index]),
         "snm_max_mv": snm_max, "power_max_nw": power_max,
         "allowed_share": float(allowed.mean()),
     }
@@ -130,8 +137,8 @@ def read_table(path):
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(COLUMNS):
             raise FitError(f"{path}:{number}: expected {len(COLUMNS)} fields, found {len(words)}")
-        row = {"failure": words[5] or None}
-        for name, word in zip(COLUMNS[:5], words[:5]):
+        row = {"failure": words[-1] or None}
+        for name, word in zip(COLUMNS[:-1], words[:-1]):
             if word == "" and row["failure"] and name not in ("wdrv_um", "wload_um"):
                 row[name] = None
                 continue
@@ -245,11 +252,11 @@ def run_bench(key, pairs, temp, jobs, out):
 
 
 def simulate(folder, pairs, temp, jobs):
-    """Rows of SNM, hold power and write margin for every pair. A pair that
-    fails in any bench keeps its failure and the figures that were measured."""
-    rows = {pair: {"wdrv_um": pair[0], "wload_um": pair[1], "snm_mv": None, "power_nw": None,
-                   "write_mv": None, "failure": None} for pair in pairs}
-    for key in ("snm_mv", "power_nw", "write_mv"):
+    """Rows of SNM, hold power and both write margins for every pair. A pair
+    that fails in any bench keeps its failure and the figures that were measured."""
+    rows = {pair: {"wdrv_um": pair[0], "wload_um": pair[1], **{key: None for key in FIGURES},
+                   "failure": None} for pair in pairs}
+    for key in FIGURES:
         values, failures = run_bench(key, pairs, temp, jobs, folder / MEASUREMENTS[key][0])
         for pair, row in rows.items():
             pair = (round(pair[0], 6), round(pair[1], 6))
@@ -274,23 +281,25 @@ def matrix_text(name, coefficients, unit):
 
 
 def table_text(rows):
-    lines = [f"{'wdrv um':>8} {'wload um':>9} {'SNM mV':>9} {'power nW':>10} {'write mV':>9}  failure"]
+    lines = [f"{'wdrv um':>8} {'wload um':>9} {'SNM mV':>9} {'power nW':>10} {'write1 mV':>10} {'write0 mV':>10}  failure"]
     for row in rows:
-        cells = [f"{row[name]:.1f}" if row[name] is not None else "-" for name in ("snm_mv", "power_nw", "write_mv")]
+        cells = [f"{row[name]:.1f}" if row[name] is not None else "-" for name in FIGURES]
         if row["power_nw"] is not None:
             cells[1] = f"{row['power_nw']:.2f}"
-        lines.append(f"{row['wdrv_um']:8.3f} {row['wload_um']:9.3f} {cells[0]:>9} {cells[1]:>10} {cells[2]:>9}  {row['failure'] or ''}")
+        lines.append(f"{row['wdrv_um']:8.3f} {row['wload_um']:9.3f} {cells[0]:>9} {cells[1]:>10} {cells[2]:>10} "
+                     f"{cells[3]:>10}  {row['failure'] or ''}")
     return lines
 
 
-def fit_all(rows, write_min):
+def fit_all(rows, write_min, write0_min):
     good = [row for row in rows if row["failure"] is None]
     if len(good) < 9:
         raise FitError(f"only {len(good)} of {len(rows)} grid points simulated, 9 needed")
     wn = [row["wdrv_um"] for row in good]
     wp = [row["wload_um"] for row in good]
-    fits = {name: fit_surface(wn, wp, [row[name] for row in good]) for name in ("snm_mv", "power_nw", "write_mv")}
-    pick = choose(fits["snm_mv"], fits["power_nw"], fits["write_mv"], (min(wn), max(wn)), (min(wp), max(wp)), write_min)
+    fits = {name: fit_surface(wn, wp, [row[name] for row in good]) for name in FIGURES}
+    pick = choose(fits["snm_mv"], fits["power_nw"], fits["write_mv"], fits["write0_mv"],
+                  (min(wn), max(wn)), (min(wp), max(wp)), write_min, write0_min)
     residuals = {name: float(numpy.sqrt(numpy.mean((evaluate(fits[name], wn, wp) - [row[name] for row in good]) ** 2)))
                  for name in fits}
     return fits, pick, residuals
@@ -305,14 +314,19 @@ def parse(argv):
     parser.add_argument("--temp", required=True, help="temperature of the SNM and power runs, in C")
     parser.add_argument("--write-min", default=str(WRITE_MIN_MV),
                         help=f"least predicted write-1 margin in mV (default {WRITE_MIN_MV:g})")
+    parser.add_argument("--write0-min", default=str(WRITE0_MIN_MV),
+                        help=f"least predicted write-0 margin in mV (default {WRITE0_MIN_MV:g})")
     parser.add_argument("--jobs", default=str(JOBS), help=f"ngspice runs at once (default {JOBS}, at most {MAX_JOBS})")
     args = parser.parse_args(argv)
     try:
         args.temp = float(args.temp)
         args.write_min = float(args.write_min)
+        args.write0_min = float(args.write0_min)
         args.jobs = int(args.jobs)
     except ValueError:
-        parser.error("--temp and --write-min take numbers, --jobs a whole number")
+        parser.error("--temp, --write-min and --write0-min take numbers, --jobs a whole number")
+    if not (math.isfinite(args.write_min) and math.isfinite(args.write0_min)):
+        parser.error("--write-min and --write0-min must be finite")
     if not (math.isfinite(args.temp) and TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]):
         parser.error(f"--temp must lie from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
     if not 1 <= args.jobs <= MAX_JOBS:
@@ -320,7 +334,7 @@ def parse(argv):
     return args
 
 
-def conditions(temp, write_min):
+def conditions(temp, write_min, write0_min):
     """Header lines that name each run of the record."""
     lines = [f"Each figure is from signoff sim {CONFIG.relative_to(ROOT)} BENCH --schematic --samples 0 --corner C",
              "--at vdd=V --at temp=T, with the widths in metres as wdrv and wload, on the schematic cell",
@@ -331,9 +345,11 @@ def conditions(temp, write_min):
         more = " ".join(f"{setting}={value:g}" for setting, value in settings.items())
         lines.append(f"  {key.split('_')[0]:<10} {bench:<12} {name:<22} {corner:<7} {vdd:4.2f} V {at:5g} C  {more}".rstrip())
     return lines + ["",
-                    "snm is the read SNM, power the hold power of the worse stored state, and write the write-1",
-                    f"margin (Q 2.5 ns after the wordline edge minus the P2/N3 trip point, wordline at {WRITE_BOOST:g} x VDD).",
-                    f"Pairs are allowed where the fitted write-1 margin is at least {write_min:g} mV.", ""]
+                    "snm is the read SNM and power the hold power of the worse stored state. write is the write-1",
+                    "margin (Q 2.5 ns after the wordline edge minus the P2/N3 trip point) and write0 the write-0",
+                    "margin (the trip point minus Q at the same instant, loop closed), both with the wordline at",
+                    f"{WRITE_BOOST:g} x VDD. Pairs are allowed where the fitted write-1 margin is at least {write_min:g} mV",
+                    f"and the fitted write-0 margin at least {write0_min:g} mV.", ""]
 
 
 def main(argv=None):
@@ -343,7 +359,7 @@ def main(argv=None):
     record_path = ROOT / "results" / f"fit_{label}.txt"
     record = [f"Twiline cell width fit at {args.temp:g} C",
               f"Generated by python3 -m twiline.fit --temp {args.temp:g}; do not edit.", "",
-              *conditions(args.temp, args.write_min)]
+              *conditions(args.temp, args.write_min, args.write0_min)]
     status = 0
     try:
         grid = [(wdrv, wload) for wdrv in WDRV_UM for wload in WLOAD_UM]
@@ -355,23 +371,24 @@ def main(argv=None):
         if failed:
             print(f"fit: {len(failed)} of {len(rows)} grid points failed", file=sys.stderr)
 
-        fits, pick, residuals = fit_all(rows, args.write_min)
+        fits, pick, residuals = fit_all(rows, args.write_min, args.write0_min)
         record += ["2 Fitted surfaces"]
-        for name, unit in (("snm_mv", "mV"), ("power_nw", "nW"), ("write_mv", "mV")):
-            record += matrix_text(name.split("_")[0].upper() if name != "write_mv" else "write-1 margin", fits[name], unit)
+        titles = {"snm_mv": "SNM", "power_nw": "POWER", "write_mv": "write-1 margin", "write0_mv": "write-0 margin"}
+        for name, unit in (("snm_mv", "mV"), ("power_nw", "nW"), ("write_mv", "mV"), ("write0_mv", "mV")):
+            record += matrix_text(titles[name], fits[name], unit)
             record += [f"  rms residual {residuals[name]:.3g} {unit}", ""]
 
         record += ["3 Chosen pair",
                    f"  wdrv  = {pick['wdrv_um']:.3f} um (N3, N5)",
                    f"  wload = {pick['wload_um']:.3f} um (P2, P4)",
                    f"  normalized power/SNM = {pick['ratio']:.4f} (maxima {pick['power_max_nw']:.3f} nW, {pick['snm_max_mv']:.1f} mV)",
-                   f"  share of the range allowed by the write-1 margin = {pick['allowed_share']:.2f}", ""]
+                   f"  share of the range allowed by the write margins = {pick['allowed_share']:.2f}", ""]
 
         chosen = (round(pick["wdrv_um"], 3), round(pick["wload_um"], 3))
         check = simulate(folder / "check", [chosen], args.temp, 1)[0]
         record += ["4 Fit against simulation at the chosen pair",
                    f"{'figure':>16} {'fit':>10} {'simulated':>10}"]
-        for name, unit in (("snm_mv", "mV"), ("power_nw", "nW"), ("write_mv", "mV")):
+        for name in FIGURES:
             simulated = "failed" if check[name] is None else f"{check[name]:.2f}"
             record.append(f"{name.replace('_', ' '):>16} {pick[name]:10.2f} {simulated:>10}")
         if check["failure"]:
