@@ -2,9 +2,9 @@
 # ==============================================================================
 # gen_array.py  types out the tile, array and macro netlists
 # ==============================================================================
-"""Write cells/twiline_tile.spice, cells/twiline_array.spice,
-cells/twiline_macro.spice and cells/twiline_periphery_row.spice. The files are
-generated; edit this script."""
+"""Write the tile, array, macro and periphery-row netlists in cells/, with the
+hold and power variants of the array and macro. The files are generated; edit
+this script."""
 
 import argparse
 import pathlib
@@ -17,10 +17,14 @@ CRITICAL_ROW = 15
 CRITICAL_COLUMN = 15
 TILE_PAIR = 14
 
-# Wire of the cells outside the tile (fF a cell), from the extracted 4 x 4
-# tile of cells (signoff extract signoff/tile.toml twiline_tile_cells, BL13 to
-# BL15, LC, LC_N and WL0 to WL3 divided by 4). The drawn tile and column carry
-# their own wire, so each line gets the wire of its cells that are not drawn.
+# The power bench alternates words 15 and 0, so row 0 is transistors as well.
+POWER_ROWS = (CRITICAL_ROW, 0)
+
+# Wire of a load cell (fF), from the extracted 4 x 4 tile of cells (signoff
+# extract signoff/tile.toml twiline_tile_cells, BL13 to BL15, LC, LC_N and WL0
+# to WL3 divided by 4). The tile, the column pairs and every twiline_cell are
+# simulated from their layouts and carry their own wire, so each line gets the
+# estimate for its load cells only.
 WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.10, "LC_N": 1.16}
 
 # Macro lines from the line drivers (fF). Column lines cross 16 columns at the
@@ -45,13 +49,14 @@ def is_tile(row, column):
     return row in TILE_ROWS and column in TILE_COLUMNS
 
 
-def is_transistor(row, column):
-    return row == CRITICAL_ROW or column == CRITICAL_COLUMN or is_tile(row, column)
+def is_transistor(row, column, rows=(CRITICAL_ROW,), every_cell=False):
+    return (every_cell or row in rows or column == CRITICAL_COLUMN
+            or is_tile(row, column))
 
 
-def cell_line(row, column, every_cell=False):
+def cell_line(row, column, rows=(CRITICAL_ROW,), every_cell=False):
     ports = f"BL{column} WL{row} LC{column} LC_N{column}"
-    if every_cell or is_transistor(row, column):
+    if is_transistor(row, column, rows, every_cell):
         return (f"Xcell_{row}_{column} {ports} q_{row}_{column} qb_{row}_{column} "
                 "VDD VSS twiline_cell")
     return f"Xaccess_{row}_{column} BL{column} WL{row} VSS twiline_cell_access"
@@ -90,14 +95,21 @@ def tile():
     return lines
 
 
-def array(name="twiline_array", every_cell=False):
+ARRAY_TEXT = {"twiline_array": "cells outside the tile, with wire loads",
+              "twiline_array_hold": "every cell outside the tile as transistors",
+              "twiline_array_power": "rows 0 and 15 as transistors, for the power bench"}
+
+
+def array(name="twiline_array", rows=(CRITICAL_ROW,), every_cell=False):
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     lc = " ".join(f"LC{c}" for c in range(COLUMNS))
     lc_n = " ".join(f"LC_N{c}" for c in range(COLUMNS))
-    text = ("every cell outside the tile as transistors" if every_cell
-            else "cells outside the tile, with wire loads")
-    lines = header(name, text)
+
+    def is_load(row, column):
+        return not is_transistor(row, column, rows, every_cell)
+
+    lines = header(name, ARRAY_TEXT[name])
     lines.append(f".subckt {name}")
     for group in (wordlines, bitlines, lc, lc_n):
         lines.append(f"+ {group}")
@@ -107,24 +119,30 @@ def array(name="twiline_array", every_cell=False):
         lines.append(f"* column {column}")
         for row in range(ROWS):
             if not is_tile(row, column):
-                lines.append(cell_line(row, column, every_cell))
-        loads = sum(not is_tile(row, column) and not is_transistor(row, column)
-                    for row in range(ROWS))
-        if loads and not every_cell:
+                lines.append(cell_line(row, column, rows, every_cell))
+        loads = sum(is_load(row, column) for row in range(ROWS))
+        if loads:
             lines.append(gates_line(column, loads))
         lines.append("")
 
-    lines.append("* wire of the cells outside the tile, lumped at the far end")
+    lines.append("* wire of the load cells, lumped at the far end")
     for column in range(COLUMNS):
-        cells = sum(not is_tile(row, column) for row in range(ROWS))
+        loads = sum(is_load(row, column) for row in range(ROWS))
         for net in ("BL", "LC", "LC_N"):
-            lines.append(f"Cwire_{net.lower()}{column} {net}{column} VSS "
-                         f"{cells * WIRE_FF_PER_CELL[net]:.2f}f")
+            if loads:
+                lines.append(f"Cwire_{net.lower()}{column} {net}{column} VSS "
+                             f"{loads * WIRE_FF_PER_CELL[net]:.2f}f")
     for row in range(ROWS):
-        cells = sum(not is_tile(row, column) for column in range(COLUMNS))
-        lines.append(f"Cwire_wl{row} WL{row} VSS {cells * WIRE_FF_PER_CELL['WL']:.2f}f")
-    lines.append(".ends twiline_array")
+        loads = sum(is_load(row, column) for column in range(COLUMNS))
+        if loads:
+            lines.append(f"Cwire_wl{row} WL{row} VSS {loads * WIRE_FF_PER_CELL['WL']:.2f}f")
+    lines.append(f".ends {name}")
     return lines
+
+
+MACRO_TEXT = {"twiline_macro": "16 x 16 bit 7T SRAM macro",
+              "twiline_macro_hold": "macro with every cell as transistors",
+              "twiline_macro_power": "macro with rows 0 and 15 as transistors"}
 
 
 def macro(name="twiline_macro", array_name="twiline_array"):
@@ -136,9 +154,7 @@ def macro(name="twiline_macro", array_name="twiline_array"):
     lc = " ".join(f"LC{c}" for c in range(COLUMNS))
     lc_n = " ".join(f"LC_N{c}" for c in range(COLUMNS))
     controls = "WE_LINE LO_LINE PRE_N_LINE SAE_LINE"
-    text = ("16 x 16 bit 7T SRAM macro" if name == "twiline_macro"
-            else "macro with every cell as transistors")
-    lines = header(name, text)
+    lines = header(name, MACRO_TEXT[name])
     lines.append(f".include {array_name}.spice")
     lines.append(".include twiline_tile.spice")
     lines.append(".include twiline_column_pair.spice")
@@ -208,12 +224,16 @@ def main():
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     # The hold variants serve the leakage bench, which needs every cell's own
-    # leakage and not a load cell's fixed storage level.
+    # leakage and not a load cell's fixed storage level. The power variants
+    # serve the power bench, whose writes to word 0 must not fight a load
+    # cell's fixed level.
     files = (("twiline_tile", tile()),
              ("twiline_array", array()),
              ("twiline_macro", macro()),
              ("twiline_array_hold", array("twiline_array_hold", every_cell=True)),
              ("twiline_macro_hold", macro("twiline_macro_hold", "twiline_array_hold")),
+             ("twiline_array_power", array("twiline_array_power", rows=POWER_ROWS)),
+             ("twiline_macro_power", macro("twiline_macro_power", "twiline_array_power")),
              ("twiline_periphery_row", periphery_row()))
     for name, lines in files:
         (out / f"{name}.spice").write_text("\n".join(lines) + "\n")

@@ -283,7 +283,11 @@ def block_parameters(folder, header, netlist):
          "pair_sae_ff", "pair_we_ff", "pair_lo_ff", "pair_din_ff"])
 
     # line drivers and decoder, lines loaded by the eight pairs and their wire
-    wordline_wire = "\n".join(f"Cwl{row} wl{row} 0 {array_caps[f'cwire_wl{row}']}f" for row in range(16))
+    # A row whose cells are all drawn carries no lumped wire.
+    wordline_wire = "\n".join(f"Cwl{row} wl{row} 0 {array_caps[f'cwire_wl{row}']}f"
+                               for row in range(16) if f"cwire_wl{row}" in array_caps)
+    if not wordline_wire:
+        raise BenchError("the array netlist has no wordline wire")
     control = figures(simulate(folder, "control", fill((DECKS / "control.sp").read_text(), {
         "SAE_LINE_FF": line_caps["cline_sae"] + PAIRS * bitline["pair_sae_ff"],
         "PRE_N_LINE_FF": line_caps["cline_pre_n"] + PAIRS * bitline["pair_pre_n_ff"],
