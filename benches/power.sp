@@ -1,9 +1,21 @@
 * twiline analog power for alternating reads and writes at 100 MHz
 * ==============================================================================
-* power.sp  Analog supply power, reads and writes on word 15
+* power.sp  Analog supply power, reads and writes on words 15 and 0
 * ==============================================================================
 
-.include $ROOT/benches/twiline_harness.spice
+.include $ROOT/cells/twiline_macro_power.spice
+.include $ROOT/benches/twiline_host.spice
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+* Rows 0 and 15 are transistors in this netlist, so no write fights the fixed
+* level of a load cell.
+
+Xmacro a0 a1 a2 a3 wlen we lo pre_n sae
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ vref out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ vdd 0 twiline_macro_power
 
 * 400 MHz bench clock
 VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
@@ -17,15 +29,15 @@ VCLK clk_src 0 PULSE(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 * ------------------------------------------------------------------------------
 * Report select
 * ------------------------------------------------------------------------------
-* Word 15 is written with AAAA and 5555 in turn, each write followed by a read,
-* so eight bitlines swing in every access. Word 15 is used because all of its
-* cells are transistors, and a load cell's fixed level would fight the write
-* driver. Access k starts at 7.725 ns + k * 10 ns. The first eight accesses
-* warm up, the next sixteen (eight read and write pairs) are averaged, and done
-* is flagged at 247.725 ns.
+* The program repeats every eight accesses (80 ns): write 15 AAAA, read 15,
+* write 0 AAAA, read 0, write 15 5555, read 15, write 0 5555, read 0. Every
+* address line moves before each write, every written cell flips and every
+* read returns eight zeros. Access k starts at 7.725 ns + k * 10 ns. The first
+* period warms up, the next two (accesses 8 to 23) are averaged, two more
+* accesses follow the window, and done is flagged at 267.725 ns.
 
-VSEL1 sel1_src 0 PWL(0 0 251.9n 0 251.95n {vdd})
-VSEL0 sel0_src 0 PWL(0 0 249.9n 0 249.95n {vdd} 251.9n {vdd} 251.95n 0 253.9n 0 253.95n {vdd})
+VSEL1 sel1_src 0 PWL(0 0 271.9n 0 271.95n {vdd})
+VSEL0 sel0_src 0 PWL(0 0 269.9n 0 269.95n {vdd} 271.9n {vdd} 271.95n 0 273.9n 0 273.95n {vdd})
 
 .csparam vsup={vdd}
 
@@ -34,11 +46,13 @@ save v(report) i(vdd) i(vrefs)
 * ngspice drops trtol from 7 to 1 when XSPICE devices are present, which
 * nearly doubles the time points. xtrtol keeps the usual 7.
 set xtrtol=7
-tran 500p 256n
+tran 500p 276n
 
 * ------------------------------------------------------------------------------
-* Energy over the sixteen averaged accesses
+* Energy over two periods of the program
 * ------------------------------------------------------------------------------
+* The figures are for words 15 and 0 written with AAAA and 5555 in turn, each
+* write followed by a read of the same word.
 * Counted: VDD, which feeds the cells, the periphery and the macro's own line
 * drivers, and the VREF source. Not counted: the controller and the logic
 * buffers on VDDL that feed the macro's pins, and the output receivers.
@@ -51,8 +65,8 @@ let errors_level = -1
 let supply       = 1
 let drawn        = 1
 let reference    = 1
-meas tran done_level   find v(report) at=249.5n
-meas tran errors_level find v(report) at=251.5n
+meas tran done_level   find v(report) at=269.5n
+meas tran errors_level find v(report) at=271.5n
 meas tran supply    avg i(vdd)   from=87.725n to=247.725n
 meas tran reference avg i(vrefs) from=87.725n to=247.725n
 let supply_drawn = (i(vdd) - abs(i(vdd))) / 2

@@ -1,5 +1,5 @@
 // =============================================================================
-// power_seq.sv  Alternating reads and writes on word 15
+// power_seq.sv  Alternating reads and writes on words 15 and 0
 // =============================================================================
 
 `timescale 1ps / 1ps

@@ -9,7 +9,7 @@ module power_word5_seq (
     output logic [31:0] out_vec
 );
 
-    twiline_seq #(.PROGRAM(2), .WORD(5)) seq (
+    twiline_seq #(.PROGRAM(5), .WORD(5)) seq (
         .in_vec  (in_vec),
         .out_vec (out_vec)
     );

@@ -5,8 +5,9 @@
 `timescale 1ps / 1ps
 
 module twiline_seq #(
-    parameter int PROGRAM = 0,   // 0 checkerboard, 1 read access, 2 power, 3 slow clock, 4 reset in a write
-    parameter int WORD    = 15   // word of the power program
+    parameter int PROGRAM = 0,   // 0 checkerboard, 1 read access, 2 power, 3 slow clock,
+                                 // 4 reset in a write, 5 power on one word
+    parameter int WORD    = 15   // word of program 5
 ) (
     input  logic [19:0] in_vec,
     output logic [31:0] out_vec
@@ -67,8 +68,8 @@ module twiline_seq #(
     // Access programs
     // -------------------------------------------------------------------------
 
-    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : (PROGRAM == 3) ? 34 :
-                            (PROGRAM == 4) ? 9 : 24;
+    localparam int LENGTH = (PROGRAM == 0) ? 64 : (PROGRAM == 1) ? 8 : (PROGRAM == 2) ? 26 :
+                            (PROGRAM == 3) ? 34 : (PROGRAM == 4) ? 9 : 24;
     localparam int READS  = (PROGRAM == 3) ? 17 : (PROGRAM == 4) ? 8 : LENGTH / 2;
 
     function automatic logic [15:0] checkerboard(input int word, input bit inverse);
@@ -98,6 +99,10 @@ module twiline_seq #(
                         checkerboard(slot % 16, index >= 32)};
             end
             1: return {!index[0], 4'd15, access_data(index / 2)};
+            // Words 15 and 0 in turn, AAAA and then 5555, each write followed
+            // by a read. Every address line moves before each write, and every
+            // written cell flips.
+            2: return {!index[0], index[1] ? 4'd0 : 4'd15, index[2] ? 16'h5555 : 16'hAAAA};
             // The bench clock stretches the first cycle of access 16, a write
             // of word 15, and of access 17, a read of word 15. All words are
             // read back after them.
@@ -133,8 +138,9 @@ module twiline_seq #(
     endfunction
 
     // Transistor cells: row 15, column 15, and columns 12 to 15 of rows 0 to 3.
+    // The power netlist has row 0 as transistors too.
     function automatic logic [15:0] transistor_mask(input logic [3:0] word);
-        if (word == 4'd15)
+        if (word == 4'd15 || (PROGRAM == 2 && word == 4'd0))
             return 16'hFFFF;
         if (word <= 4'd3)
             return 16'hF000;
