@@ -24,27 +24,38 @@ XP2 Y M VDD VDD sg13_lv_pmos w={2*wlast} l=0.13u as={wlast*0.68e-6} ad={wlast*0.
 + DIN8_LINE DIN9_LINE DIN10_LINE DIN11_LINE DIN12_LINE DIN13_LINE DIN14_LINE DIN15_LINE
 + VDD VSS
 
+* Loads are measured at tt on the extracted column pair and the schematic
+* decoder, with the estimated line wire. Widths are the last stage's NMOS, and
+* the optimum puts that stage's input at the root of the first stage's input
+* times the load. Above it a stage costs more charge than it saves, and below
+* it slow edges drive crowbar current through the gates on the line.
+
 * sense enable
-* 16 SAs (tail, reset and reference switch gates) and the line, about 0.12 pF
+* 190 fF, 16 SAs (tail, reset and reference switch gates) with 94 fF of pair wire
+* 4 um is near the optimum of 5 um, 8 um added 3 uW
 XSAE   SAE   SAE_LINE   VDD VSS twiline_linedrv_buf wfirst=0.8u wlast=4u
 
 * precharge, wordline enable, write enable and loop control
-* 16 precharge gates and the line
+* 39 fF, 16 precharge gates, 1 um is near the optimum of 1.4 um at less charge
 XPRE_N PRE_N PRE_N_LINE VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=1u
-* four NAND3 enable inputs along the decoder
+* 25 fF, four NAND3 enable inputs, 0.8 um is near the optimum of 1.1 um
 XWLEN  WLEN  WLEN_LINE  VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.8u
-* 16 write drivers and the boost delay chain
-XWE    WE    WE_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=1.2u
-* 16 loop-gate driver inputs
-XLO    LO    LO_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.8u
+* 109 fF, 16 write drivers and the boost, at the optimum of 2.4 um
+* 1.2 um left a slow edge through the write drivers' NAND gates
+XWE    WE    WE_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2.4u
+* 81 fF, 32 loop-gate driver inverters, at the optimum of 2 um
+* 0.8 um left a slow edge through those inverters
+XLO    LO    LO_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2u
 
-* address, each line feeds one inverter and two NAND2 inputs
+* address, 22 fF a line, one inverter and two NAND inputs
+* 0.4 um against an optimum of 1 um, the address settles half a cycle ahead
 XA0    A0    A0_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 XA1    A1    A1_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 XA2    A2    A2_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 XA3    A3    A3_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 
-* data, each line feeds one write driver, minimum buffers
+* data, 9 fF a line, one write driver
+* minimum, a last stage at the optimum of 0.6 um added 0.8 uW over 16 lines
 XDIN0  DIN0  DIN0_LINE  VDD VSS twiline_linedrv_buf
 XDIN1  DIN1  DIN1_LINE  VDD VSS twiline_linedrv_buf
 XDIN2  DIN2  DIN2_LINE  VDD VSS twiline_linedrv_buf
