@@ -27,7 +27,7 @@ at             := --at vdd=$(or $(VDD),$(vdd_default)) --at temp=$(or $(TEMP),$(
 RTL_SOURCES := rtl/twiline_ctrl.sv
 SEQ_SOURCES := benches/twiline_seq.sv
 
-.PHONY: all netlists rtl sequence logic pattern crossings slowclock fit plots test check tile tile-image rules model datasheet clean
+.PHONY: all netlists rtl sequence logic pattern power-split crossings slowclock fit plots test check tile tile-image rules model datasheet clean
 
 all: netlists rtl tile
 
@@ -67,6 +67,14 @@ logic: $(BUILD)/rtl/twiline_model_tb.vvp
 pattern: netlists rtl
 	@test -n "$(process)" || { echo "unknown CORNER '$(CORNER)' (typical, slow, fast, tt, ss, ff, sf, fs)"; exit 2; }
 	signoff sim $(CONFIG) pattern --corner $(process) $(at)
+
+# The power bench at tt, then a copy of its run with every block on a supply of
+# its own (build/power_split/split.txt). The bench exits 1 while its row is
+# missed, so its status is left to the split, which needs its printed figure.
+power-split: netlists rtl tile
+	rm -rf $(BUILD)/power_tt $(BUILD)/power_split
+	-signoff sim $(CONFIG) power --corner tt -j 1 --out $(BUILD)/power_tt
+	$(PYTHON) -m twiline.power_split $(BUILD)/power_tt/spec/power/tt --out $(BUILD)/power_split
 
 crossings: netlists rtl
 	crossings/run_crossings.sh $(or $(JOBS),4)
