@@ -1412,11 +1412,11 @@ along 16 rows at 2.6 um, each with about 10 um of stub, at 0.2 fF/um.
    * - WE
      - 16 write drivers and the boost delay chain
      - 12
-     - 1.2/2.4
+     - 2.4/4.8
    * - LO
      - 16 loop-gate driver inputs
      - 12
-     - 0.8/1.6
+     - 2/4
    * - A0 to A3
      - one inverter and two NAND2 inputs
      - 10
@@ -1426,7 +1426,9 @@ along 16 rows at 2.6 um, each with about 10 um of stub, at 0.2 fF/um.
      - 4
      - 0.3/0.6
 
-The first stages are 0.3/0.6 um, and 0.8/1.6 um for SAE.
+The first stages are 0.3/0.6 um, and 0.8/1.6 um for SAE. The last stages of
+WE and LO were widened from 1.2/2.4 and 0.8/1.6 um by logical effort
+(section 8.12).
 
 8.2 Power with the drivers inside the macro
 -------------------------------------------
@@ -1489,15 +1491,16 @@ The 270 uW target holds with the 18 um SA and is missed by 14.8 uW with the
 8.3 Power on word 5
 -------------------
 
-Word 5 was run once with the power program of the power bench
-(``signoff sim benches/power_word5.toml power_word5 --corner tt``, not part of
-the sign-off run). It gives 659.0 uW net and 659.5 uW drawn, 374.3 uW more
+Word 5 was run once with the one-word power program that the power bench
+used then (``signoff sim benches/power_word5.toml power_word5 --corner tt``,
+not part of the sign-off run). It gives 659.0 uW net and 659.5 uW drawn, 374.3 uW more
 than word 15 with the same netlist (22 um SA, tt, nominal, schematic). Row 5
 holds load cells in columns 0 to 14, whose storage node is tied to VSS. On
 every write of 1 the bitline pull-up then fights a boosted access device into
 VSS until WL falls, and every read discharges all of those bitlines. A real
 cell stops drawing once Q has risen, so the word-5 figure measures the load
-model and not the macro, and word 15 stays the power bench's word.
+model and not the macro. The power bench therefore runs only on words whose
+cells are all transistors in its netlist (section 8.8).
 
 8.4 Bitline-limited access
 --------------------------
@@ -1616,6 +1619,325 @@ ns against 0.51 ns, the tile's sa_resolve bench takes 0.769 ns against 0.336
 ns, and read access at ss, 1.08 V, -40 C grows from 2.73 to 3.33 ns. The SA
 was kept as it is, because the change moves a row that is already missed
 (sa_resolve, 0.3 ns) four times further away and still leaves power unmet.
+
+8.8 Load cells in the power bench's words
+-----------------------------------------
+
+A power program on words 15 and 0 needs both words to be transistors in every
+column. In the array of the other benches row 0 holds load cells in columns 0
+to 11, whose storage node is tied to VSS, so every write of 1 there would
+fight a boosted access device into VSS, as on word 5 (section 8.3), and every
+read of those columns would return 0. ``scripts/gen_array.py`` now also writes
+twiline_array_power and twiline_macro_power, in which rows 0 and 15 are
+transistors (55 cells against 43). The power deck places that macro on the
+controller host (``benches/twiline_host.spice``), which the harness of the
+other decks includes with twiline_macro. In the power program the bench host
+compares all 16 bits of words 0 and 15.
+
+8.9 Wire counted twice on drawn cells
+-------------------------------------
+
+The generator put the wire estimate of a cell on each line for every cell
+outside the tile, including the cells of row 15 and column 15, which are
+simulated from the extracted cell and carry its wire. BL15, LC15 and LC_N15
+had 8.9, 13.2 and 13.9 fF too much, WL15 had 13.0 fF, and every other line
+had the share of its row-15 or column-15 cell. Every generated array now puts the estimate
+on its load cells only, so the lines of column 15 and WL15 carry no lumped
+wire, and the model bench takes wordline wire only from the rows that have
+it. With the one-word program of that time, the power bench went from 346.85
+to 339.35 uW net and from 349.59 to 342.14 uW drawn (power, tt, 1.2 V, 27 C,
+nominal, extracted cell, column pairs and tile, working tree on revision
+f595737).
+
+The lighter BL15 also moves the access bench. The table gives it before and
+after the change (access, ss, 1.08 V, -40 C, nominal, extracted cell, column
+pairs and tile).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - read_access_ns
+     - read_access_bl_ns
+     - bl_at_sae_mv
+   * - Estimate on every cell outside the tile
+     - 2.685
+     - 0.886
+     - 957
+   * - Estimate on load cells only
+     - 2.704
+     - 0.815
+     - 1024
+
+The bitline reaches its sense level 71 ps sooner, while the first read of 0,
+which sets read_access_ns, ends 19 ps later. The sae edge did not move, so the
+difference lies in the SA's decision after it.
+
+8.10 Power program over two words
+---------------------------------
+
+The power program wrote and read word 15 alone, so the address lines and the
+predecoders never switched, and the averaging window ended with the last
+write, which had no data change after it. The program now repeats every
+eight accesses (80 ns): write 15 AAAA, read 15, write 0 AAAA, read 0, write
+15 5555, read 15, write 0 5555, read 0. Every address line moves before each
+write, every written cell flips and every read returns eight zeros. The
+first period warms up, the next two are averaged (87.725 to 247.725 ns), and
+two more accesses follow the window. The bit check and the done flag are
+kept, so a program that stops early or reads a wrong bit prints an error in
+place of the figures. The old one-word program stays as program 5 for the
+word-5 record.
+
+The table gives the power bench at each step (power, tt, 1.2 V, 27 C, nominal,
+extracted cell, column pairs and tile, schematic decoder, boost and line
+drivers). Times are user time of one core from ``/usr/bin/time`` around
+``signoff sim ... -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Net (uW)
+     - Drawn (uW)
+     - Run (s)
+   * - Revision f595737, word 15
+     - 346.85
+     - 349.59
+     - 260
+   * - Estimate on load cells only (section 8.9)
+     - 339.35
+     - 342.14
+     - 277
+   * - Words 15 and 0 on the power netlist
+     - 341.74
+     - 344.07
+     - 311
+   * - Same with KLU
+     - 341.73
+     - 344.06
+     - 241
+   * - Kept line drivers (section 8.12)
+     - 339.42
+     - 342.11
+     - 261
+
+Against revision f595737 the address lines now take 3.9 uW, and the data
+lines take 2.8 uW less, because each data line changes on every other write
+only (section 8.11). The longer program and the 12 extra cells cost a fifth
+more run time, which KLU takes back. The KLU row is the run folder of the
+row above it, run once more by hand with KLU (ngspice alone, without
+signoff's extraction). With row 0 as load cells (the
+same deck on twiline_macro, run once by hand at tt) the bench printed
+an error with 36 bit errors in place of its figures, the six ones of columns 0
+to 11 in each of the six reads of word 0.
+
+8.11 Power split by block supply
+--------------------------------
+
+``make power-split`` runs the power bench at tt and then a copy of its run
+(``python3 -m twiline.power_split``) in which every block draws from a supply
+of its own. signoff's extraction keeps the schematic's instance and net names,
+so each drawn device whose drain or source is on VDD is moved by its nets: SA
+devices by their internal nets or an SAE gate, loop-gate drivers by LO or
+their LO_N node, the write driver's bitline part by its PU_N or DIN_N node,
+precharge by a PRE_N gate, and cells by their storage nodes. A device that
+fits no group stops the split. The line drivers get one supply a line, and
+the decoder with the boost and wordlines, the array's cells and the drawn
+column pairs and tile are connected to theirs. Wells and the wire capacitance
+to VDD stay on VDD and net out over whole periods. The copy prints each
+supply's average over the bench's window, and the split stops unless the
+parts add up to the bench's net figure within 1%. The table gives the split
+before and after the changes of this chapter (tt, 1.2 V, 27 C, nominal,
+extracted cell, column pairs and tile), in uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Revision f595737, word 15
+     - Words 15 and 0 (section 8.10)
+     - Kept line drivers (section 8.12)
+   * - SAs
+     - 111.37
+     - 111.45
+     - 111.40
+   * - Loop-gate drivers and lines
+     - 87.02
+     - 82.44
+     - 80.83
+   * - Precharge
+     - 58.68
+     - 56.96
+     - 56.91
+   * - Write drivers, bitline part
+     - 16.20
+     - 14.91
+     - 12.31
+   * - Line driver and line, sae
+     - 16.79
+     - 16.76
+     - 16.76
+   * - Line driver and line, pre_n
+     - 7.85
+     - 7.82
+     - 7.81
+   * - Line driver and line, we
+     - 8.30
+     - 8.47
+     - 9.37
+   * - Line driver and line, lo
+     - 6.59
+     - 6.58
+     - 7.47
+   * - Line driver and line, wlen
+     - 5.11
+     - 5.03
+     - 5.02
+   * - Line drivers and lines, din (16)
+     - 6.49
+     - 3.70
+     - 3.69
+   * - Line drivers and lines, address (4)
+     - -0.01
+     - 3.94
+     - 3.94
+   * - Decoder, boost and wordlines
+     - 17.41
+     - 18.72
+     - 18.64
+   * - Cells
+     - 5.10
+     - 5.06
+     - 5.20
+   * - Wells and wire to VDD
+     - -0.07
+     - -0.11
+     - 0.05
+   * - VREF source
+     - 0.03
+     - 0.03
+     - 0.03
+   * - Sum of the parts
+     - 346.85
+     - 341.74
+     - 339.42
+
+The split of revision f595737 reproduces the measured figures of the power
+budget in the architecture (section 5). The parts add up to the bench figure within 0.01 uW in
+each run.
+
+8.12 Line drivers by logical effort
+-----------------------------------
+
+The loads of the line drivers were measured at tt in a scratch deck, as the
+charge that each line took from a 100 ps ramp on one extracted column pair
+and on the schematic decoder with its boost, plus the estimated line wire of
+the macro netlist. The table gives them with the last stage that logical
+effort calls for, which puts that stage's input at the root of the product of
+the first stage's input and the load (2 fF a um of inverter gate, measured
+the same way), and with the stage that is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Load (fF)
+     - First stage N (um)
+     - Optimum last stage N (um)
+     - Former last stage N (um)
+     - Kept last stage N (um)
+   * - SAE
+     - 190 (94 of pair wire)
+     - 0.8
+     - 5
+     - 4
+     - 4
+   * - PRE_N
+     - 39
+     - 0.3
+     - 1.4
+     - 1
+     - 1
+   * - WE
+     - 109 (6.5 of boost)
+     - 0.3
+     - 2.3
+     - 1.2
+     - 2.4
+   * - LO
+     - 81
+     - 0.3
+     - 2
+     - 0.8
+     - 2
+   * - WLEN
+     - 25
+     - 0.3
+     - 1.1
+     - 0.8
+     - 0.8
+   * - A0 to A3
+     - 22
+     - 0.3
+     - 1
+     - 0.4
+     - 0.4
+   * - DIN0 to DIN15
+     - 9
+     - 0.3
+     - 0.6
+     - 0.3
+     - 0.3
+
+Every former last stage was at or below its optimum, so the optimum costs
+the driver's own charge everywhere. It pays only where a slow line edge
+drives crowbar current through the gates on the line. Six variants were run
+with the split deck on the run of section 8.10 and gave the sums of the
+table (power split, tt, 1.2 V, 27 C, nominal, extracted cell, column pairs and
+tile, reltol = 1e-3 without KLU, against 341.74 uW with the former drivers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Last stages N (um)
+     - Sum (uW)
+   * - SAE 8, LO 1.6, WE 2.4, DIN 0.6
+     - 342.70
+   * - SAE 4 with a 1.5 um NMOS and 8 um PMOS, PRE_N 0.5 N and 2 P, WLEN 0.4 N and 1.6 P, address 0.3
+     - 344.96
+   * - LO 2, WE 2.4, DIN 0.6
+     - 340.20
+   * - LO 2, WE 2.4, DIN 0.6, PRE_N 1.4, WLEN 1.1, address 1
+     - 341.26
+   * - LO 3, WE 3.6, DIN 0.6, PRE_N 1.4
+     - 341.72
+   * - LO 2, WE 2.4 (kept)
+     - 339.43
+
+A faster LO edge takes 1.6 uW off the loop-gate drivers for 0.9 uW more on
+its own line, and a faster WE edge takes 2.6 uW off the write drivers' NAND
+gates and pull-ups for 0.9 uW more on its line. A twice wider SAE stage did
+not lower the SAs' share (111.33 against 111.45 uW) and cost 3.1 uW. The
+skewed stages raised the precharge share by 4.5 uW, which was not traced
+further. The optimum on the data lines cost 0.8 uW and on the address,
+wordline enable and precharge lines 1.1 uW together, so those keep their
+former stages.
+
+The kept drivers give 339.42 uW net and 342.11 uW drawn in the power bench
+(power, tt, 1.2 V, 27 C, nominal, extracted cell, column pairs and tile, 261 s
+of one core). The SAE stage is unchanged, and the access bench at ss, 1.08 V,
+-40 C gives 2.704 ns of read access, 0.815 ns of bitline-limited access and
+1024 mV at sae, as before the change (nominal, same netlists). The rowdec
+bench drives its decoder from a source and does not use the line drivers, so
+the wordline delay row does not see them. The wider last PMOS of LO and WE
+rest off while their lines are low, and the leakage bench at ff, 1.32 V, 125 C
+gives 21.56 nA a bit against 21.33 nA on revision f595737.
+
+The wire estimate of the macro netlist on SAE, PRE_N, WE and LO (13 fF each)
+includes the crossing of 16 column pitches, which the drawn column pairs
+already carry as Metal3 tracks across their width, so about 10.6 fF a line is
+counted twice. By C V^2 f at the lines' rates that is about 3.8 uW. It was
+left in the count.
 
 9. Crossings and slow clock
 ===========================
