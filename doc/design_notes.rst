@@ -1674,7 +1674,7 @@ which sets read_access_ns, ends 19 ps later. The sae edge did not move, so the
 difference lies in the SA's decision after it. At ss, 1.08 V, 125 C, where the
 signal at sae is smallest, bl_at_sae_mv went from 934 to 1005 mV and
 read_access_ns from 2.673 to 2.696 ns (the second run with the line drivers of
-section 8.12, which do not drive the read path). With the same netlists the
+section 8.12, whose changed stages, LO and WE, are not on the read path). With the same netlists the
 pattern bench at tt read 32 words correct with no bit error over 86 bits, and
 the reset bench at tt disturbed none of its 20 bits.
 
