@@ -220,7 +220,7 @@ def window(text):
     return match.group(1), match.group(2)
 
 
-def control(text, line_supplies):
+def control(text):
     """Control block that prints every supply's share over the bench's window."""
     tran = re.search(r"^tran .*$", text, re.MULTILINE)
     done = re.search(r"^meas tran done_level .*$", text, re.MULTILINE)
@@ -264,7 +264,7 @@ def split_deck(deck_text, cells_text, cosim):
     sources = split_macro(deck, line_supplies)
     begin = next(i for i, line in enumerate(deck) if line.strip().lower() == ".control")
     end = next(i for i, line in enumerate(deck) if line.strip().lower() == ".endc")
-    deck[begin:end + 1] = sources + control("\n".join(deck[begin:end + 1]), line_supplies)
+    deck[begin:end + 1] = sources + control("\n".join(deck[begin:end + 1]))
     deck = [re.sub(r'sim_args=\["[^"]*"\]', f'sim_args=["{cosim}"]', line) for line in deck]
     return "\n".join(deck) + "\n", "\n".join(cells) + "\n", counts
 
