@@ -283,8 +283,12 @@ let q1end_mv = q1end * 1000
 set q1min_mv = $&q1min_mv
 set q1end_mv = $&q1end_mv
 set valid = $&valid
+* The sweep covers the middle half of the supply in 10 mV steps, because each
+* point solves the whole deck. A trip point outside it fails the run.
 alter RQF 1m
-dc VQF 0 $&vsup 5m
+let sweep_low  = 0.25 * vsup
+let sweep_high = 0.75 * vsup
+dc VQF $&sweep_low $&sweep_high 10m
 let trip = -1
 meas dc trip when v(qb15)=v(q15)
 if trip <= 0 | trip >= $&vsup
