@@ -95,6 +95,158 @@ The snm bench gave 151.69 mV nominal and 105.68 mV over 40 samples at fs,
 ``make fit TEMP=125`` chose the same pair with the same figures (schematic
 cell, nominal devices).
 
+1.5 Write of 0 with the loop closed
+-----------------------------------
+
+The write driver leaves the loop gate closed on a write of 0 (section 3.6), so
+N1 must pull Q below the trip point of P2/N3 against P4, which holds Q high
+through N6 and P7. The write0 bench writes a 0 into cell (15,15) while it
+stores 1, through the decoder, the boosted wordline, the write driver and the
+precharge device, with the loads of the write1 bench (the extracted cell,
+write driver and precharge device, 41.3 fF of bitline beside them, and the
+wire of 16 cells on the loop-gate lines). It prints Q at edge 2, QB at edge 2,
+Q after the wordline falls and the precharge returns, and the trip point of
+P2/N3 from a DC sweep on the same mismatch draw. The margin is the trip point
+minus Q at edge 2.
+
+The table gives the margin over 40 samples with default seeds (write0 bench,
+1.08 V, extracted cell, write driver and precharge device with the decoder on
+its schematic, revision 1567dfa).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Trip point, mean (mV)
+     - Q at the end, largest (mV)
+   * - ss, -40 C
+     - 502.5
+     - 8.12
+     - 478.1
+     - 501.8
+     - 0.0001
+   * - sf, 125 C
+     - 506.7
+     - 8.02
+     - 482.6
+     - 505.9
+     - 0.004
+   * - fs, 125 C
+     - 434.6
+     - 7.89
+     - 410.9
+     - 433.8
+     - 0.007
+
+Q is within 0.9 mV of 0 V at edge 2 in every sample, so the margin is the trip
+point itself. The boosted N1 of 0.30 um against a 0.20 um P4 completes the
+write long before the loop-closing edge. The project rows hold the margin to
+30 mV (mean - 3 sigma), its sigma to 30 mV and Q at the end to 100 mV, at ss in
+the cold and at sf and fs in the heat. The 120 samples took 321 s of CPU time
+on one core (108, 108 and 105 s a corner), against 145 s a corner for the
+write1 bench in the same session, so the bench adds about 2.7 minutes to a
+two-core run. A 5 ps step moved the margin by 0.03 mV against 25 ps, and 50 ps
+saved only a tenth of the time, so the bench keeps the write1 bench's step.
+
+The bench was run once with a weakened write driver in a scratch copy outside
+the repository (schematic, ss, 1.08 V, -40 C, nominal). With the bitline
+pull-down pair at 0.15 um, a tenth of its width, Q was still at 390.5 mV at
+edge 2 and the margin was 110.4 mV, because the write completes later. With
+the pair at 0.15/0.5 um the bitline stays high, Q stays at 996 mV at edge 2
+and 1080 mV at the end, and the margin is -495.6 mV, so the write0_margin and
+write0_settled rows fail.
+
+1.6 Write-0 margin in the fit
+-----------------------------
+
+The fit's grid reaches a P4 twice as wide as N1, where a ratioed write of 0
+needs a check. ``make fit`` now also runs benches/cell_write0.sp, one cell
+storing 1 with its bitline held at 0 V, its loop gate closed and its wordline
+at 1.2 x VDD, at sf, 1.08 V, 125 C, and allows only pairs whose fitted write-0
+margin (the trip point of P2/N3 minus Q at edge 2) is at least 100 mV, as well
+as the write-1 margin. The table gives the margin at the corners of the grid
+(cell_write0 bench, nominal, schematic cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - wdrv (um)
+     - wload (um)
+     - Margin (mV)
+   * - 0.30
+     - 0.20
+     - 543.8
+   * - 0.30
+     - 0.60
+     - 599.8
+   * - 0.60
+     - 0.20
+     - 505.1
+   * - 0.60
+     - 0.60
+     - 560.3
+
+Every one of these writes completes before edge 2, so the margin is the trip
+point and no pair of the grid is expected to be excluded by it. The whole fit
+was not rerun. A test on a grid table in tests/cases/fit shows that the pair of
+least power, whose write-1 margin holds and whose write-0 margin is 50 mV, is
+excluded, and that the choice moves to the widest load with 100 mV. With the
+bitline held at VDD in a scratch copy of the cell bench, the margin at 0.60 and
+0.20 um was -574.9 mV.
+
+1.7 Stored 1 through a read
+---------------------------
+
+The margin bench now also follows Q of the cell that is read as 1 (row 15 of
+its full column). It prints the lowest Q from the wordline edge to the end of
+the read, the trip point of P2/N3 from a DC sweep on the same mismatch draw,
+their difference (read1_q_margin_mv), and Q after the wordline has fallen
+(read1_q_end_mv). The transient now runs to 17 ns instead of 16.2 ns, so that
+WL15 is low at the last measure. The project rows hold the margin to 0 mV
+(mean - 3 sigma) and Q at the end to 972 mV, 90% of the lowest supply, in
+every sample. The trip-point sweep first covered the whole supply in 5 mV
+steps and took the nominal run at ss from 11.7 to 16.5 s of CPU time, because
+every point solves the whole deck. It now covers the middle half of the supply
+in 10 mV steps (14.0 s), and the trip point moved by 0.04 mV.
+
+The table gives the figures over 40 samples with default seeds (margin bench,
+extracted cell and column pair with the decoder on its schematic, revision
+1567dfa, with the sweep over the whole supply). The 120 samples took 1633 s
+of CPU time on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest Q, least (mV)
+     - Trip point, mean (mV)
+     - Margin, mean - 3 sigma (mV)
+     - Q at the end, least (mV)
+   * - ss, 1.08 V, -40 C
+     - 1078.8
+     - 499.3
+     - 550.9
+     - 1080.0
+   * - ff, 1.32 V, 125 C
+     - 1255.8
+     - 546.4
+     - 684.8
+     - 1320.0
+   * - fs, 1.08 V, 125 C
+     - 1058.1
+     - 432.4
+     - 602.2
+     - 1080.0
+
+Every read stayed correct in the same runs, and the read-0 signal at sae was
+942.5 mV at ss, 1315.6 mV at ff and 1035.4 mV at fs (mean - 3 sigma). With the
+precharge held off after the read of 0 in a scratch copy of the bench (ss,
+nominal), the read of 1 failed with BL at 410 mV at sae, and the cell still
+held: its lowest Q was 765.8 mV, 264.9 mV above its trip point.
+
 2. Row decoder and boost
 ========================
 
@@ -229,6 +381,148 @@ copy of the power bench outside the repository gave 277.9 uW at tt against
 284.8 uW without it (22 um SA, nominal, schematic). It also leaves P7 fighting
 every write of 0 and was not run through the pattern or the slow-clock run, so
 neither clamp is used.
+
+3.6 Loop gate opened on a write of 1 alone
+------------------------------------------
+
+Every column used to open its loop gate on every write, and the loop-gate
+drivers and lines took 87 uW of the 346.9 uW of analog power at tt (split of
+the power bench in the architecture's power budget, section 5). LC now comes from a NAND of LO and DIN in each write driver and LC_N from
+an inverter on LC, so the loop opens only in a column that writes a 1. A write
+of 0 pulls Q down through N1 against P4 with the loop closed (section 1.5), and
+the column's LC and LC_N lines stay still. The table lists the loop-gate
+devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W/L (um)
+   * - XNC1, XNC2
+     - NAND pull-down, gates LO and DIN in series
+     - 0.6/0.13 each
+   * - XPC1, XPC2
+     - NAND pull-ups, gates LO and DIN
+     - 0.6/0.13 each
+   * - XNC3, XPC3
+     - LC_N inverter, gate LC
+     - 0.6/0.13 and 0.6/0.13
+
+The series pair is twice the former 0.3 um inverter NMOS, so LC falls about as
+fast as before, and one 0.6 um PMOS raises it as the former inverter did. LO
+now drives 1.2 um of gate in each column against 1.8 um before, and DIN drives
+1.2 um more.
+
+The wdrv bench first timed the LC and LC_N edges from the first LO pulse,
+which is a write of 0 and no longer moves the lines. The measures would have
+timed the write of 1 ten nanoseconds later from the first LO edge. They now
+trigger on the second LO pulse, and the bench prints the largest excursion of
+LC and LC_N through the write of 0 (wdrv_lc_still_mv) and an Error line when
+the lines are not measured. LC dips by 15 mV there, through the gate charge of
+the NAND as LO moves.
+
+LC_N now follows the slow LC edge through its inverter instead of a separate
+stage from LO. With a 0.3 um inverter NMOS the slowest loop-gate edge was
+LC_N falling as the loop closes, 1.271 ns after LO, against 0.689 ns with the
+former drivers (wdrv bench, ss, 1.08 V, -40 C, nominal, schematic). The
+inverter NMOS was widened to 0.6 um, which shares the NAND's diffusion in the
+layout, and LC_N now falls in 0.945 ns. The slowest edge is LC_N rising as the
+loop opens, 1.215 ns after LO on the schematic and 1.289 ns on the extracted
+write driver (LC falls in 0.715 ns, LC rises in 0.743 ns and LC_N falls in
+1.000 ns). The loop still opens before the boost completes and closes about
+1.5 ns before the wordline falls, and no row holds these edges. The bitline
+settles in 0.275 ns (wdrv_settle, at most 0.3 ns) and sags 58.9 mV against the
+fighting access device (wdrv bench, ss, 1.08 V, -40 C, nominal, extracted write
+driver, revision 1567dfa).
+
+The write of 1 keeps its margin. With the former driver the write1 bench gave
+130.3 mV for mean - 3 sigma at sf and the new driver 131.7 mV (40 samples,
+1.08 V, -40 C, default seeds, schematic throughout).
+
+3.7 Drawn write driver
+----------------------
+
+The loop-gate devices are drawn as one NMOS stack (LC_N, VSS, MC, LC) and one
+PMOS stack (VDD, LC, VDD, LC_N). DIN reaches both NAND gates on a poly bar on
+the left and LO on one on the right, and the inverter gates at the outer ends
+of the two stacks are contacted to LC beyond them. The write driver is
+16.38 um long, 0.03 um more than before.
+
+DIN first came down to the NAND on a Metal2 track 0.23 um from the bitline
+over about 4 um (revision d69790e). The extracted column pair then gave 1.04 fF between BL_A and
+DIN_A, where about 1 fF moves the amplifier's mean offset by 7 mV
+(section 7.8). DIN now runs on Metal3 from its pin down to a via stack beside
+the NAND, and the coupling is 0.27 fF. The table compares the extracted
+column pair of the former driver (revision f595737) with the present one
+(revision 65ca5d7), capacitance only, from ``signoff run signoff/tile.toml``,
+as the total capacitance of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Former driver (fF)
+     - NAND loop-gate driver (fF)
+   * - BL_A, BL_B
+     - 12.85, 15.89
+     - 12.97, 16.01
+   * - LC_A, LC_N_A
+     - 1.27, 2.12
+     - 3.11, 2.07
+   * - DIN_A
+     - 1.27
+     - 2.98
+   * - LO
+     - 2.96
+     - 2.98
+
+The Metal3 corner at that via stack first failed M3.c1 (Metal3 endcap
+enclosure of Via2) in the write driver and in every block that contains it,
+and the Metal3 now runs 0.145 um past the via. ``signoff run
+signoff/tile.toml`` then passed DRC on all 8 drawn blocks and LVS on all 16
+items, with the write0_time row met and the pending sa_resolve row open
+(revision 65ca5d7).
+
+3.8 Runs with the NAND loop-gate driver
+---------------------------------------
+
+The table gives the write1 bench over 40 samples at 1.08 V, -40 C on both
+seed sets (extracted cell, write driver and precharge device with the decoder
+on its schematic, revision 1567dfa). QB at edge 2 was at most 4.47 mV on the
+default seeds and 3.13 mV on seed set 2 (write1_settled, at most 100 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, seeds
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+   * - ss, default
+     - 188.6
+     - 25.03
+     - 113.5
+   * - sf, default
+     - 182.2
+     - 21.58
+     - 117.5
+   * - ss, seed set 2
+     - 188.2
+     - 27.06
+     - 107.0
+   * - sf, seed set 2
+     - 181.7
+     - 23.60
+     - 110.9
+
+The pattern bench wrote the checkerboard and its inverse into every word and
+read them back with no bit error, 32 words correct and 86 bits checked, at
+every corner (``signoff sim signoff/twiline.toml pattern --corner C``, the
+corner's own supply and temperature, extracted cell, column pairs and tile).
+The run at tt was made first, on revision d69790e, whose write driver still
+brought DIN to the NAND on Metal2, and the runs at ss, ff, sf and fs on
+revision 1567dfa. Each took 465 to 489 s of CPU time on one core.
 
 4. Sense amplifier
 ==================
@@ -887,6 +1181,14 @@ reference against a 4.5 ns limit with 1.8 ns to spare. At ff the model's
 bitline-limited access of 0.3329 ns is 8.9% longer than the trapezoidal run,
 which is the figure of the model_access row there, and 3.1% longer than the
 reference.
+
+6.9 One corner from a repeated option
+--------------------------------------
+
+``signoff sim`` with ``--corner sf --corner fs`` ran fs alone, because the
+last option replaced the first, and printed rows whose figures looked like a
+run of both. The runs of the write-0 and write-1 benches were made again
+with ``--corner sf,fs``, which the tool takes as a list.
 
 7. Layout
 =========
