@@ -190,10 +190,12 @@ as the write-1 margin. The table gives the margin at the corners of the grid
      - 560.3
 
 Every one of these writes completes before edge 2, so the margin is the trip
-point and no pair of the grid is expected to be excluded by it. The whole fit
-was not rerun. A test on a grid table in tests/cases/fit shows that the pair of
-least power, whose write-1 margin holds and whose write-0 margin is 50 mV, is
-excluded, and that the choice moves to the widest load with 100 mV. With the
+point. ``make fit TEMP=125`` on revision 121b700 gave write-0 margins of 474.6
+to 599.8 mV over the 25 pairs of the grid (results/fit_125C.txt), every pair
+stayed allowed, and the fit chose the same pair as before, wdrv = 0.30 um and
+wload = 0.15 um. A test on a grid table in tests/cases/fit shows that the pair
+of least power, whose write-1 margin holds and whose write-0 margin is 50 mV,
+is excluded, and that the choice moves to the widest load with 100 mV. With the
 bitline held at VDD in a scratch copy of the cell bench, the margin at 0.60 and
 0.20 um was -574.9 mV.
 
