@@ -1970,6 +1970,11 @@ held at fs. The lowest clock at which the macro holds its data is therefore
 10 MHz (a first read cycle of 0.1 us), set by the read at fs, 125 C. Clocks
 between 1 and 10 MHz were not run.
 
+With the loop gate opened only in the columns that write a 1 (section 3.6),
+a 5 us write cycle and a 0.1 us read cycle held every bit at fs and at ff,
+125 C (``make slowclock STRETCH_READ=1e-7``, revision 1567dfa, 23 minutes of
+one core for both runs). The 1 us read cycle was not run again.
+
 10. Real-number model
 =====================
 
