@@ -422,7 +422,10 @@ timed the write of 1 ten nanoseconds later from the first LO edge. They now
 trigger on the second LO pulse, and the bench prints the largest excursion of
 LC and LC_N through the write of 0 (wdrv_lc_still_mv) and an Error line when
 the lines are not measured. LC dips by 15 mV there, through the gate charge of
-the NAND as LO moves.
+the NAND as LO moves, and the project row wdrv_loop_still holds that move to
+100 mV. The same bench on the former driver (revision f595737, schematic, ss,
+1.08 V, -40 C) printed 1093 mV for it and stopped with the Error line, because
+LC fell on the write of 0.
 
 LC_N now follows the slow LC edge through its inverter instead of a separate
 stage from LO. With a 0.3 um inverter NMOS the slowest loop-gate edge was
