@@ -39,7 +39,7 @@ XNB1 PD    DIN_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.255p ps=3.68u
 * NAND pair at twice the inverter width, so LC falls about as fast as from one 0.3 um NMOS
 XNC1 LC   LO   MC  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.102p ad=0.204p ps=0.34u pd=1.88u
 XNC2 MC   DIN  VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.102p ps=1.88u pd=0.34u
-* one PMOS raises LC to close the loop, as the former 0.6 um inverter device did
+* one 0.6 um PMOS closes the loop well before WL falls
 XPC1 LC   LO   VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPC2 LC   DIN  VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
