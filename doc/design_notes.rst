@@ -150,6 +150,8 @@ on one core (108, 108 and 105 s a corner), against 145 s a corner for the
 write1 bench in the same session, so the bench adds about 2.7 minutes to a
 two-core run. A 5 ps step moved the margin by 0.03 mV against 25 ps, and 50 ps
 saved only a tenth of the time, so the bench keeps the write1 bench's step.
+On seed set 2 the margin was 472.6 mV at ss, 475.0 mV at sf and 403.6 mV at
+fs (mean - 3 sigma), with sigma of at most 10.4 mV.
 
 The bench was run once with a weakened write driver in a scratch copy outside
 the repository (schematic, ss, 1.08 V, -40 C, nominal). With the bitline
@@ -527,7 +529,16 @@ every corner (``signoff sim signoff/twiline.toml pattern --corner C``, the
 corner's own supply and temperature, extracted cell, column pairs and tile).
 The run at tt was made first, on revision d69790e, whose write driver still
 brought DIN to the NAND on Metal2, and the runs at ss, ff, sf and fs on
-revision 1567dfa. Each took 465 to 489 s of CPU time on one core.
+revision 1567dfa. The run at tt was repeated on the circuits of revision
+1567dfa with the same result. Each run took 465 to 489 s of CPU time on one
+core.
+
+The power bench at tt gave 304.5 uW net and 307.4 uW drawn (revision 1567dfa,
+extracted cell, column pairs and tile), against 346.9 uW net and 349.6 uW
+drawn in the sign-off run of revision 14c96b9, whose circuits the former
+driver belongs to. The loop-gate lines of the columns that write a 0 no
+longer swing, which saves 42.4 uW. The analog power row (at most 300 uW) is
+still missed by 4.5 uW.
 
 4. Sense amplifier
 ==================
