@@ -536,9 +536,10 @@ core.
 The power bench at tt gave 304.5 uW net and 307.4 uW drawn (revision 1567dfa,
 extracted cell, column pairs and tile), against 346.9 uW net and 349.6 uW
 drawn in the sign-off run of revision 14c96b9, whose circuits the former
-driver belongs to. The loop-gate lines of the columns that write a 0 no
-longer swing, which saves 42.4 uW. The analog power row (at most 300 uW) is
-still missed by 4.5 uW.
+driver belongs to. The net saving of 42.4 uW comes from the loop-gate lines
+of the columns that write a 0, which no longer swing, less the extra gate and
+wire on DIN. It was not split further. The analog power row (at most 300 uW)
+is still missed by 4.5 uW.
 
 4. Sense amplifier
 ==================
