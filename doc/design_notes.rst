@@ -219,7 +219,8 @@ in 10 mV steps (14.0 s), and the trip point moved by 0.04 mV.
 The table gives the figures over 40 samples with default seeds (margin bench,
 extracted cell and column pair with the decoder on its schematic, revision
 1567dfa, with the sweep over the whole supply). The 120 samples took 1633 s
-of CPU time on one core.
+of CPU time on one core. With the narrower sweep (revision 121b700) fs gave
+602.1 mV for the margin and took 520 s for its 40 samples.
 
 .. list-table::
    :header-rows: 1
