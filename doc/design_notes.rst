@@ -492,6 +492,19 @@ signoff/tile.toml`` then passed DRC on all 8 drawn blocks and LVS on all 16
 items, with the write0_time row met and the pending sa_resolve row open
 (revision 65ca5d7).
 
+The offset bench on the new column pair gave a sigma of 5.57 mV at ff for the
+lower amplifier, against 4.71 mV with the former driver (40 samples, default
+seeds, extracted column pair, revisions c16f577 and f595737, the former
+rebuilt outside the repository), while the mean moved from -12.145 to
+-12.142 mV. The offsets of the same sample numbers are uncorrelated between
+the two runs (correlation 0.05). The extracted netlist lists the pair's
+devices in a new order once the write driver is drawn differently, so each
+amplifier device takes other mismatch draws, and a sigma from 40 samples
+scatters by about 11%. No circuit of the amplifier changed. The other corners
+gave 4.50 mV at tt, 3.80 mV at ss, 4.44 mV at sf and 4.94 mV at fs, with means
+from -3.04 to 9.41 mV, so the sa_offset row (at most 6 mV) holds with less
+room at ff than before.
+
 3.8 Runs with the NAND loop-gate driver
 ---------------------------------------
 
