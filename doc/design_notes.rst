@@ -545,7 +545,8 @@ The run at tt was made first, on revision d69790e, whose write driver still
 brought DIN to the NAND on Metal2, and the runs at ss, ff, sf and fs on
 revision 1567dfa. The run at tt was repeated on the circuits of revision
 1567dfa with the same result. Each run took 465 to 489 s of CPU time on one
-core.
+core. The reset bench, which cuts a write of word 15 in its first cycle, read
+the 20 bits of the other words back without error at tt (revision c16f577).
 
 The power bench at tt gave 304.5 uW net and 307.4 uW drawn (revision 1567dfa,
 extracted cell, column pairs and tile), against 346.9 uW net and 349.6 uW
