@@ -110,7 +110,7 @@ def classify(nets):
     names = [net.lower() for net in nets]
     if gate == "SAE" or any("xsa_" in net for net in names):
         return "sa"
-    if gate == "LO" or any(net.endswith("_lo_n") for net in names):
+    if gate == "LO" or any(net.endswith("_lo_n") or net.startswith("lc") for net in names):
         return "loop"
     if any(net.endswith(("_pu_n", "_din_n")) for net in names):
         return "wdrv"
