@@ -7,9 +7,10 @@
 * real cell does.
 
 * access
-* same as N1 of twiline_cell
+* N1 of twiline_cell, with the junctions of the drawn cell (BL side 0.1485 um2
+* and 1.59 um, Q side 0.159 um2 and 1.205 um)
 .subckt twiline_cell_access BL WL VSS
-XN1 BL WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN1 BL WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.159p ad=0.1485p ps=1.205u pd=1.59u
 .ends twiline_cell_access
 
 * loop gate loads
