@@ -275,7 +275,7 @@ RESISTOR_WIDTH     = 0.5
 RESISTOR_LENGTH    = 38.0
 RESISTOR_SEGMENTS  = 4
 MIM_WIDTH          = 3.80
-MIM_LENGTH         = 4.64
+MIM_LENGTH         = 5.27
 
 SA_WIDTH = 2 * WIDTH
 
@@ -525,10 +525,33 @@ def draw_wdrv(layout):
 # pairs in ABBA order with a dummy at each end, so both devices share one
 # centroid. The reference resistor lies below, the MIM above the input pair.
 
+def latch_pair(s, stack, outer, near_track, far_track, a_gates, b_gates, b_row, a_row, flip=False):
+    """Gates of an ABBA latch stack: A on the outer spine, which crosses to the far track on
+    Metal3, and B on the inner spine, which reaches the near track on Metal1. flip puts both
+    spines on the right."""
+    inner = stack.right if flip else stack.left
+    outer = SA_WIDTH - outer if flip else outer
+    for k in a_gates:
+        y = stack.g[k]
+        s.rect("GatPoly", min(outer, inner) - 0.15, y - CROSS_LENGTH / 2, max(outer, inner) + 0.15,
+               y + CROSS_LENGTH / 2)
+    s.spine(inner, stack.g[b_gates[0]], stack.g[b_gates[1]])
+    s.gate_contact(inner, stack.n[b_row])
+    s.jog(stack.n[b_row], inner, near_track)
+    s.drop(near_track, stack.n[b_row])
+    y = stack.n[a_row]
+    s.spine(outer, stack.g[a_gates[0]], stack.g[a_gates[1]])
+    s.gate_contact(outer, y)
+    s.up(outer, y)
+    s.rect("Metal3", min(outer, far_track) - 0.145, y - 0.10, max(outer, far_track) + 0.145, y + 0.10)
+    s.square("Via2", far_track, y, 0.19)
+
+
 def draw_sa(layout):
     s = Sketch(layout, "twiline_sa", SA_WIDTH)
     middle = WIDTH
     t_left, x1_track, l_track, vdd_track = 1.80, 2.30, 0.90, 1.60
+    ground_x, supply_x = 5.00, 5.74
 
     def mx(side, x):
         return snap(SA_WIDTH - x) if side else x
@@ -639,54 +662,75 @@ def draw_sa(layout):
     s.up(1.10, below)
     s.line("SAE", below)
 
-    # cross-coupled pairs, output inverters, pull-ups and reset, each side mirrored
-    inner = snap(x1_track + 0.51)
-    cross_y0 = snap(pair.top + 0.80)
-    for side, own, latch, other, out in ((0, "X1", "L", "R", "OUT"), (1, "X2", "R", "L", "OUTB")):
+    # Cross pair and pull-ups, each one stack in the middle in ABBA order with
+    # a dummy at each end. M3 and M4 share no node, so VSS-gated separators
+    # part their rows. The middle of each stack is a supply row between two
+    # dummies, so that R sees the same dummy leakage as L at the ends, and L,
+    # R, X1 and X2 each get two rows of diffusion.
+    outer = 0.40
+    finger = CROSS_N_WIDTH / 2
+    cross = Stack(s, snap(middle - finger / 2), finger, snap(pair.top + 0.80),
+                  ["VSS", "L", "X1", "X2", "R", "VSS", "R", "X2", "X1", "L", "VSS"], "RLRLRRLRLR",
+                  length=CROSS_LENGTH)
+    latch_pair(s, cross, outer, l_track, mx(1, l_track), (1, 8), (3, 6), 4, 6)
+    s.spine(cross.right, cross.n[0], cross.n[-1])
+    for y in cross.rows("VSS"):
+        s.jog(y, cross.contacts[-1], cross.right)
+        s.gate_contact(cross.right, y)
+    low, high = cross.n[0], cross.n[-1]
+    s.up(cross.right, low, "Metal4")
+    s.rect("Metal4", ground_x - 0.10, low - 0.145, cross.right + 0.10, low + 0.145)
+    s.up(cross.right, high)
+    for net, track in (("X1", x1_track), ("X2", mx(1, x1_track)), ("L", l_track), ("R", mx(1, l_track))):
+        for y in cross.rows(net):
+            s.jog(y, track, min(cross.contacts, key=lambda c: abs(c - track)))
+            s.drop(track, y)
+
+    # output inverters, each side mirrored
+    for side, out in ((0, "OUT"), (1, "OUTB")):
         def x(value):
             return mx(side, value)
 
-        finger = CROSS_N_WIDTH / CROSS_N_FINGERS
-        cross = mirrored(side, x1_track - finger, finger, cross_y0,
-                         [(own, latch)[k % 2] for k in range(CROSS_N_FINGERS + 1)], "R" * CROSS_N_FINGERS,
-                         length=CROSS_LENGTH, right=inner)
         drive = mirrored(side, 1.20, OUTPUT_N, cross.top + 0.21, ["VSS", out], "L", left=0.69)
         well = snap(drive.top + 0.31)
         load = mirrored(side, 1.20, OUTPUT_P, drive.top + 0.62, [out, "VDD"], "L", pmos=True, left=0.69)
-        finger = CROSS_P_WIDTH / CROSS_P_FINGERS
-        pull = mirrored(side, x1_track - finger, finger, load.top + 0.21,
-                        [("VDD", latch)[k % 2] for k in range(CROSS_P_FINGERS + 1)], "R" * CROSS_P_FINGERS,
-                        length=CROSS_LENGTH, pmos=True, right=inner)
-        reset = mirrored(side, vdd_track - RESET_WIDTH / 2, RESET_WIDTH, pull.top + 0.21,
-                         [own, "VDD", latch], "LL", pmos=True, left=0.94)
-        top_channel = snap(reset.top + 0.40)
-
-        # rows to tracks
-        for stack, net, track in ((cross, own, x1_track), (cross, latch, l_track), (load, "VDD", vdd_track),
-                                  (pull, "VDD", vdd_track), (pull, latch, l_track),
-                                  (reset, own, x1_track), (reset, "VDD", vdd_track),
-                                  (reset, latch, l_track)):
-            for y in stack.rows(net):
-                nearest = min(stack.contacts, key=lambda c: abs(c - x(track)))
-                s.jog(y, x(track), nearest)
-                s.drop(x(track), y)
-
-        # cross-coupling gates through Metal3
-        for stack, row in ((cross, 2 if side == 0 else 0), (pull, 0 if side == 0 else 1)):
-            y = stack.n[row]
-            s.spine(x(inner), stack.g[0], stack.g[-1], y)
-            s.gate_contact(x(inner), y)
-            s.up(x(inner), y)
-            s.rect("Metal3", min(x(inner), x(mx(1, l_track))) - 0.145, y - 0.10,
-                   max(x(inner), x(mx(1, l_track))) + 0.145, y + 0.10)
-            s.square("Via2", x(mx(1, l_track)), y, 0.19)
-
-        # output inverter
+        for y in load.rows("VDD"):
+            s.jog(y, x(vdd_track), min(load.contacts, key=lambda c: abs(c - x(vdd_track))))
+            s.drop(x(vdd_track), y)
         s.spine(x(0.69), drive.g[0], load.g[0])
         s.gate_contact(x(0.69), well)
         s.jog(well, x(0.69), x(l_track))
         s.drop(x(l_track), well)
         s.rect("Metal1", x(1.30), drive.n[1], x(1.50), load.n[0])
+
+    # The pull-ups are the cross pair's mirror image, with their spines on the
+    # right, so that L and R each take one long gate route.
+    finger = CROSS_P_WIDTH / 2
+    pull = Stack(s, snap(middle - finger / 2), finger, snap(load.top + 0.21),
+                 ["VDD", "R", "VDD", "L", "VDD", "L", "VDD", "R", "VDD"], "LRRLLRRL",
+                 length=CROSS_LENGTH, pmos=True)
+    latch_pair(s, pull, outer, mx(1, l_track), l_track, (1, 6), (2, 5), 3, 4, flip=True)
+    s.spine(pull.left, pull.n[0], pull.n[-1])
+    for y in pull.n[::4]:
+        s.gate_contact(pull.left, y)
+    for net, track in (("VDD", vdd_track), ("L", l_track), ("R", mx(1, l_track))):
+        for y in pull.rows(net):
+            s.jog(y, track, min(pull.contacts, key=lambda c: abs(c - track)))
+            s.drop(track, y)
+
+    # reset, each side mirrored
+    for side, own, latch in ((0, "X1", "L"), (1, "X2", "R")):
+        def x(value):
+            return mx(side, value)
+
+        reset = mirrored(side, vdd_track - RESET_WIDTH / 2, RESET_WIDTH, pull.top + 0.21,
+                         [own, "VDD", latch], "LL", pmos=True, left=0.94)
+        top_channel = snap(reset.top + 0.40)
+        for stack, net, track in ((reset, own, x1_track), (reset, "VDD", vdd_track), (reset, latch, l_track)):
+            for y in stack.rows(net):
+                nearest = min(stack.contacts, key=lambda c: abs(c - x(track)))
+                s.jog(y, x(track), nearest)
+                s.drop(x(track), y)
 
         # reset gates from the upper SAE line
         s.spine(x(0.94), reset.g[0], top_channel)
@@ -695,12 +739,16 @@ def draw_sa(layout):
         s.up(x(0.40), top_channel)
 
         s.track(x(x1_track), pair.n[1], reset.n[0])
-        s.track(x(l_track), cross.n[0], reset.n[2])
+        s.track(x(l_track), cross.n[1], reset.n[2])
         s.track(x(vdd_track), load.n[1], top_channel + 0.80 + 0.16)
 
+    # one implant over every PMOS, because the stacks' own lie too close
+    s.rect("pSD", 1.20 - 0.30, load.bottom - 0.18, mx(1, 1.20 - 0.30), reset.top + 0.18)
+
     ground = drive.n[0]
+    s.rect("Metal3", cross.right - 0.10, high - 0.145, cross.right + 0.10, ground + 0.10)
     s.jog(ground, 1.40, mx(1, 1.40))
-    s.up(mx(1, inner), ground)
+    s.up(mx(1, snap(x1_track + 0.51)), ground)
     s.line("VSS", ground)
     s.line("SAE", top_channel)
     s.text("Metal1", "OUT", 1.40, (drive.n[1] + load.n[0]) / 2)
@@ -712,12 +760,26 @@ def draw_sa(layout):
     s.rect("NWell", -0.24, well, SA_WIDTH + 0.24, height)
     s.rect("prBoundary", 0, 0, SA_WIDTH, height)
 
-    # BL from the A gates up to the top tie, where the column pair takes it
-    s.rect("Metal2", middle - 0.10, above - 0.145, middle + 0.10, height - 0.30)
-    s.text("Metal2", "BL", middle, height - 0.50)
+    # BL from the A gates up to the top tie on Metal5, where the column pair
+    # takes it. A Metal4 plane on VSS lies between it and the latch stacks,
+    # because BL drawn on Metal2 over them took 2 fF from X1 and X2, whose
+    # fall in every decision then kicked BL and not VR.
+    take = height - 0.45
+    s.rect("Metal2", middle - 0.10, above - 0.37, middle + 0.10, above + 0.37)
+    s.rect("Metal2", middle - 0.17, take - 0.22, middle + 0.17, take + 0.22)
+    for via, metal in (("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", None)):
+        s.square(via, middle, above, 0.19)
+        s.square(via, middle, take, 0.19)
+        if metal:
+            s.rect(metal, middle - 0.37, above - 0.10, middle + 0.37, above + 0.10)
+            s.rect(metal, middle - 0.17, take - 0.22, middle + 0.17, take + 0.22)
+    s.rect("Metal5", middle - 0.10, above - 0.145, middle + 0.10, height - 0.30)
+    s.text("Metal2", "BL", middle, take)
+    shield = mx(1, ground_x - 0.10 - 0.24)
+    s.rect("Metal4", shield, cross.bottom, mx(1, shield), pull.top + 0.20)
+    s.rect("Metal4", mx(1, shield), cross.n[0] - 0.145, ground_x, cross.n[0] + 0.145)
 
     # supplies and SAE joined on Metal4
-    ground_x, supply_x = 5.00, 5.74
     s.up(ground_x, rail, "Metal4")
     s.square("Via3", ground_x, ground, 0.19)
     s.rect("Metal4", ground_x - 0.10, rail - 0.37, ground_x + 0.10, ground + 0.145)
@@ -801,6 +863,21 @@ def draw_pair(layout, wdrv, precharge, sa):
     s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(1, 0, True, 0, top)))
     s.cell.insert(db.DCellInstArray(sa.cell_index(), db.DCplxTrans(0, bottom)))
     s.rect("prBoundary", 0, bottom, SA_WIDTH, 0)
+
+    # Dummy of the left neighbour's edge track. In the row, column A of every
+    # unit but the first runs beside the last Metal2 track of the write driver
+    # to its left, so the track is drawn here as well, where it falls on that
+    # neighbour's own. Column 0 and the unit alone then load their bitline the
+    # same way.
+    track = layout.layer(*LAYERS["Metal2"])
+    last = max(shape.dbox.center().x for shape in wdrv.shapes(track).each())
+    shift = db.DCplxTrans(1, 0, True, WIDTH - SA_WIDTH, 0)
+    for shape in wdrv.shapes(track).each():
+        if abs(shape.dbox.center().x - last) < 0.001:
+            s.cell.shapes(track).insert(shape.dbox.transformed(shift))
+    last += WIDTH - SA_WIDTH
+    s.rect("Metal1", last - 0.145, -w["rail"] - 0.155, 0, -w["rail"] + 0.155)
+    s.drop(last, -w["rail"])
 
     # via stack with upright pads on the metals between its ends
     def stack(x, y, lowest, highest, half=0.37):
