@@ -609,6 +609,287 @@ seeds).
 The margin bench's reduced columns carry 23.9 fF of lumped bitline load in
 place of 17.5 fF, for the same reason.
 
+4.13 Energy at kept devices
+---------------------------
+
+Three changes that keep every device's size were tried against the present
+SA: X1 and X2 reset through the cross pair instead of their own reset devices
+XR3 and XR4, shared drains of the input pair, and 0.15 um reset devices in
+place of 0.3 um. A change was to be kept only where the offset sigma of
+neither amplifier rose at any corner on either seed set and the margin bench
+stayed free of errors. Each change was first run on the schematic, from a
+scratch copy of the worktree (``signoff sim signoff/twiline.toml sa --corner
+tt --schematic`` and ``--corner ss``, and the offset bench at tt and ff with
+40 samples and the sign-off seeds). The table gives the energy per decision
+at tt, sa_read_ns at ss, 1.08 V, -40 C and the offset sigma of the lower and
+upper amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Energy (fJ)
+     - sa_read_ns (ns)
+     - Sigma at tt (mV)
+     - Sigma at ff (mV)
+   * - Present SA
+     - 151.9
+     - 0.443
+     - 3.54 / 4.57
+     - 4.31 / 5.13
+   * - X1 and X2 reset through the cross pair
+     - 132.0
+     - 0.387
+     - 3.70 / 3.75
+     - 4.03 / 3.93
+   * - Input drains shared (4.18 um2 in place of 7.48 um2)
+     - 137.0
+     - 0.405
+     - 3.60 / 4.68
+     - 4.60 / 5.39
+   * - Reset devices of 0.15 um
+     - 149.7
+     - 0.444
+     - 3.52 / 4.62
+     - 4.38 / 5.20
+   * - Cross-pair reset and reset devices of 0.15 um
+     - 129.1
+     - 0.388
+     - 3.73 / 3.73
+     - 4.13 / 4.02
+
+The drawn input pair already shares every X row between two fingers of one
+device, and the extracted M1 and M2 carry 4.18 um2 of drain each, so the
+shared drains are the drawn SA as it stands. The schematic's unshared 7.48 um2
+only overstates its X nodes, and no further sharing fits in a stack whose rows
+alternate between drain and tail. The 0.15 um reset devices take 2.2 fJ off a
+decision and raise the sigma at ff on both amplifiers, alone and on top of the
+cross-pair reset, so they were rejected and not drawn. A 0.15 um diffusion
+cannot hold a contact, so they would also need a wider diffusion at each end.
+
+The cross-pair reset removes two devices and two gates on SAE. In reset, L and
+R rise to VDD through XR1 and XR2, and X1 and X2 follow through M3 and M4 to
+about a threshold below VDD, so they swing less at each decision. It was
+drawn and run in full on a scratch copy (extracted SA and column pair, MIM
+3.80 by 4.64 um, offset bench with 40 samples on the sign-off seeds and on
+``--seed 2``, sa bench at tt and ss, margin bench with 40 samples at ss, ff and
+fs). The table gives the offset sigma of the lower and upper amplifier on both
+seed sets against the present SA in the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Present, sign-off seeds (mV)
+     - Present, seed 2 (mV)
+     - Cross-pair reset, sign-off seeds (mV)
+     - Cross-pair reset, seed 2 (mV)
+   * - tt
+     - 3.78 / 3.61
+     - 4.25 / 4.52
+     - 3.28 / 2.61
+     - 3.27 / 2.85
+   * - ss
+     - 3.39 / 3.26
+     - 3.91 / 3.89
+     - 2.87 / 2.48
+     - 3.12 / 2.98
+   * - ff
+     - 4.71 / 4.44
+     - 5.04 / 5.59
+     - 4.24 / 3.20
+     - 3.80 / 3.06
+   * - sf
+     - 3.83 / 3.64
+     - 4.17 / 4.52
+     - 3.40 / 2.76
+     - 3.43 / 2.80
+   * - fs
+     - 4.07 / 3.92
+     - 4.56 / 4.95
+     - 3.69 / 2.89
+     - 3.61 / 2.83
+
+The drawn change takes 132.9 fJ a decision against 151.6 fJ, resolves in
+0.363 ns against 0.416 ns at ss, 1.08 V, -40 C, and lowers the sigma at every
+corner on both amplifiers and both seed sets. The margin bench read every bit
+at ff and fs, and at ss 39 of the 40 samples. Sample 35 at ss gave no figure,
+because ngspice found no operating point: gmin stepping, source stepping and
+the transient operating point all failed with a singular matrix and a
+timestep too small. The same deck converges with XR3 and XR4 put back, either
+in the column pair alone or in the 15 reduced columns alone (hand runs of the
+sample's deck), and it fails as well with an early drawing of the latch of
+section 7.9. Without its own reset devices, X1, X2 and the tail are held in
+reset by subthreshold currents alone, which in the cold are far below the
+solver's conductance floor. A check that cannot run fails, so the change was not kept,
+although it is the largest of the levers. It would save about 14 uW at the
+rates of the power bench if the margin bench found that operating point, for
+example from an initial condition on X1, X2 and the tail of every SA.
+
+4.14 Load junction, edge track and reference MIM
+------------------------------------------------
+
+The load cells that stand for the unsimulated cells of a column gave N1
+0.102 um2 and 1.28 um of bitline junction, while the drawn cell's N1 has
+0.1485 um2 and 1.59 um on BL and 0.159 um2 and 1.205 um on Q (``signoff
+extract signoff/tile.toml twiline_cell``). twiline_cell_access now takes both
+from the drawn cell, which adds about 0.7 um2 of junction to each bitline of
+16 cells. Column A of the column pair also gets the neighbour's track that it
+lacked (section 7.10), and the latch stacks and the BL route of section 7.9
+changed the amplifier's own load on BL.
+
+The MIM was then sized again on the lower amplifier, whose mean offset moves
+with the process through the bitline junctions and with the capacitor corner
+through the MIM, so its spread from ss to ff is fixed and the MIM can only
+centre it. The table gives the nominal offset of the lower and upper amplifier
+for four MIM lengths at a width of 3.80 um (offset bench with ``--samples 0``
+on scratch copies of the final layout, extracted column pair, mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM (um)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 3.80 x 4.64
+     - -17.8 / -15.3
+     - -8.4 / -5.9
+     - -25.9 / -24.0
+     - -17.6 / -15.7
+     - -14.9 / -13.1
+   * - 3.80 x 5.20
+     - -1.6 / 0.3
+     - 7.2 / 9.7
+     - -10.5 / -9.2
+     - -3.3 / -1.4
+     - -1.9 / 0.0
+   * - 3.80 x 5.27 (kept)
+     - 0.3 / 2.2
+     - 9.1 / 11.6
+     - -8.6 / -7.4
+     - -1.4 / -0.2
+     - 0.0 / 1.3
+   * - 3.80 x 5.40
+     - 3.4 / 5.3
+     - 12.2 / 14.7
+     - -5.5 / -4.9
+     - 1.1 / 2.9
+     - 2.5 / 3.8
+
+The 5.27 um length puts ss and ff at the same distance from zero on the lower
+amplifier. The table gives the mean and sigma of the input offset of the final
+SA on the sign-off seeds and on ``--seed 2``, 40 samples each (offset bench,
+extracted column pair, lower / upper amplifier, mV). The sign-off mean is the
+figure of the sa_offset_mean row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, sign-off seeds (mV)
+     - Sigma, sign-off seeds (mV)
+     - Mean, seed 2 (mV)
+     - Sigma, seed 2 (mV)
+   * - tt
+     - 0.5 / 2.6
+     - 3.69 / 3.52
+     - 0.1 / 1.2
+     - 3.41 / 3.03
+   * - ss
+     - 9.1 / 11.7
+     - 3.58 / 3.10
+     - 9.0 / 10.3
+     - 2.85 / 2.84
+   * - ff
+     - -8.4 / -7.4
+     - 4.09 / 4.40
+     - -9.5 / -8.6
+     - 4.53 / 3.76
+   * - sf
+     - -1.3 / 0.4
+     - 3.73 / 3.56
+     - -1.8 / -1.0
+     - 3.41 / 3.10
+   * - fs
+     - 0.3 / 1.7
+     - 3.88 / 3.88
+     - -0.4 / 0.3
+     - 3.86 / 3.36
+
+The worst sigma is 4.53 mV (lower amplifier, ff, seed 2) against 5.59 mV
+before (upper amplifier, ff, seed 2), so both amplifiers keep the 15% margin
+to the 6 mV row on both seed sets. Against the SA before these changes, the
+sigma fell at every corner on both amplifiers and both seed sets except the
+lower amplifier at ss on the sign-off seeds (3.58 against 3.39 mV). The mean of
+the lower amplifier lies between -8.4 mV (ff) and 9.1 mV (ss) on the sign-off
+seeds and between -9.5 and 9.0 mV on seed 2, against -12.1 to 9.4 mV before.
+
+The upper amplifier now has a row of its own, sa_offset_upper, which holds its
+sigma of 40 samples to the specification's 6 mV at the five corners, beside
+sa_offset on the lower one.
+
+4.15 Energy of the common-centroid latch
+----------------------------------------
+
+The latch stacks of section 7.9 cost energy. The table compares the SA before
+and after the changes of sections 4.14, 7.9 and 7.10 (extracted SA and column
+pair, sa bench at tt and ss, offset bench and margin bench with 40 samples,
+sa_resolve bench of the tile configuration). Offset figures cover both
+amplifiers, both seed sets and the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Final
+   * - Energy per decision at tt (fJ)
+     - 151.6
+     - 178.8
+   * - sa_read_ns at ss, 1.08 V, -40 C (ns)
+     - 0.416
+     - 0.426
+   * - SAE to OUT with 64 mV of input at ss (ns)
+     - 0.344
+     - 0.345
+   * - Worst offset sigma, lower amplifier (mV)
+     - 5.04 (ff, seed 2)
+     - 4.53 (ff, seed 2)
+   * - Worst offset sigma, upper amplifier (mV)
+     - 5.59 (ff, seed 2)
+     - 4.40 (ff, sign-off seeds)
+   * - Mean offset, lower amplifier, sign-off seeds (mV)
+     - -12.1 (ff) to 9.4 (ss)
+     - -8.4 (ff) to 9.1 (ss)
+   * - Margin bench errors at ss, ff and fs
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Reference MIM (um)
+     - 3.80 x 4.64
+     - 3.80 x 5.27
+
+The final SA takes 27.2 fJ more a decision and resolves 10 ps later at ss,
+1.08 V, -40 C. The dummies and separators sit
+beside L, R, X1 and X2, which swing at every decision. A hand run of the sa
+deck at tt with them taken out of the extracted SA gave 160.3 fJ and 0.213 ns
+at tt against 178.8 fJ and 0.230 ns, so they cost about 18.5 fJ. The rest,
+about 9 fJ, is the added diffusion and wire of L and R (8.1 fF of wire against
+5.0 fF) and of X1 and X2 (8.4 fF against 7.1 fF). Hand runs with one kind taken out
+at a time put the two separators at 10.6 fJ, the NMOS dummies beside L and R at
+5.8 fJ and the PMOS dummies at 2.2 fJ. A break in the diffusion between the M3
+and M4 fingers in place of the separators would save most of the first part,
+and was not drawn. The Metal4 plane under BL costs 1.2 fJ (sa bench at tt with
+the plane left out of a scratch copy). The power bench was not run with the new
+SA. At its rate of decisions the 27.2 fJ are about 20 uW.
+
+The margin bench read every bit with the final SA at ss, ff and fs (40
+samples each, sign-off seeds, extracted column pair), with a read-0 signal of
+at least 897 mV (mean - 3 sigma, ss). With XR3 and XR4 in place it found the
+operating point of every sample.
+
 5. Controller and co-simulation
 ===============================
 
@@ -919,17 +1200,18 @@ tracks and the control lines cross on Metal3. VDD and VSS are joined between
 blocks on Metal4, as are the amplifier's SAE lines inside it. Device widths
 are named constants at the head of the periphery section of the script.
 
-The sense amplifier is mirrored about its centre line, with the BL side (M1,
-M3, M5, XR1, XR3, XNO, XPO) on the left and the VR side on the right. The
-input pair is one stack of 8 finger pairs of 2.75 um in ABBA ABBA order, so
-both devices share one centroid. A dummy finger at each end has its gate,
-source and drain on the tail. BL reaches the pair's gates from above and VR
-from below. The reference resistor is drawn as 4 straight rppd segments of
-9.5 um in series below the amplifier, and the switch between the resistor and
-VR sits in its own well between them. The MIM is drawn at the schematic's
-3.44 by 3.44 um over the input pair, with its 0.6 um Metal5 enclosure. It fits
-because the amplifier is two pitches wide, so it is not drawn as a tall
-rectangle.
+The input pair, the cross pair and the pull-ups of the sense amplifier each
+lie in one stack on its centre line, in common centroid with a dummy gate at
+each end (section 7.9). The input pair is one stack of 8 finger pairs of
+2.75 um in ABBA ABBA order, and a dummy finger at each end has its gate,
+source and drain on the tail. The output inverters and the reset devices are
+mirrored about the centre line, with the BL side (XR1, XR3, XNO, XPO) on the
+left and the VR side on the right. BL reaches the input pair's gates from
+above and VR from below. The reference resistor is drawn as 4 straight rppd
+segments of 9.5 um in series below the amplifier, and the switch between the
+resistor and VR sits in its own well between them. The MIM is drawn at the
+schematic's 3.80 by 5.27 um over the input pair, with its 0.6 um Metal5
+enclosure.
 
 The table gives the figures of ``signoff run signoff/tile.toml`` on the
 extracted layouts (capacitance only). The area is signoff's bounding box, which
@@ -975,25 +1257,29 @@ signoff's bounding box.
      - 15.9
      - 25 fF bitline from VDD to 10% of VDD in 0.215 ns (limit 0.3 ns)
    * - twiline_sa
-     - 6.64 x 36.14
-     - 257.32
-     - 45.2
-     - SAE to OUT in 0.340 ns with 64 mV of input (limit 0.3 ns)
+     - 6.64 x 44.33
+     - 315.63
+     - 57.7
+     - SAE to OUT in 0.345 ns with 64 mV of input (limit 0.3 ns)
    * - twiline_column_pair
-     - 6.64 x 92.89
-     - 662.87
-     - 148.2
+     - 6.64 x 109.27
+     - 789.90
+     - 180.6
      - none
    * - twiline_periphery_row
-     - 53.12 x 92.89
-     - 4990.2
-     - 1192
+     - 53.12 x 109.27
+     - 5878.5
+     - 1441
      - none
    * - twiline_tile
-     - 14.78 x 107.89
-     - 1595.1
-     - 219.1
+     - 14.78 x 124.27
+     - 1837.2
+     - 251.5
      - none
+
+The amplifier, column pair, row and tile rows come from a run of
+``signoff run signoff/tile.toml`` on the common-centroid latch of section 7.9
+with the MIM of section 4.14, which passed DRC and LVS on every drawn block.
 
 The amplifier misses its resolution budget at the slow corner. Its schematic
 takes 0.355 ns in the same bench (``signoff sim signoff/tile.toml sa_resolve
@@ -1002,7 +1288,7 @@ sizing. The drawn amplifier is faster than its schematic because neighbouring
 fingers share their diffusion, which the schematic's junction areas do not
 assume.
 
-In the extracted tile BL14 and BL15 carry 15.7 and 18.7 fF of wiring
+In the extracted tile BL14 and BL15 carry 19.8 and 21.8 fF of wiring
 (``signoff extract signoff/tile.toml twiline_tile``, capacitance only),
 against 3.0 to 3.9 fF on BL12 and BL13, which end at the cells. Section 7.8
 gives the split between the two columns of the pair.
@@ -1117,7 +1403,7 @@ edge 2 (write1, 40 samples, default seeds, extracted cell), against 121.4 mV,
 ---------------
 
 The sense amplifier is two column pitches wide, so the periphery is drawn as
-one unit for two columns (``twiline_column_pair``, 6.64 by 92.89 um), and
+one unit for two columns (``twiline_column_pair``, 6.64 by 109.27 um), and
 eight units abut below the 16 columns. The write drivers and precharge devices
 of column A (left) and column B (right) sit side by side at their own pitches.
 Column B's blocks are not mirrored, because the cells repeat unmirrored along
@@ -1145,17 +1431,17 @@ row 0.
      - -18.21 to -20.61
      - bitline and supply vias, Metal1 joining the precharge ties
    * - Upper amplifier
-     - -20.61 to -56.75
+     - -20.61 to -64.94
      - column A, flipped in y
    * - Lower amplifier
-     - -56.75 to -92.89
+     - -64.94 to -109.27
      - column B
 
 Both bitlines leave Metal2 in the channel, cross the upper amplifier on
 Metal5 and return to Metal2 0.45 um from the shared edge, where each
 amplifier's own BL track ends. Under the upper amplifier's MIM plate, which is
-VSS on Metal5, they drop to Metal4 for 5.8 um. The tracks lie at x = 2.11 um
-(A) and 4.20 um (B). Each run is 39.2 um long, 33.4 um of it on Metal5.
+VSS on Metal5, they drop to Metal4 for 7.3 um. The tracks lie at x = 2.11 um
+(A) and 4.20 um (B). Each run is 47.4 um long, 40.1 um of it on Metal5.
 Column B's run is 0.66 um shorter between its vias, so its track goes on past
 its turn by that much and both bitlines carry the same length of each metal.
 Inside the amplifiers the two runs are mirror images.
@@ -1197,8 +1483,8 @@ The table gives the ports of the unit.
      - Metal1
      - write drivers' tie and rail
 
-Eight units abutted (``twiline_periphery_row``, 53.12 by 92.89 um) pass DRC
-and LVS (544 devices, 87 ports) in ``signoff run signoff/tile.toml``, as do
+Eight units abutted (``twiline_periphery_row``, 53.12 by 109.27 um) pass DRC
+and LVS (736 devices, 87 ports) in ``signoff run signoff/tile.toml``, as do
 the unit alone and the tile.
 
 The table gives the bitline capacitance of the periphery on the extracted
@@ -1375,6 +1661,155 @@ the amplifiers was joined through the ground lines at the right edge, and
 track B moved to 4.20 um. The first drawing also had Via1 on the 0.2 um OUT
 line of each amplifier, where DRC found V1.c and V1.c1. The vias now sit on a
 0.29 um Metal1 pad.
+
+7.9 Latch stacks in common centroid
+-----------------------------------
+
+The cross pair (M3, M4) and the pull-ups (M5, M6) were drawn as mirrored
+stacks about 4 um apart, one on each side of the amplifier, with neither
+interleaving nor dummies, while the cross pair's mismatch reaches the input
+nearly one to one. Each pair is now one stack on the centre line in ABBA
+order, with a dummy gate at each end, as the input pair is. Each device has two
+fingers, of 3 um in the cross pair and 1.5 um in the pull-ups. M3 and M4 share
+no node, so two separators gated by VSS part the X1 and X2 rows, and the middle
+of each stack is a supply row between two dummies. L, R, X1 and X2 each get
+two rows of diffusion, and each latch node sits beside one dummy. The table
+gives the rows and gates of the two stacks from the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stack
+     - Rows
+     - Gates
+   * - Cross pair
+     - VSS L X1 X2 R VSS R X2 X1 L VSS
+     - dummy, M3, separator, M4, dummy, dummy, M4, separator, M3, dummy
+   * - Pull-ups
+     - VDD R VDD L VDD L VDD R VDD
+     - dummy, M6, M5, dummy, dummy, M5, M6, dummy
+
+The gates of the outer device of each stack meet on a bar 0.40 um from the
+cell edge and cross to the far latch node on Metal3. Those of the inner device
+meet on a bar beside the stack and reach the near latch node on Metal1. The
+pull-up stack is the cross pair's mirror image, with its bars on the right, so
+L and R each carry one long gate route. The output inverters sit between the
+two stacks and the reset devices above the pull-ups, each side mirrored as
+before. Every dummy is in the schematic with its reason, the separators and
+the dummies between a latch node and a supply as real devices.
+
+BL no longer runs on Metal2 over the latch. It rises from the input pair's
+gates to Metal5 and runs over a Metal4 plane on VSS that covers both stacks,
+and it comes back to Metal2 at the shared edge of the column pair. The plane
+also lies under both bitline runs that cross the upper amplifier.
+
+The amplifier grew from 6.64 by 36.14 um to 6.64 by 44.33 um, and the column
+pair from 92.89 to 109.27 um in height. The reference MIM lies over the input
+pair as before, now 3.80 by 5.27 um (section 4.14).
+
+The drawing took four passes. The table gives the extracted wiring of the
+latch nodes and BL in the amplifier alone (``signoff extract
+signoff/tile.toml twiline_sa``, every capacitor of the net summed) and the
+nominal offset of the lower amplifier in the column pair at three corners
+(offset bench with ``--samples 0``, MIM 3.80 by 4.64 um, load junction of
+section 4.14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - L / R (fF)
+     - X1 / X2 (fF)
+     - tt / ss / ff (mV)
+   * - Former side stacks
+     - 5.04 / 5.17
+     - 7.11 / 7.09
+     - -0.9 / 9.7 / -11.7
+   * - Centred stacks, BL on Metal2 over them
+     - 6.67 / 9.17
+     - 8.42 / 8.65
+     - -16.6 / -0.3 / -35.8
+   * - BL on Metal5 over a VSS plane
+     - 6.73 / 9.60
+     - 8.31 / 8.55
+     - -34.7 / -19.1 / -54.3
+   * - L given a Metal3 line as long as R's
+     - 8.19 / 9.76
+     - 8.36 / 8.60
+     - -30.3 / -15.9 / -45.6
+   * - Pull-up stack mirrored (kept)
+     - 8.14 / 8.19
+     - 8.44 / 8.43
+     - -17.8 / -8.4 / -25.9
+
+The first centred drawing put both gate bars of each stack on the left, the
+outer one on the R net, so R carried 2.5 fF more wire than L, and the spread
+of the mean offset from ss to ff grew from 21.4 mV to 35.5 mV. A
+Metal3 line on L of the same length left 1.6 fF, from the outer bar's poly and
+its Metal2 pad. With the pull-up stack mirrored, L and R differ by 0.05 fF and
+the spread is 17.5 mV. BL over the stacks on Metal2 took 1.11 and 0.87 fF from
+X1 and X2, which fall at every decision, against 0.69 and 0.33 fF in the
+former drawing and none on the VR side. Over the VSS plane it takes 0.30 and
+0.11 fF. The plane did not change the spread, and it adds BL capacitance, which
+the larger MIM of section 4.14 matches.
+
+The first drawing also ended the cross pair in L rows with dummies to VSS and
+split the middle R row with a dummy that had drain and source on R, so only L
+leaked through dummies, which is strongest at ff, 125 C. The middle is now a
+VSS row between two dummies, so R leaks as L does. That drawing was not run on
+its own.
+
+Each PMOS stack first had its own pSD, and DRC found pSD.a and pSD.b where
+the implants of the pull-ups, the output PMOS and the reset devices met less
+than 0.31 um apart. One pSD rectangle now covers every PMOS of the amplifier.
+The upper VSS pad of the cross pair's dummy bar first had Via2 without a Metal3
+end cap (M3.c1), and the BL via stack at the input pair first had pads under
+the minimum area (M3.d, M4.d). The VSS plane first lay 0.21 um from the
+amplifier's Metal4 ground line along more than 1 um (M4.e, 0.24 um), and the
+two amplifiers' BL stubs at the shared edge lay 0.16 um apart (M2.b). Each
+was fixed in the drawing.
+
+7.10 Dummy track beside column A
+--------------------------------
+
+In the row, column A of every unit but the first runs 0.25 um beside the last
+Metal2 track of the write driver to its left, which is column B's VSS track of
+the unit before, while column 0 and column A of the unit alone had no such
+neighbour (section 7.8). The column pair now draws a copy of that track, taken
+from the write driver's drawing and moved one unit to the left, with its via to
+the VSS rail. In the row it falls on the neighbour's own track, and in the unit
+alone and in column 0 it gives column A the same neighbour. The table gives the
+bitline wiring of the extracted periphery row (``signoff extract
+signoff/tile.toml twiline_periphery_row``) and of the unit alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bitline
+     - Before (fF)
+     - Now (fF)
+   * - BL0, column A of the first unit
+     - 12.85
+     - 16.86
+   * - BL2, column A of the second unit
+     - 15.23
+     - 17.02
+   * - BL_A of the unit alone
+     - 12.85
+     - 16.87
+   * - BL1, column B of the first unit
+     - 15.82
+     - 18.75
+   * - BL_B of the unit alone
+     - 15.88
+     - 18.82
+
+Column A now sees the same neighbours in the unit that the offset bench runs
+as in the row, within 0.16 fF. The rest of the change between the two columns
+is the new amplifier (section 7.9). In the first drawing the name of the track's
+position replaced that of the unit's shared edge, which moved both bitline
+turns, and the unit grew by 3.6 um. The bounding box of the unit showed it
+before any run.
 
 8. Line drivers and analog power
 ================================

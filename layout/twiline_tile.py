@@ -762,8 +762,8 @@ def draw_sa(layout):
 
     # BL from the A gates up to the top tie on Metal5, where the column pair
     # takes it. A Metal4 plane on VSS lies between it and the latch stacks,
-    # because BL drawn on Metal2 over them took 2 fF from X1 and X2, whose
-    # fall in every decision then kicked BL and not VR.
+    # because on Metal2 over them BL took 2 fF from X1 and X2, which fall in
+    # every decision while VR sees no such wire.
     take = height - 0.45
     s.rect("Metal2", middle - 0.10, above - 0.37, middle + 0.10, above + 0.37)
     s.rect("Metal2", middle - 0.17, take - 0.22, middle + 0.17, take + 0.22)
@@ -876,7 +876,7 @@ def draw_pair(layout, wdrv, precharge, sa):
         if abs(shape.dbox.center().x - last) < 0.001:
             s.cell.shapes(track).insert(shape.dbox.transformed(shift))
     last += WIDTH - SA_WIDTH
-    s.rect("Metal1", last - 0.145, -w["rail"] - 0.155, 0, -w["rail"] + 0.155)
+    s.rect("Metal1", last - 0.145, -w["rail"] - 0.15, 0, -w["rail"] + 0.16)
     s.drop(last, -w["rail"])
 
     # via stack with upright pads on the metals between its ends
