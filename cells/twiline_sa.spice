@@ -12,10 +12,10 @@
 * load the shared VREF line when they fire.
 XRREF VREF VF VSS rppd w=0.5u l=38u
 * Sized from the extracted bitline of the lower amplifier in the column pair,
-* which has the same neighbours as in the array. 3.80 x 5.27 um puts its
+* which has the same neighbours as in the array. 3.80 x 5.24 um puts its
 * nominal offset near 0 mV at tt. It follows the cap corner while the bitline
 * follows the process, so the mean runs from +9 mV at ss to -9 mV at ff.
-XCREF VR VSS cap_cmim w=3.80u l=5.27u
+XCREF VR VSS cap_cmim w=3.80u l=5.24u
 
 * The switch opens while sae is high, so VR floats through the decision as the
 * bitline does and reset hands the kick charge back to VR. A VR that recovered
@@ -38,8 +38,8 @@ XM2 X2 VR TAIL VSS sg13_lv_nmos w=22u l=0.18u as=7.48p ad=7.48p ps=44.68u pd=44.
 XMT TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * 1.5 um2 cross pair, its mismatch is referred to the input nearly one to one
-XM3 L R X1 VSS sg13_lv_nmos w=6u l=0.25u as=1.14p ad=1.14p ps=6.76u pd=6.76u
-XM4 R L X2 VSS sg13_lv_nmos w=6u l=0.25u as=1.14p ad=1.14p ps=6.76u pd=6.76u
+XM3 L R X1 VSS sg13_lv_nmos w=6u l=0.25u as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XM4 R L X2 VSS sg13_lv_nmos w=6u l=0.25u as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * strong pull-ups hold L and R high until the input has decided, so OUT does not glitch
 XM5 L R VDD VDD sg13_lv_pmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.76u pd=3.76u
 XM6 R L VDD VDD sg13_lv_pmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.76u pd=3.76u
@@ -48,21 +48,19 @@ XM6 R L VDD VDD sg13_lv_pmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.76u pd=3.76u
 * Dummies
 * ------------------------------------------------------------------------------
 * The input pair, the cross pair and the pull-ups are each drawn as one stack
-* in ABBA order with a dummy gate at each end. M3 and M4 share no node, so
-* two VSS-gated separators part their rows. The middle of the cross pair and
-* of the pull-ups is a supply row between two dummies, so the latch node in
-* the middle leaks through dummies as the one at the stack ends does, and L,
-* R, X1 and X2 carry equal diffusion. The pull-ups are the cross pair's mirror
-* image, with R at the ends. Dummies with drain and source on one net are
-* dropped by LVS and kept here for their gate load.
+* in ABBA order with a dummy gate at each end. M3 and M4 share no node, so the
+* cross pair's diffusion is broken between their fingers. The middle of the
+* cross pair and of the pull-ups is a supply row between two dummies, so the
+* latch node in the middle leaks through dummies as the one at the stack ends
+* does, and L, R, X1 and X2 carry equal diffusion. The pull-ups are the cross
+* pair's mirror image, with R at the ends. Dummies with drain and source on
+* one net are dropped by LVS and kept here for their gate load.
 XDI1 TAIL TAIL TAIL VSS sg13_lv_nmos w=2.75u l=0.18u as=0.5225p ad=0.5225p ps=3.13u pd=3.13u
 XDI2 TAIL TAIL TAIL VSS sg13_lv_nmos w=2.75u l=0.18u as=0.5225p ad=0.5225p ps=3.13u pd=3.13u
 XDN1 L  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
 XDN2 L  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
 XDN3 R  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
 XDN4 R  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
-XSN1 X1 VSS X2  VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
-XSN2 X1 VSS X2  VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
 XDP1 R  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.285p ps=2.18u pd=1.88u
 XDP2 R  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.285p ps=2.18u pd=1.88u
 XDP3 L  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.285p ad=0.285p ps=1.88u pd=1.88u

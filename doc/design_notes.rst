@@ -742,8 +742,9 @@ The MIM was then sized again on the lower amplifier, whose mean offset moves
 with the process through the bitline junctions and with the capacitor corner
 through the MIM, so its spread from ss to ff is fixed and the MIM can only
 centre it. The table gives the nominal offset of the lower and upper amplifier
-for four MIM lengths at a width of 3.80 um (offset bench with ``--samples 0``
-on scratch copies of the final layout, extracted column pair, mV).
+for four MIM lengths at a width of 3.80 um on the drawing with separators of
+section 7.9, and for the kept length on the final drawing (offset bench with
+``--samples 0`` on scratch copies, extracted column pair, mV).
 
 .. list-table::
    :header-rows: 1
@@ -766,7 +767,7 @@ on scratch copies of the final layout, extracted column pair, mV).
      - -10.5 / -9.2
      - -3.3 / -1.4
      - -1.9 / 0.0
-   * - 3.80 x 5.27 (kept)
+   * - 3.80 x 5.27
      - 0.3 / 2.2
      - 9.1 / 11.6
      - -8.6 / -7.4
@@ -778,9 +779,15 @@ on scratch copies of the final layout, extracted column pair, mV).
      - -5.5 / -4.9
      - 1.1 / 2.9
      - 2.5 / 3.8
+   * - 3.80 x 5.24, final drawing (kept)
+     - 0.3 / 2.2
+     - 9.1 / 10.9
+     - -8.6 / -8.0
+     - -2.0 / -0.2
+     - 0.0 / 1.3
 
-The 5.27 um length puts ss and ff at the same distance from zero on the lower
-amplifier. The table gives the mean and sigma of the input offset of the final
+The 5.24 um length puts ss and ff at the same distance from zero on the lower
+amplifier of the final drawing. The table gives the mean and sigma of the input offset of the final
 SA on the sign-off seeds and on ``--seed 2``, 40 samples each (offset bench,
 extracted column pair, lower / upper amplifier, mV). The sign-off mean is the
 figure of the sa_offset_mean row.
@@ -794,38 +801,39 @@ figure of the sa_offset_mean row.
      - Mean, seed 2 (mV)
      - Sigma, seed 2 (mV)
    * - tt
-     - 0.5 / 2.6
-     - 3.69 / 3.52
-     - 0.1 / 1.2
-     - 3.41 / 3.03
+     - 0.4 / 1.1
+     - 3.37 / 3.56
+     - -0.8 / 0.9
+     - 3.57 / 3.47
    * - ss
-     - 9.1 / 11.7
-     - 3.58 / 3.10
-     - 9.0 / 10.3
-     - 2.85 / 2.84
+     - 9.0 / 10.2
+     - 3.09 / 3.31
+     - 8.1 / 10.1
+     - 3.22 / 3.03
    * - ff
-     - -8.4 / -7.4
-     - 4.09 / 4.40
-     - -9.5 / -8.6
-     - 4.53 / 3.76
+     - -8.5 / -8.9
+     - 4.13 / 4.33
+     - -9.6 / -9.0
+     - 4.37 / 4.64
    * - sf
-     - -1.3 / 0.4
-     - 3.73 / 3.56
-     - -1.8 / -1.0
-     - 3.41 / 3.10
+     - -1.5 / -1.2
+     - 3.37 / 3.64
+     - -2.6 / -1.3
+     - 3.66 / 3.62
    * - fs
-     - 0.3 / 1.7
-     - 3.88 / 3.88
-     - -0.4 / 0.3
-     - 3.86 / 3.36
+     - 0.3 / 0.1
+     - 3.63 / 3.98
+     - -0.9 / 0.0
+     - 3.95 / 3.89
 
-The worst sigma is 4.53 mV (lower amplifier, ff, seed 2) against 5.59 mV
+The worst sigma is 4.64 mV (upper amplifier, ff, seed 2) against 5.59 mV
 before (upper amplifier, ff, seed 2), so both amplifiers keep the 15% margin
 to the 6 mV row on both seed sets. Against the SA before these changes, the
 sigma fell at every corner on both amplifiers and both seed sets except the
-lower amplifier at ss on the sign-off seeds (3.58 against 3.39 mV). The mean of
-the lower amplifier lies between -8.4 mV (ff) and 9.1 mV (ss) on the sign-off
-seeds and between -9.5 and 9.0 mV on seed 2, against -12.1 to 9.4 mV before.
+upper amplifier on the sign-off seeds at ss (3.31 against 3.26 mV) and fs
+(3.98 against 3.92 mV), and at sf, where it stayed at 3.64 mV. The mean of the
+lower amplifier lies between -8.5 mV (ff) and 9.0 mV (ss) on the sign-off
+seeds and between -9.6 and 8.1 mV on seed 2, against -12.1 to 9.4 mV before.
 
 The upper amplifier now has a row of its own, sa_offset_upper, which holds its
 sigma of 40 samples to the specification's 6 mV at the five corners, beside
@@ -848,48 +856,47 @@ amplifiers, both seed sets and the five corners.
      - Final
    * - Energy per decision at tt (fJ)
      - 151.6
-     - 178.8
+     - 170.3
    * - sa_read_ns at ss, 1.08 V, -40 C (ns)
      - 0.416
-     - 0.426
+     - 0.412
    * - SAE to OUT with 64 mV of input at ss (ns)
      - 0.344
-     - 0.345
+     - 0.335
    * - Worst offset sigma, lower amplifier (mV)
      - 5.04 (ff, seed 2)
-     - 4.53 (ff, seed 2)
+     - 4.37 (ff, seed 2)
    * - Worst offset sigma, upper amplifier (mV)
      - 5.59 (ff, seed 2)
-     - 4.40 (ff, sign-off seeds)
+     - 4.64 (ff, seed 2)
    * - Mean offset, lower amplifier, sign-off seeds (mV)
      - -12.1 (ff) to 9.4 (ss)
-     - -8.4 (ff) to 9.1 (ss)
+     - -8.5 (ff) to 9.0 (ss)
    * - Margin bench errors at ss, ff and fs
      - 0, 0, 0
      - 0, 0, 0
    * - Reference MIM (um)
      - 3.80 x 4.64
-     - 3.80 x 5.27
+     - 3.80 x 5.24
 
-The final SA takes 27.2 fJ more a decision and resolves 10 ps later at ss,
-1.08 V, -40 C. The dummies and separators sit
-beside L, R, X1 and X2, which swing at every decision. A hand run of the sa
-deck at tt with them taken out of the extracted SA gave 160.3 fJ and 0.213 ns
-at tt against 178.8 fJ and 0.230 ns, so they cost about 18.5 fJ. The rest,
-about 9 fJ, is the added diffusion and wire of L and R (8.1 fF of wire against
-5.0 fF) and of X1 and X2 (8.4 fF against 7.1 fF). Hand runs with one kind taken out
-at a time put the two separators at 10.6 fJ, the NMOS dummies beside L and R at
-5.8 fJ and the PMOS dummies at 2.2 fJ. A break in the diffusion between the M3
-and M4 fingers in place of the separators would save most of the first part,
-and was not drawn. The Metal4 plane under BL costs 1.2 fJ (sa bench at tt with
-the plane left out of a scratch copy). The power bench was not run with the new
-SA. At its rate of decisions the 27.2 fJ are about 20 uW.
+The final SA takes 18.7 fJ more a decision, which at the power bench's rate of
+decisions is about 14 uW, and the power bench was not run with it. The dummies
+sit beside L, R, X1 and X2, which swing at every decision, and the stacks add
+diffusion and wire to them (L and R 8.1 fF of wire against 5.0 fF, X1 and X2
+8.6 fF against 7.1 fF). The drawing with separators between X1 and X2 took
+178.8 fJ and 0.230 ns at tt. Hand runs of its sa deck at tt with one kind of
+device taken out of the extracted SA at a time put the two separators at
+10.6 fJ, the NMOS dummies beside L and R at 5.8 fJ and the PMOS dummies at
+2.2 fJ, and 160.3 fJ were left with all of them out. The diffusion break that
+replaced the separators took 8.4 fJ off. The Metal4 plane under BL costs
+1.2 fJ (sa bench at tt with the plane left out of a scratch copy of the drawing
+with separators).
 
 The margin bench read every bit with the final SA at ss, ff and fs (40
 samples each, sign-off seeds, extracted column pair), with a read-0 signal of
-at least 897 mV (mean - 3 sigma, ss). With XR3 and XR4 in place it found the
-operating point of every sample.
-
+at least 907 mV (mean - 3 sigma, ss). With XR3 and XR4 in place it found the
+operating point of every sample. The resolution time is a little shorter than
+before on both benches, 0.412 against 0.416 ns and 0.335 against 0.344 ns.
 5. Controller and co-simulation
 ===============================
 
@@ -1210,7 +1217,7 @@ left and the VR side on the right. BL reaches the input pair's gates from
 above and VR from below. The reference resistor is drawn as 4 straight rppd
 segments of 9.5 um in series below the amplifier, and the switch between the
 resistor and VR sits in its own well between them. The MIM is drawn at the
-schematic's 3.80 by 5.27 um over the input pair, with its 0.6 um Metal5
+schematic's 3.80 by 5.24 um over the input pair, with its 0.6 um Metal5
 enclosure.
 
 The table gives the figures of ``signoff run signoff/tile.toml`` on the
@@ -1257,24 +1264,24 @@ signoff's bounding box.
      - 15.9
      - 25 fF bitline from VDD to 10% of VDD in 0.215 ns (limit 0.3 ns)
    * - twiline_sa
-     - 6.64 x 44.33
-     - 315.63
-     - 57.7
-     - SAE to OUT in 0.345 ns with 64 mV of input (limit 0.3 ns)
+     - 6.64 x 44.09
+     - 313.92
+     - 57.6
+     - SAE to OUT in 0.335 ns with 64 mV of input (limit 0.3 ns)
    * - twiline_column_pair
-     - 6.64 x 109.27
-     - 789.90
-     - 180.6
+     - 6.64 x 108.79
+     - 786.44
+     - 180.3
      - none
    * - twiline_periphery_row
-     - 53.12 x 109.27
-     - 5878.5
-     - 1441
+     - 53.12 x 108.79
+     - 5852.8
+     - 1438
      - none
    * - twiline_tile
-     - 14.78 x 124.27
-     - 1837.2
-     - 251.5
+     - 14.78 x 123.79
+     - 1830.1
+     - 251.1
      - none
 
 The amplifier, column pair, row and tile rows come from a run of
@@ -1288,7 +1295,7 @@ sizing. The drawn amplifier is faster than its schematic because neighbouring
 fingers share their diffusion, which the schematic's junction areas do not
 assume.
 
-In the extracted tile BL14 and BL15 carry 19.8 and 21.8 fF of wiring
+In the extracted tile BL14 and BL15 carry 19.8 and 21.7 fF of wiring
 (``signoff extract signoff/tile.toml twiline_tile``, capacitance only),
 against 3.0 to 3.9 fF on BL12 and BL13, which end at the cells. Section 7.8
 gives the split between the two columns of the pair.
@@ -1403,7 +1410,7 @@ edge 2 (write1, 40 samples, default seeds, extracted cell), against 121.4 mV,
 ---------------
 
 The sense amplifier is two column pitches wide, so the periphery is drawn as
-one unit for two columns (``twiline_column_pair``, 6.64 by 109.27 um), and
+one unit for two columns (``twiline_column_pair``, 6.64 by 108.79 um), and
 eight units abut below the 16 columns. The write drivers and precharge devices
 of column A (left) and column B (right) sit side by side at their own pitches.
 Column B's blocks are not mirrored, because the cells repeat unmirrored along
@@ -1431,17 +1438,17 @@ row 0.
      - -18.21 to -20.61
      - bitline and supply vias, Metal1 joining the precharge ties
    * - Upper amplifier
-     - -20.61 to -64.94
+     - -20.61 to -64.70
      - column A, flipped in y
    * - Lower amplifier
-     - -64.94 to -109.27
+     - -64.70 to -108.79
      - column B
 
 Both bitlines leave Metal2 in the channel, cross the upper amplifier on
 Metal5 and return to Metal2 0.45 um from the shared edge, where each
 amplifier's own BL track ends. Under the upper amplifier's MIM plate, which is
-VSS on Metal5, they drop to Metal4 for 7.3 um. The tracks lie at x = 2.11 um
-(A) and 4.20 um (B). Each run is 47.4 um long, 40.1 um of it on Metal5.
+VSS on Metal5, they drop to Metal4 for 7.2 um. The tracks lie at x = 2.11 um
+(A) and 4.20 um (B). Each run is 47.2 um long, 39.9 um of it on Metal5.
 Column B's run is 0.66 um shorter between its vias, so its track goes on past
 its turn by that much and both bitlines carry the same length of each metal.
 Inside the amplifiers the two runs are mirror images.
@@ -1483,8 +1490,8 @@ The table gives the ports of the unit.
      - Metal1
      - write drivers' tie and rail
 
-Eight units abutted (``twiline_periphery_row``, 53.12 by 109.27 um) pass DRC
-and LVS (736 devices, 87 ports) in ``signoff run signoff/tile.toml``, as do
+Eight units abutted (``twiline_periphery_row``, 53.12 by 108.79 um) pass DRC
+and LVS (704 devices, 87 ports) in ``signoff run signoff/tile.toml``, as do
 the unit alone and the tile.
 
 The table gives the bitline capacitance of the periphery on the extracted
@@ -1671,10 +1678,11 @@ interleaving nor dummies, while the cross pair's mismatch reaches the input
 nearly one to one. Each pair is now one stack on the centre line in ABBA
 order, with a dummy gate at each end, as the input pair is. Each device has two
 fingers, of 3 um in the cross pair and 1.5 um in the pull-ups. M3 and M4 share
-no node, so two separators gated by VSS part the X1 and X2 rows, and the middle
-of each stack is a supply row between two dummies. L, R, X1 and X2 each get
-two rows of diffusion, and each latch node sits beside one dummy. The table
-gives the rows and gates of the two stacks from the bottom.
+no node, so the cross pair's diffusion is broken between their fingers, and the
+middle of each stack is a supply row between two dummies. L, R, X1 and X2 each
+get two rows of diffusion, and each latch node sits beside one dummy. The table
+gives the rows and gates of the two stacks from the bottom, with a bar where
+the diffusion is broken.
 
 .. list-table::
    :header-rows: 1
@@ -1683,8 +1691,8 @@ gives the rows and gates of the two stacks from the bottom.
      - Rows
      - Gates
    * - Cross pair
-     - VSS L X1 X2 R VSS R X2 X1 L VSS
-     - dummy, M3, separator, M4, dummy, dummy, M4, separator, M3, dummy
+     - VSS L X1 | X2 R VSS R X2 | X1 L VSS
+     - dummy, M3 | M4, dummy, dummy, M4 | M3, dummy
    * - Pull-ups
      - VDD R VDD L VDD L VDD R VDD
      - dummy, M6, M5, dummy, dummy, M5, M6, dummy
@@ -1695,19 +1703,19 @@ meet on a bar beside the stack and reach the near latch node on Metal1. The
 pull-up stack is the cross pair's mirror image, with its bars on the right, so
 L and R each carry one long gate route. The output inverters sit between the
 two stacks and the reset devices above the pull-ups, each side mirrored as
-before. Every dummy is in the schematic with its reason, the separators and
-the dummies between a latch node and a supply as real devices.
+before. Every dummy is in the schematic with its reason, those between a
+latch node and a supply as real devices.
 
 BL no longer runs on Metal2 over the latch. It rises from the input pair's
 gates to Metal5 and runs over a Metal4 plane on VSS that covers both stacks,
 and it comes back to Metal2 at the shared edge of the column pair. The plane
 also lies under both bitline runs that cross the upper amplifier.
 
-The amplifier grew from 6.64 by 36.14 um to 6.64 by 44.33 um, and the column
-pair from 92.89 to 109.27 um in height. The reference MIM lies over the input
-pair as before, now 3.80 by 5.27 um (section 4.14).
+The amplifier grew from 6.64 by 36.14 um to 6.64 by 44.09 um, and the column
+pair from 92.89 to 108.79 um in height. The reference MIM lies over the input
+pair as before, now 3.80 by 5.24 um (section 4.14).
 
-The drawing took four passes. The table gives the extracted wiring of the
+The drawing took five passes. The table gives the extracted wiring of the
 latch nodes and BL in the amplifier alone (``signoff extract
 signoff/tile.toml twiline_sa``, every capacitor of the net summed) and the
 nominal offset of the lower amplifier in the column pair at three corners
@@ -1737,7 +1745,7 @@ section 4.14).
      - 8.19 / 9.76
      - 8.36 / 8.60
      - -30.3 / -15.9 / -45.6
-   * - Pull-up stack mirrored (kept)
+   * - Pull-up stack mirrored
      - 8.14 / 8.19
      - 8.44 / 8.43
      - -17.8 / -8.4 / -25.9
@@ -1752,6 +1760,15 @@ X1 and X2, which fall at every decision, against 0.69 and 0.33 fF in the
 former drawing and none on the VR side. Over the VSS plane it takes 0.30 and
 0.11 fF. The plane did not change the spread, and it adds BL capacitance, which
 the larger MIM of section 4.14 matches.
+
+Up to that pass two separators gated by VSS parted the X1 and X2 rows of the
+cross pair. They added their overlap to X1 and X2, which both swing at every
+decision, and cost 10.6 fJ a decision (section 4.15). The diffusion is now
+broken between the M3 and M4 fingers instead, so each finger has a dummy on
+one side and a diffusion end on the other. With the 3.80 by 5.27 um MIM the
+nominal offset of the lower amplifier moved from 0.3, 9.1 and -8.6 mV to 0.9,
+9.7 and -8.0 mV (tt, ss, ff), L and R carry 8.11 and 8.13 fF, and X1 and X2
+8.56 and 8.55 fF.
 
 The first drawing also ended the cross pair in L rows with dummies to VSS and
 split the middle R row with a dummy that had drain and source on R, so only L
@@ -1790,19 +1807,19 @@ signoff/tile.toml twiline_periphery_row``) and of the unit alone.
      - Now (fF)
    * - BL0, column A of the first unit
      - 12.85
-     - 16.86
+     - 16.81
    * - BL2, column A of the second unit
      - 15.23
-     - 17.02
+     - 16.97
    * - BL_A of the unit alone
      - 12.85
-     - 16.87
+     - 16.81
    * - BL1, column B of the first unit
      - 15.82
-     - 18.75
+     - 18.68
    * - BL_B of the unit alone
      - 15.88
-     - 18.82
+     - 18.74
 
 Column A now sees the same neighbours in the unit that the offset bench runs
 as in the row, within 0.16 fF. The rest of the change between the two columns

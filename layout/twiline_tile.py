@@ -275,7 +275,7 @@ RESISTOR_WIDTH     = 0.5
 RESISTOR_LENGTH    = 38.0
 RESISTOR_SEGMENTS  = 4
 MIM_WIDTH          = 3.80
-MIM_LENGTH         = 5.27
+MIM_LENGTH         = 5.24
 
 SA_WIDTH = 2 * WIDTH
 
@@ -381,6 +381,21 @@ class Stack:
     @property
     def middle(self):
         return snap((self.x1 + self.x2) / 2)
+
+
+class Column:
+    """Stacks of one width placed above each other, with their rows and gates in one list."""
+
+    def __init__(self, stacks):
+        self.n = [y for stack in stacks for y in stack.n]
+        self.g = [y for stack in stacks for y in stack.g]
+        self.nodes = [name for stack in stacks for name in stack.nodes]
+        self.left, self.right = stacks[0].left, stacks[0].right
+        self.contacts = stacks[0].contacts
+        self.bottom, self.top = stacks[0].bottom, stacks[-1].top
+
+    def rows(self, net):
+        return [y for y, name in zip(self.n, self.nodes) if name == net]
 
 
 # ------------------------------------------------------------------------------
@@ -520,10 +535,11 @@ def draw_wdrv(layout):
 # ------------------------------------------------------------------------------
 # Sense amplifier
 # ------------------------------------------------------------------------------
-# Two column pitches wide and mirrored about its centre line: the BL side on
-# the left, the VR side on the right. The input pair is one stack of finger
-# pairs in ABBA order with a dummy at each end, so both devices share one
-# centroid. The reference resistor lies below, the MIM above the input pair.
+# Two column pitches wide. The input pair, the cross pair and the pull-ups are
+# each one stack on the centre line in ABBA order with a dummy at each end, so
+# the two devices of each pair share one centroid. The output inverters and
+# the reset devices are mirrored about the centre line, the BL side on the
+# left. The reference resistor lies below, the MIM above the input pair.
 
 def latch_pair(s, stack, outer, near_track, far_track, a_gates, b_gates, b_row, a_row, flip=False):
     """Gates of an ABBA latch stack: A on the outer spine, which crosses to the far track on
@@ -663,16 +679,20 @@ def draw_sa(layout):
     s.line("SAE", below)
 
     # Cross pair and pull-ups, each one stack in the middle in ABBA order with
-    # a dummy at each end. M3 and M4 share no node, so VSS-gated separators
-    # part their rows. The middle of each stack is a supply row between two
-    # dummies, so that R sees the same dummy leakage as L at the ends, and L,
-    # R, X1 and X2 each get two rows of diffusion.
+    # a dummy at each end. M3 and M4 share no node, so the cross pair's
+    # diffusion is broken between their fingers. The middle of each stack is a
+    # supply row between two dummies, so that the latch node there sees the
+    # same dummy as the one at the ends, and L, R, X1 and X2 each get two rows
+    # of diffusion.
     outer = 0.40
     finger = CROSS_N_WIDTH / 2
-    cross = Stack(s, snap(middle - finger / 2), finger, snap(pair.top + 0.80),
-                  ["VSS", "L", "X1", "X2", "R", "VSS", "R", "X2", "X1", "L", "VSS"], "RLRLRRLRLR",
-                  length=CROSS_LENGTH)
-    latch_pair(s, cross, outer, l_track, mx(1, l_track), (1, 8), (3, 6), 4, 6)
+    left = snap(middle - finger / 2)
+    lower = Stack(s, left, finger, snap(pair.top + 0.80), ["VSS", "L", "X1"], "RL", length=CROSS_LENGTH)
+    centre = Stack(s, left, finger, snap(lower.top + 0.21), ["X2", "R", "VSS", "R", "X2"], "LRRL",
+                   length=CROSS_LENGTH)
+    cross = Column([lower, centre,
+                    Stack(s, left, finger, snap(centre.top + 0.21), ["X1", "L", "VSS"], "LR", length=CROSS_LENGTH)])
+    latch_pair(s, cross, outer, l_track, mx(1, l_track), (1, 6), (2, 5), 4, 6)
     s.spine(cross.right, cross.n[0], cross.n[-1])
     for y in cross.rows("VSS"):
         s.jog(y, cross.contacts[-1], cross.right)
