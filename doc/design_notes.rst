@@ -895,8 +895,10 @@ with separators).
 The margin bench read every bit with the final SA at ss, ff and fs (40
 samples each, sign-off seeds, extracted column pair), with a read-0 signal of
 at least 907 mV (mean - 3 sigma, ss). With XR3 and XR4 in place it found the
-operating point of every sample. The resolution time is a little shorter than
-before on both benches, 0.412 against 0.416 ns and 0.335 against 0.344 ns.
+operating point of every sample. In the cold the resolution time is a little
+shorter than before on both benches, 0.412 against 0.416 ns and 0.335 against
+0.344 ns. At ss, 1.08 V, 125 C the sa bench gives 0.376 ns against 0.347 ns,
+so the cold case still sets the sa_resolve row.
 5. Controller and co-simulation
 ===============================
 
