@@ -1682,7 +1682,8 @@ order, with a dummy gate at each end, as the input pair is. Each device has two
 fingers, of 3 um in the cross pair and 1.5 um in the pull-ups. M3 and M4 share
 no node, so the cross pair's diffusion is broken between their fingers, and the
 middle of each stack is a supply row between two dummies. L, R, X1 and X2 each
-get two rows of diffusion, and each latch node sits beside one dummy. The table
+get two rows of diffusion, every L and R row lies beside a dummy, and every X1
+and X2 row ends at a break. The table
 gives the rows and gates of the two stacks from the bottom, with a bar where
 the diffusion is broken.
 
@@ -1721,8 +1722,8 @@ The drawing took five passes. The table gives the extracted wiring of the
 latch nodes and BL in the amplifier alone (``signoff extract
 signoff/tile.toml twiline_sa``, every capacitor of the net summed) and the
 nominal offset of the lower amplifier in the column pair at three corners
-(offset bench with ``--samples 0``, MIM 3.80 by 4.64 um, load junction of
-section 4.14).
+(offset bench with ``--samples 0``, MIM 3.80 by 4.64 um, load junction and
+edge track of sections 4.14 and 7.10 on every drawing but the former one).
 
 .. list-table::
    :header-rows: 1
