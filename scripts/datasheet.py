@@ -296,16 +296,16 @@ def leakage(values, model_fast):
 def layout(tile_table):
     blocks = [
         ["twiline_cell", "3.80 x 4.02 um (3.32 x 3.75 um pitch)", "one cell, odd rows mirrored in y"],
-        ["twiline_column_pair", "7.12 x 93.10 um", "two columns of precharge, write driver and SA"],
-        ["twiline_tile", "14.78 x 107.92 um", "4 x 4 cells and the column pair of columns 14 and 15"],
+        ["twiline_column_pair", "7.22 x 109.00 um", "two columns of precharge, write driver and SA"],
+        ["twiline_tile", "14.78 x 123.82 um", "4 x 4 cells and the column pair of columns 14 and 15"],
     ]
     rows = [[row["Row"], row["Limit"], f"{row['Worst']} {row['Unit']}", row["Where"], row["Status"]]
             for row in tile_table]
     return ("A klayout.db script (layout/twiline_tile.py) draws the cell, the column pair "
-            "and the tile under the kit's logic rules. The SA is mirrored about its centre "
-            "line, and its input pair is one stack of finger pairs in ABBA order with a "
-            "dummy at each end, so both devices share one centroid. The reference MIM "
-            "(3.80 x 4.64 um) lies above the input pair. The drawn bounding boxes are "
+            "and the tile under the kit's logic rules. The SA's input pair, cross pair and "
+            "pull-ups are each one stack on its centre line in ABBA order with a dummy at "
+            "each end, so the two devices of each pair share one centroid. The reference "
+            "MIM (3.80 x 5.24 um) lies above the input pair. The drawn bounding boxes are "
             "listed below (make tile).\n\n"
             + list_table(["Cell", "Size", "Content"], blocks, [22, 20, 50])
             + "\nThe tile's own configuration checks DRC and LVS of every drawn block and "
