@@ -27,10 +27,12 @@ POWER_ROWS = (CRITICAL_ROW, 0)
 # estimate for its load cells only.
 WIRE_FF_PER_CELL = {"BL": 0.74, "WL": 0.81, "LC": 1.10, "LC_N": 1.16}
 
-# Macro lines from the line drivers (fF). Column lines cross 16 columns at the
-# drawn 3.32 um pitch and address lines run along 16 rows at 3.75 um, each with
-# about 10 um of stub, at 0.2 fF/um. A data line runs about 20 um to its column.
-LINE_FF = {"SAE": 13.0, "PRE_N": 13.0, "WE": 13.0, "LO": 13.0, "WLEN": 14.0,
+# Macro lines from the line drivers (fF), at 0.2 fF/um. The column lines cross
+# the 16 columns inside the drawn column pairs, which carry that wire, so only
+# their 10 um stub from the driver is estimated here. Address lines run along
+# 16 rows at 3.75 um beside the schematic decoder, with the same stub. A data
+# line runs about 20 um to its column.
+LINE_FF = {"SAE": 2.0, "PRE_N": 2.0, "WE": 2.0, "LO": 2.0, "WLEN": 14.0,
            "A": 14.0, "DIN": 4.0}
 
 # Loop-gate width of the cell (N6 and P7). The unsimulated cells of a column
