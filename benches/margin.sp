@@ -165,30 +165,6 @@ Xcol13 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * ------------------------------------------------------------------------------
-* Operating point
-* ------------------------------------------------------------------------------
-* X1, X2 and TAIL of an amplifier in reset are held by subthreshold currents
-* alone, and with some mismatch draws at ss no DC solve found them. Each is
-* started near its value in sample 1 at ss. A guess 0.1 V further off on X2
-* and TAIL lost two other samples.
-.nodeset v(xpair.xsa_a.x1)={vdd-0.10}   v(xpair.xsa_a.x2)={vdd-0.04}   v(xpair.xsa_a.tail)={vdd-0.12}
-.nodeset v(xpair.xsa_b.x1)={vdd-0.10}   v(xpair.xsa_b.x2)={vdd-0.04}   v(xpair.xsa_b.tail)={vdd-0.12}
-.nodeset v(xcol1.xsa.x1)={vdd-0.10}     v(xcol1.xsa.x2)={vdd-0.04}     v(xcol1.xsa.tail)={vdd-0.12}
-.nodeset v(xcol2.xsa.x1)={vdd-0.10}     v(xcol2.xsa.x2)={vdd-0.04}     v(xcol2.xsa.tail)={vdd-0.12}
-.nodeset v(xcol3.xsa.x1)={vdd-0.10}     v(xcol3.xsa.x2)={vdd-0.04}     v(xcol3.xsa.tail)={vdd-0.12}
-.nodeset v(xcol4.xsa.x1)={vdd-0.10}     v(xcol4.xsa.x2)={vdd-0.04}     v(xcol4.xsa.tail)={vdd-0.12}
-.nodeset v(xcol5.xsa.x1)={vdd-0.10}     v(xcol5.xsa.x2)={vdd-0.04}     v(xcol5.xsa.tail)={vdd-0.12}
-.nodeset v(xcol6.xsa.x1)={vdd-0.10}     v(xcol6.xsa.x2)={vdd-0.04}     v(xcol6.xsa.tail)={vdd-0.12}
-.nodeset v(xcol7.xsa.x1)={vdd-0.10}     v(xcol7.xsa.x2)={vdd-0.04}     v(xcol7.xsa.tail)={vdd-0.12}
-.nodeset v(xcol8.xsa.x1)={vdd-0.10}     v(xcol8.xsa.x2)={vdd-0.04}     v(xcol8.xsa.tail)={vdd-0.12}
-.nodeset v(xcol9.xsa.x1)={vdd-0.10}     v(xcol9.xsa.x2)={vdd-0.04}     v(xcol9.xsa.tail)={vdd-0.12}
-.nodeset v(xcol10.xsa.x1)={vdd-0.10}    v(xcol10.xsa.x2)={vdd-0.04}    v(xcol10.xsa.tail)={vdd-0.12}
-.nodeset v(xcol11.xsa.x1)={vdd-0.10}    v(xcol11.xsa.x2)={vdd-0.04}    v(xcol11.xsa.tail)={vdd-0.12}
-.nodeset v(xcol12.xsa.x1)={vdd-0.10}    v(xcol12.xsa.x2)={vdd-0.04}    v(xcol12.xsa.tail)={vdd-0.12}
-.nodeset v(xcol13.xsa.x1)={vdd-0.10}    v(xcol13.xsa.x2)={vdd-0.04}    v(xcol13.xsa.tail)={vdd-0.12}
-.nodeset v(xcol14.xsa.x1)={vdd-0.10}    v(xcol14.xsa.x2)={vdd-0.04}    v(xcol14.xsa.tail)={vdd-0.12}
-
-* ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
 * Outputs are sampled 0.2 ns before edge 3, where the data is latched. A read
