@@ -1225,6 +1225,170 @@ operating point of every sample. In the cold the resolution time is a little
 shorter than before on both benches, 0.412 against 0.416 ns and 0.335 against
 0.344 ns. At ss, 1.08 V, 125 C the sa bench gives 0.376 ns against 0.347 ns,
 so the cold case still sets the sa_resolve row.
+
+4.16 Cross-pair reset on the common-centroid latch
+--------------------------------------------------
+
+The cross-pair reset of section 4.13 was tried again on the latch of section
+7.9, with XR3 and XR4 removed from the schematic and the drawing and every
+other device at its size. In the drawing the two remaining reset devices sat
+one pitch above the pull-ups, so the amplifier kept its 44.09 um and the
+column pair its drawing, and the X1 and X2 tracks ended at the cross pair.
+``signoff run signoff/tile.toml`` gave DRC clean and LVS match on every block
+(26 devices in the amplifier). The change was not kept, because the margin
+bench still lost samples at ss, and the SA is the one of section 4.15.
+
+The margin deck was given a nodeset (``.nodeset``, not ``.ic``) on X1, X2 and
+TAIL of each of its 16 amplifiers, because in reset these nodes are held by
+subthreshold currents alone. In sample 1 at ss they lie about 0.10, 0.04 and
+0.12 V below VDD (hand run of the sample's deck). The table gives the samples
+that gave no figures in the margin bench with 40 samples on the sign-off seeds
+(working tree, extracted SA and column pair). No sample that ran read a bit
+wrongly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin deck
+     - ss
+     - ff
+     - fs
+   * - Nodeset 0.1, 0.1 and 0.2 V below VDD
+     - 20 and 34, no operating point
+     - none
+     - none
+   * - Nodeset 0.10, 0.04 and 0.12 V below VDD
+     - 18, no operating point
+     - none
+     - none
+   * - No nodeset (stopped after 17 samples)
+     - 1 and 6, trip sweep failed
+     - not run
+     - not run
+
+Samples 18, 20 and 34 find their operating point without a nodeset (hand runs
+of their decks to 0.1 ns), and sample 35, which failed in section 4.13, now
+converges with it. Without a nodeset the transient of samples 1 and 6 ran, but
+the DC sweep that follows it found no operating point, so their trip point
+and hold margin were lost. Each variant thus moves the failure to other
+samples. ``.option noopiter`` and ``gminsteps=100`` did not rescue sample 18
+with the closer nodeset. The operating point of a deck with many of these
+amplifiers at ss stays fragile, and a bench that cannot run fails.
+
+The other benches ran with every figure. The table compares the SA of section
+4.15 with the cross-pair reset. The energy and sa_read_ns come from the sa
+bench at tt and ss (``signoff sim signoff/twiline.toml sa --corner tt,ss``),
+the resolution with 64 mV of input from ``signoff run signoff/tile.toml``, and
+the read access from the access bench at ss, which found its operating point
+at both temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Section 4.15
+     - Cross-pair reset
+   * - Energy per decision at tt (fJ)
+     - 170.3
+     - 149.3
+   * - sa_read_ns at ss, 1.08 V, -40 C (ns)
+     - 0.412
+     - 0.369
+   * - sa_read_ns at ss, 1.08 V, 125 C (ns)
+     - 0.376
+     - 0.356
+   * - SAE to OUT with 64 mV of input at ss (ns)
+     - 0.335
+     - 0.319
+   * - Read access at ss, -40 C / 125 C (ns)
+     - not run
+     - 2.661 / 2.689
+
+The offset bench was run with 40 samples at the five corners on the sign-off
+seeds and on ``--seed 2``. The table gives the sigma of the lower and upper
+amplifier against section 4.14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Section 4.14, sign-off seeds (mV)
+     - Section 4.14, seed 2 (mV)
+     - Cross-pair reset, sign-off seeds (mV)
+     - Cross-pair reset, seed 2 (mV)
+   * - tt
+     - 3.37 / 3.56
+     - 3.57 / 3.47
+     - 3.74 / 3.03
+     - 2.84 / 3.35
+   * - ss
+     - 3.09 / 3.31
+     - 3.22 / 3.03
+     - 3.52 / 2.85
+     - 2.74 / 3.08
+   * - ff
+     - 4.13 / 4.33
+     - 4.37 / 4.64
+     - 4.33 / 3.75
+     - 3.42 / 4.22
+   * - sf
+     - 3.37 / 3.64
+     - 3.66 / 3.62
+     - 3.95 / 3.14
+     - 2.97 / 3.56
+   * - fs
+     - 3.63 / 3.98
+     - 3.95 / 3.89
+     - 4.04 / 3.32
+     - 3.09 / 3.81
+
+On the sign-off seeds the lower amplifier's sigma rose at every corner, by
+0.20 mV (ff) to 0.58 mV (sf), and on seed 2 it fell at every corner, by 0.48
+mV (ss) to 0.95 mV (ff). The upper amplifier fell everywhere except at ss on
+seed 2 (3.08 against 3.03 mV). With the cross-pair reset the two seed sets
+give the lower amplifier sigmas 0.78 to 0.98 mV apart, against at most 0.32
+mV for the SA of section 4.14. Most of the rise on the sign-off seeds comes
+from sample 36, which lies 2.3 to 3.1 sigma above the mean at every corner
+(3.07 mV at ss without it). Over the 80 samples of both seed sets the sigma is
+lower than in section 4.14 at every corner on both amplifiers, by 0.00 mV (ss
+and sf, lower amplifier) to 0.49 mV (ff, upper amplifier). The offset would
+not have stood in the way of the change.
+
+The mean offset moved towards zero at ss and ff. The table gives the mean of
+the lower and upper amplifier from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Section 4.14, sign-off seeds (mV)
+     - Cross-pair reset, sign-off seeds (mV)
+     - Cross-pair reset, seed 2 (mV)
+   * - tt
+     - 0.4 / 1.1
+     - -0.4 / 1.8
+     - -0.8 / 0.4
+   * - ss
+     - 9.0 / 10.2
+     - 6.8 / 9.3
+     - 6.5 / 8.0
+   * - ff
+     - -8.5 / -8.9
+     - -6.9 / -6.0
+     - -7.5 / -7.0
+   * - sf
+     - -1.5 / -1.2
+     - -2.0 / -0.1
+     - -2.5 / -1.4
+   * - fs
+     - 0.3 / 0.1
+     - -0.5 / 0.9
+     - -1.0 / -0.3
+
+The change would save 21.0 fJ a decision, about 16 uW at the power bench's
+rate of decisions, more than the 18.7 fJ of the common-centroid latch. It can
+be kept once the margin deck finds the operating point of every sample at ss.
+
 5. Controller and co-simulation
 ===============================
 
