@@ -2696,8 +2696,8 @@ to 11 in each of the six reads of word 0.
 (``python3 -m twiline.power_split``) in which every block draws from a supply
 of its own. signoff's extraction keeps the schematic's instance and net names,
 so each drawn device whose drain or source is on VDD is moved by its nets: SA
-devices by their internal nets or an SAE gate, loop-gate drivers by LO or
-their LO_N node, the write driver's bitline part by its PU_N or DIN_N node,
+devices by their internal nets or an SAE gate, loop-gate drivers by LO,
+their LO_N node or an LC line, the write driver's bitline part by its PU_N or DIN_N node,
 precharge by a PRE_N gate, and cells by their storage nodes. A device that
 fits no group stops the split. The line drivers get one supply a line, and
 the decoder with the boost and wordlines, the array's cells and the drawn
@@ -2896,6 +2896,92 @@ includes the crossing of 16 column pitches, which the drawn column pairs
 already carry as Metal3 tracks across their width, so about 10.6 fF a line is
 counted twice. By C V^2 f at the lines' rates that is about 3.8 uW. It was
 left in the count.
+
+8.13 Column control lines and the power of this round
+----------------------------------------------------
+
+The column control lines carried 13 fF of estimated wire each, for a crossing
+of the 16 columns and a 10 um stub from the driver. The crossing is drawn in
+the column pairs, whose extracted netlist holds 13.4 fF on SAE, 1.4 fF on
+PRE_N, 3.4 fF on WE and 3.0 fF on LO a pair (``signoff extract
+signoff/tile.toml twiline_column_pair``, every capacitor of the net summed),
+so the estimate counted it twice. The macro netlists now carry only the 2 fF
+stub on these four lines. The address and WLEN lines keep their estimates,
+because the decoder is not drawn.
+
+The split was also taken on the merged design of this round. The power split
+first stopped at the NAND loop-gate driver, whose PMOS on DIN and LC fitted
+no group, and an LC line now places a device in the loop group. The table
+gives the split with the NAND loop-gate driver and the repaired bench
+(revision b987ac6), and with the common-centroid latch, the load junctions
+and edge track of sections 4.14 and 7.9 and the stub-only control lines
+added (revision adae3f6) (``make power-split``, tt, 1.2 V, 27 C, nominal, extracted cell,
+column pairs and tile), in uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - NAND loop-gate driver
+     - Common-centroid latch, stub-only lines
+   * - SAs
+     - 111.59
+     - 126.23
+   * - Loop-gate drivers and lines
+     - 41.92
+     - 42.28
+   * - Precharge
+     - 57.07
+     - 62.20
+   * - Write drivers, bitline part
+     - 11.63
+     - 11.88
+   * - Line driver and line, sae
+     - 16.76
+     - 16.80
+   * - Line driver and line, pre_n
+     - 7.81
+     - 6.18
+   * - Line driver and line, we
+     - 9.37
+     - 8.55
+   * - Line driver and line, lo
+     - 5.82
+     - 5.01
+   * - Line driver and line, wlen
+     - 5.02
+     - 5.03
+   * - Line drivers and lines, din (16)
+     - 4.65
+     - 4.65
+   * - Line drivers and lines, address (4)
+     - 3.94
+     - 3.94
+   * - Decoder, boost and wordlines
+     - 18.63
+     - 18.59
+   * - Cells
+     - 7.11
+     - 6.63
+   * - Wells and wire to VDD
+     - -0.02
+     - -0.22
+   * - VREF source
+     - 0.03
+     - 0.05
+   * - Sum of the parts
+     - 301.31
+     - 317.82
+
+The NAND loop-gate driver brought the row to 301.3 uW. The common-centroid
+latch then added 14.6 uW to the SAs, and the heavier bitline (the drawn cell's
+junction on every load cell and the VSS plane under BL in the amplifier) added
+5.1 uW of precharge. The stub-only control lines took 3.3 uW off PRE_N, WE and
+LO. SAE did not move, because its load is almost all SA gates. The row is
+missed by 17.8 uW and stays in signoff/pending. The cross-pair reset of section
+4.16 would take about 16 uW off the SAs once the margin deck converges at ss,
+and the diffusion breaks in place of the NMOS dummies beside L and R might
+save another 3 uW, which would need the offset runs on both seed sets.
 
 9. Crossings and slow clock
 ===========================

@@ -294,7 +294,126 @@ specification was eased.
        logic between (design notes 5.6 and 5.7).
      - rows ctrl_setup_slow and ctrl_setup_fast (flow bench).
 
-5. Planted faults
+5. Fifth round
+==============
+
+The drawn and extracted macro was reviewed again with its power split by
+supply, its SA layout and offsets on both amplifiers and both seed sets, and a
+fresh clone used as a new user would. The findings changed the plan to open
+the loop gate only where a 1 is written. Each finding gives the failing case,
+its severity, the fix and the row or run that covers it. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - Row 0 held load cells whose storage node is tied to VSS, so a power
+       program on words 15 and 0 would fight every write of 1 and fail its
+       bit check.
+     - high
+     - scripts/gen_array.py types twiline_macro_power with rows 0 and 15 as
+       transistors. The power program writes and reads word 15 AAAA, word 0
+       AAAA, word 15 5555 and word 0 5555, so every cell written flips.
+     - power bench, bit check and done flag (a run on the plain macro gave
+       36 bit errors and no figure, design notes 8.9).
+   * - X2
+     - Analog power was 346.9 uW at tt against 300 uW, and the levers that
+       leave the SA alone close the budget only at the limit.
+     - high
+     - The loop gate opens only in the columns that write a 1 (LC from a
+       NAND of LO and DIN), which took the loop-gate share from 87.0 to
+       42.3 uW. LO and WE drivers sized by logical effort. The common-centroid latch of W5 adds 14.6 uW back, and the cross-pair reset that would remove 16 uW is not kept until the margin deck converges at ss, so the row stands at 317.8 uW, missed and pending.
+     - row analog_power (power bench, tt), split by ``make power-split``
+       before and after each lever (design notes 3.6 to 3.8, 4.16 and 8.8 to 8.13).
+   * - P1
+     - VREF's generator is outside the count.
+     - low
+     - The datasheet states that VREF is a bench reference whose generator is
+       outside the macro. The pin takes 0.05 uW net in the split.
+     - datasheet, power section.
+   * - P2
+     - The power window ended with the program, so the last write had no
+       data change after it.
+     - low
+     - Two accesses follow the window, which is two 80 ns periods.
+     - power bench.
+   * - P3
+     - The address never changed, so the address lines and predecoders never
+       switched.
+     - medium
+     - Words 15 and 0 alternate, and the address lines take 3.9 uW.
+     - power bench and its split.
+   * - P4
+     - The row-15 and column-15 cells carried the per-cell wire estimate on
+       top of their extracted wire, and the four column control lines
+       carried 10.6 fF of estimated crossing wire that the drawn column pairs
+       already hold.
+     - low
+     - Estimated wire only on load cells, and only the 10 um stub on SAE,
+       PRE_N, WE and LO.
+     - power bench; the extracted column pair holds 13.4, 1.4, 3.4 and 3.0 fF
+       on SAE, PRE_N, WE and LO (design notes 8.13).
+   * - W4
+     - Only the lower amplifier of the pair was judged.
+     - medium
+     - Row sa_offset_upper on the upper amplifier's sigma, at most 6 mV at
+       every corner.
+     - offset bench, both seed sets (design notes 4.15).
+   * - W5
+     - The cross pair and the pull-ups were mirrored stacks 4 um apart,
+       without interleaving or dummies.
+     - medium
+     - Both pairs drawn as ABBA stacks on the centre line with a dummy at
+       each end. The dummies and the balanced gate routes add about 19 fJ a
+       decision.
+     - tile DRC and LVS, offset on the extracted pair (design notes 7.9).
+   * - W6
+     - The load cells' bitline junction was smaller than the drawn cell's,
+       and column A of the unit lacked its neighbour's track.
+     - medium
+     - Load junction from the drawn cell, a dummy edge track beside column A,
+       reference MIM 3.80 by 5.24 um.
+     - stretch row sa_offset_mean at every corner (design notes 4.14 and
+       7.10).
+   * - X6
+     - With the loop closed on a write of 0, Q must be pulled below the
+       P2/N3 trip point through N1 against P4.
+     - medium
+     - Ratioed write checked under mismatch, and ``make fit`` keeps the
+       write-0 margin in its feasible set.
+     - rows write0_margin, write0_spread, write0_settled and their hot
+       variants at sf and fs (write0 bench, 40 samples), wdrv_loop_still.
+   * - X7
+     - The SA pulls a read-1 bitline down by up to 0.49 V at sae while the
+       wordline is up, which pulls the stored 1 toward the bitline.
+     - medium
+     - The margin bench prints the read cell's lowest Q against its trip
+       point and Q after the read.
+     - rows read1_hold_margin and read1_hold_end (margin bench, ss, ff, fs).
+   * - N1
+     - On a fresh clone ``make pattern`` stopped for want of the tile's
+       layout, out-of-range supplies and temperatures ran, and the Python
+       targets needed packages that a stock system lacks.
+     - low
+     - Each target builds what it simulates, VDD and TEMP outside 1.08 to
+       1.32 V and -40 to 125 C are refused, and the Makefile makes
+       build/venv on first use.
+     - ``make pattern`` on a fresh clone with an empty HOME (32 words, 0 bit
+       errors, 7 min 51 s).
+   * - X5
+     - A two-core machine must finish CI inside its 120-minute stop.
+     - medium
+     - Each new bench was timed at its corner before it entered CI.
+     - README, wall time of ``.ci/run`` pinned to two cores.
+
+6. Planted faults
 =================
 
 Each planted fault is a slip a designer could make, applied as a patch to a

@@ -32,6 +32,8 @@ def device(text, name, subckt):
     (("BL_A", "PRE_N", "VDD"), "pre"),
     (("LC_A", "LO", "VDD"), "loop"),
     (("VDD", "xwd_a_lo_n", "LC_N_A"), "loop"),
+    (("VDD", "DIN14", "LC14"), "loop"),
+    (("LC_N_A", "LC_A", "VDD"), "loop"),
     (("BL_A", "xwd_a_pu_n", "VDD"), "wdrv"),
     (("VDD", "DIN15", "xpair_14_xwd_b_pu_n"), "wdrv"),
     (("xpair_14_xsa_a_l", "SAE", "VDD"), "sa"),
