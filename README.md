@@ -121,9 +121,13 @@ Two records are made outside CI. `make crossings` runs each block's shortest
 bench at the crossings of the ranges (results/crossings.txt), and `make
 slowclock` stretches the first cycle of a write and of a read at fs and ff,
 125 C (results/slowclock.txt, STRETCH_WRITE and STRETCH_READ in seconds).
-Their configuration is crossings/crossings.toml. The slow-clock record was
-made on the circuits and controller of revision fd369b4, and the crossings on
-revision b10bc54.
+Their configuration is crossings/crossings.toml. The last slow-clock runs
+were made on revision 1567dfa, with the write driver that opens the loop gate
+only where a 1 is written and before the SA's latch was drawn in common
+centroid. The crossings were run on revision b10bc54.
+
+`make power-split` runs the power bench at tt and a copy of its run with each
+block on a supply of its own, and prints the split (design notes 8.11).
 
 The real-number model runs its block decks at a corner, derives its
 parameters, runs the model and the transistor read access at the same corner,
