@@ -182,6 +182,12 @@ RQF   qfs  q15 1e12
 * it moved the reference residual by 0.1 mV at ss and ff, nominal.
 .option reltol=1e-3 klu
 
+* Some mismatch draws at ss, -40 C leave the SA tails, held in reset by
+* subthreshold currents alone, below the solver's conductance floor, and the
+* operating point fails (sample 29). 1 TOhm from every node to ground is a
+* 1 pA/V leak, far below any device current the figures depend on.
+.option rshunt=1e12
+
 .control
 save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr) v(q15) v(qb15)
 * The run goes on past the fall of WL15, so that the stored 1 is seen after the read.
@@ -286,6 +292,11 @@ set valid = $&valid
 * The sweep covers the middle half of the supply in 10 mV steps, because each
 * point solves the whole deck. A trip point outside it fails the run.
 alter RQF 1m
+
+* The whole deck's operating point at the first sweep point failed for some
+* draws at ss (sample 3). 0.1 nS of gmin is a 50 pA leak at the trip point,
+* where P2 and N3 carry microamperes, and the transient is already done.
+option gmin=1e-10
 let sweep_low  = 0.25 * vsup
 let sweep_high = 0.75 * vsup
 dc VQF $&sweep_low $&sweep_high 10m

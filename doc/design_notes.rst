@@ -1676,6 +1676,26 @@ last option replaced the first, and printed rows whose figures looked like a
 run of both. The runs of the write-0 and write-1 benches were made again
 with ``--corner sf,fs``, which the tool takes as a list.
 
+6.10 Operating points of the margin deck
+----------------------------------------
+
+On the merged design (common-centroid latch, NAND loop-gate driver and the
+read-1 trip point of section 1.7) the margin bench lost one of its 40 samples
+at ss, 1.08 V, -40 C in two ways (``signoff sim signoff/twiline.toml margin
+-j 7``, working tree). Sample 29 found no operating point before the
+transient. gmin stepping, source stepping and the transient operating point
+all failed, because the SA tails sit in reset on subthreshold currents below
+the solver's conductance floor. ``.option rshunt=1e12`` (1 TOhm from every
+node to ground) let the sample run, and its figures (1007.4 mV of read-0
+signal, 569.8 mV of read-1 hold margin) lie among those of the other samples.
+Sample 3 then failed in the DC sweep that finds the read cell's trip point,
+whose first point solves the whole deck without the transient's initial
+conditions. An ``option gmin=1e-10`` given after the transient, before the
+sweep, let it run (489.8 mV trip point). Reversing the sweep or 200 gmin and
+source steps did not. Neither option touches the transient's figures by more
+than a leak of tens of picoamperes. The cross-pair reset of section 4.16 was
+not run again with these options.
+
 7. Layout
 =========
 
