@@ -2349,6 +2349,18 @@ position replaced that of the unit's shared edge, which moved both bitline
 turns, and the unit grew by 3.6 um. The bounding box of the unit showed it
 before any run.
 
+7.11 Substrate tie in the taller amplifier
+------------------------------------------
+
+With the latch stacks of section 7.9 the amplifier grew to 44.09 um, and
+``make rules`` found the output NMOS of both amplifiers of the drawn tile
+20.375 um from the nearest substrate tie, over LU.b's 20 um (the farthest
+points at y = -54.3 and -75.2 um of the tile). The tail's tie at the foot of
+each amplifier was its only one. A second p+ tie across the amplifier now
+lies between the cross pair and the output inverters, joined on Metal1 to
+their VSS row. The amplifier is 1.3 um taller, and DRC, LVS and the rule
+script pass on the tile configuration.
+
 8. Line drivers and analog power
 ================================
 

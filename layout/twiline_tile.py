@@ -721,12 +721,16 @@ def draw_sa(layout):
             s.jog(y, track, min(cross.contacts, key=lambda c: abs(c - track)))
             s.drop(track, y)
 
+    # The taller latch put the output NMOS beyond LU.b's 20 um from the tail's
+    # tie, so a second substrate tie sits below them.
+    substrate = s.tie(snap(cross.top + 0.21), "p")
+
     # output inverters, each side mirrored
     for side, out in ((0, "OUT"), (1, "OUTB")):
         def x(value):
             return mx(side, value)
 
-        drive = mirrored(side, 1.20, OUTPUT_N, cross.top + 0.21, ["VSS", out], "L", left=0.69)
+        drive = mirrored(side, 1.20, OUTPUT_N, substrate + 0.16 + 0.21, ["VSS", out], "L", left=0.69)
         well = snap(drive.top + 0.31)
         load = mirrored(side, 1.20, OUTPUT_P, drive.top + 0.62, [out, "VDD"], "L", pmos=True, left=0.69)
         for y in load.rows("VDD"):
@@ -781,6 +785,7 @@ def draw_sa(layout):
     s.rect("pSD", 1.20 - 0.30, load.bottom - 0.18, mx(1, 1.20 - 0.30), reset.top + 0.18)
 
     ground = drive.n[0]
+    s.rect("Metal1", middle - 0.15, substrate, middle + 0.15, ground + 0.105)
     s.rect("Metal3", cross.right - 0.10, high - 0.145, cross.right + 0.10, ground + 0.10)
     s.jog(ground, 1.40, mx(1, 1.40))
     s.up(mx(1, snap(x1_track + 0.51)), ground)
