@@ -2358,8 +2358,9 @@ With the latch stacks of section 7.9 the amplifier grew to 44.09 um, and
 points at y = -54.3 and -75.2 um of the tile). The tail's tie at the foot of
 each amplifier was its only one. A second p+ tie across the amplifier now
 lies between the cross pair and the output inverters, joined on Metal1 to
-their VSS row. The amplifier is 1.3 um taller, and DRC, LVS and the rule
-script pass on the tile configuration.
+their VSS row. The amplifier is 0.53 um taller (6.64 by 44.62 um), the
+column pair 109.88 um tall, and DRC, LVS and the rule script pass on the tile
+configuration (farthest N+ 15.2 um from a tie).
 
 8. Line drivers and analog power
 ================================

@@ -303,8 +303,8 @@ def leakage(values, model_fast):
 def layout(tile_table):
     blocks = [
         ["twiline_cell", "3.80 x 4.02 um (3.32 x 3.75 um pitch)", "one cell, odd rows mirrored in y"],
-        ["twiline_column_pair", "7.22 x 109.00 um", "two columns of precharge, write driver and SA"],
-        ["twiline_tile", "14.78 x 123.82 um", "4 x 4 cells and the column pair of columns 14 and 15"],
+        ["twiline_column_pair", "7.22 x 110.09 um", "two columns of precharge, write driver and SA"],
+        ["twiline_tile", "14.78 x 124.91 um", "4 x 4 cells and the column pair of columns 14 and 15"],
     ]
     rows = [[row["Row"], row["Limit"], f"{row['Worst']} {row['Unit']}", row["Where"], row["Status"]]
             for row in tile_table]
