@@ -49,18 +49,19 @@ XM6 R L VDD VDD sg13_lv_pmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.76u pd=3.76u
 * ------------------------------------------------------------------------------
 * The input pair, the cross pair and the pull-ups are each drawn as one stack
 * in ABBA order with a dummy gate at each end. M3 and M4 share no node, so the
-* cross pair's diffusion is broken between their fingers. The middle of the
-* cross pair and of the pull-ups is a supply row between two dummies, so the
-* latch node in the middle leaks through dummies as the one at the stack ends
-* does, and L, R, X1 and X2 carry equal diffusion. The pull-ups are the cross
+* cross pair's diffusion is broken between their fingers. The cross pair's
+* dummies have drain and source on L or R and the gate on VSS, because L and R
+* sit at VDD through every hold and a dummy to VSS leaked 0.4 uA an amplifier
+* at ff, 125 C. The middle of the pull-up stack is a VDD row between two
+* dummies, so L, R, X1 and X2 carry equal diffusion. The pull-ups are the cross
 * pair's mirror image, with R at the ends. Dummies with drain and source on
 * one net are dropped by LVS and kept here for their gate load.
 XDI1 TAIL TAIL TAIL VSS sg13_lv_nmos w=2.75u l=0.18u as=0.5225p ad=0.5225p ps=3.13u pd=3.13u
 XDI2 TAIL TAIL TAIL VSS sg13_lv_nmos w=2.75u l=0.18u as=0.5225p ad=0.5225p ps=3.13u pd=3.13u
-XDN1 L  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
-XDN2 L  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
-XDN3 R  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
-XDN4 R  VSS VSS VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
+XDN1 L  VSS L   VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
+XDN2 L  VSS L   VSS sg13_lv_nmos w=3u l=0.25u as=1.02p ad=0.57p ps=3.68u pd=3.38u
+XDN3 R  VSS R   VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
+XDN4 R  VSS R   VSS sg13_lv_nmos w=3u l=0.25u as=0.57p ad=0.57p ps=3.38u pd=3.38u
 XDP1 R  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.285p ps=2.18u pd=1.88u
 XDP2 R  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.51p ad=0.285p ps=2.18u pd=1.88u
 XDP3 L  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.285p ad=0.285p ps=1.88u pd=1.88u

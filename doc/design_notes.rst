@@ -2362,6 +2362,29 @@ their VSS row. The amplifier is 0.53 um taller (6.64 by 44.62 um), the
 column pair 109.88 um tall, and DRC, LVS and the rule script pass on the tile
 configuration (farthest N+ 15.2 um from a tie).
 
+7.12 Dummies that leaked in hold
+--------------------------------
+
+The whole ``.ci/run`` of revision 7a32a7d pinned to two cores failed the
+hold_leakage row with 48.5 nA a bit at ff, 1.32 V, 125 C (all 1 46.1 nA),
+against 21.6 nA before the latch was drawn in common centroid. The four NMOS
+dummies of the cross pair had their gate and one side on VSS and the other
+side on L or R, which the reset devices hold at VDD whenever SAE is low, so
+each dummy leaked as an off 3 um NMOS with the full supply across it. The
+rows of those dummies that were on VSS are now L and R, so each dummy has
+drain and source on one latch node and its gate on VSS. The gate bar still
+reaches VSS through the contacts at both ends of the stack, and L's Metal2
+track now starts at the lowest L row. DRC, LVS and the rule script pass on
+the tile configuration, and the tile's SA resolves in 0.350 ns against
+0.336 ns at ss, because L and R carry the dummies' outer diffusion. The
+benches rerun on the working tree of that change (``signoff sim
+signoff/twiline.toml leakage power access sa offset margin -j 8``, fixed
+seeds) give 21.4 nA a bit of hold leakage at ff, offset sigma 4.53 and
+3.93 mV at ff (lower and upper amplifier), no read error in the margin bench,
+0.445 ns of SA resolution at ss, -40 C, 185.7 fJ a decision at tt against
+170.6 fJ, and 329.3 uW of analog power against 318.3 uW. The power row stays
+missed and pending.
+
 8. Line drivers and analog power
 ================================
 

@@ -695,24 +695,23 @@ def draw_sa(layout):
 
     # Cross pair and pull-ups, each one stack in the middle in ABBA order with
     # a dummy at each end. M3 and M4 share no node, so the cross pair's
-    # diffusion is broken between their fingers. The middle of each stack is a
-    # supply row between two dummies, so that the latch node there sees the
-    # same dummy as the one at the ends, and L, R, X1 and X2 each get two rows
-    # of diffusion.
+    # diffusion is broken between their fingers. The cross pair's dummies sit
+    # between two rows of one latch node with their gates on VSS, because a
+    # dummy from L or R to VSS leaks through every hold. The middle of the
+    # pull-up stack is a VDD row between two dummies.
     outer = 0.40
     finger = CROSS_N_WIDTH / 2
     left = snap(middle - finger / 2)
-    lower = Stack(s, left, finger, snap(pair.top + 0.80), ["VSS", "L", "X1"], "RL", length=CROSS_LENGTH)
-    centre = Stack(s, left, finger, snap(lower.top + 0.21), ["X2", "R", "VSS", "R", "X2"], "LRRL",
+    lower = Stack(s, left, finger, snap(pair.top + 0.80), ["L", "L", "X1"], "RL", length=CROSS_LENGTH)
+    centre = Stack(s, left, finger, snap(lower.top + 0.21), ["X2", "R", "R", "R", "X2"], "LRRL",
                    length=CROSS_LENGTH)
     cross = Column([lower, centre,
-                    Stack(s, left, finger, snap(centre.top + 0.21), ["X1", "L", "VSS"], "LR", length=CROSS_LENGTH)])
+                    Stack(s, left, finger, snap(centre.top + 0.21), ["X1", "L", "L"], "LR", length=CROSS_LENGTH)])
     latch_pair(s, cross, outer, l_track, mx(1, l_track), (1, 6), (2, 5), 4, 6)
     s.spine(cross.right, cross.n[0], cross.n[-1])
-    for y in cross.rows("VSS"):
-        s.jog(y, cross.contacts[-1], cross.right)
-        s.gate_contact(cross.right, y)
     low, high = cross.n[0], cross.n[-1]
+    for y in (low, high):
+        s.gate_contact(cross.right, y)
     s.up(cross.right, low, "Metal4")
     s.rect("Metal4", ground_x - 0.10, low - 0.145, cross.right + 0.10, low + 0.145)
     s.up(cross.right, high)
@@ -778,7 +777,7 @@ def draw_sa(layout):
         s.up(x(0.40), top_channel)
 
         s.track(x(x1_track), pair.n[1], reset.n[0])
-        s.track(x(l_track), cross.n[1], reset.n[2])
+        s.track(x(l_track), cross.n[0] if latch == "L" else cross.n[1], reset.n[2])
         s.track(x(vdd_track), load.n[1], top_channel + 0.80 + 0.16)
 
     # one implant over every PMOS, because the stacks' own lie too close

@@ -31,57 +31,99 @@ in four cycles of a 400 MHz clock.
 
 ## 2 Results
 
-The table gives the figures of the sign-off run that `.ci/run` made on a
-clean clone of revision 14c96b9 (`signoff run signoff/twiline.toml`, fixed
-seeds), from its spec/table.md. The cell, the precharge device, the write
+The table gives every row of the sign-off run that `.ci/run` made on a clean
+clone of revision 7a32a7d (`signoff run signoff/twiline.toml`, fixed seeds),
+copied from its spec/table.md. The cell, the precharge device, the write
 driver, the SA, the column pairs and the 4 by 4 tile with the periphery of
 columns 14 and 15 are simulated from their extracted layouts (capacitance
 only). The decoder, the boost, the line drivers and the cells outside the
 tile are simulated from their schematics with estimated wire, which is why
 signoff labels most rows "on the schematic". The model rows compare the
 real-number model with the same transistors. "Where" names the corner of the
-worst figure. doc/datasheet.rst is built from the same run.
+worst figure, and rows marked missed are listed in signoff/pending with their
+attempts. doc/datasheet.rst is built from the same run.
 
-| row | bench | limit | worst | where |
+| row | limit | worst | where | status |
 |---|---|---|---|---|
-| read SNM, mean - 3 sigma of 40 runs, 1.08 V, 125 C, extracted cell | snm | >= 60 mV (stretch 90) | 105.7 mV | fs |
-| SA offset sigma, 40 runs, lower SA of its extracted column pair | offset | <= 6 mV | 4.71 mV | ff |
-| SA mean offset, 40 runs (stretch row) | offset | -15 to 15 mV | -12.1 mV | ff |
-| read access, wordline edge to valid SA output, extracted tile | access | <= 4.5 ns | 2.69 ns | ss, -40 C |
-| bitline signal at sae, read of 0 | access | >= 400 mV | 934 mV | ss, 125 C |
-| read of 1 after a read of 0, 16 SAs, 40 runs, errors | margin | 0 | 0 | ss, ff, fs |
-| checkerboard and inverse, bit errors | pattern | 0 | 0 | every corner |
-| checkerboard and inverse, words correct | pattern | 32 | 32 | tt |
-| write-1 margin, mean - 3 sigma of 40 runs | write1 | >= 30 mV | 109.6 mV | ss, -40 C |
-| hold leakage per bit, whole macro | leakage | <= 40 nA (stretch 20) | 21.3 nA | ff |
-| analog power, alternating reads and writes at 100 MHz | power | <= 300 uW | 346.9 uW (missed, pending) | tt |
-| SA resolution with the smallest budgeted signal | sa | <= 0.3 ns | 0.416 ns (missed, pending) | ss, -40 C |
-| model against transistors on read access | model | <= 15 % | 8.9 % | ff |
-| reset in the first cycle of a write, bit errors in 8 other words | reset | 0 | 0 | tt |
-| failures of the controller bench around the model | logic | 0 | 0 | |
-| unknown controller outputs after reset | logic | 0 | 0 | |
-| routed controller, setup slack, slow and fast corners, 5% derate | flow | >= 0 ns | 0.119 ns | slow |
-| routed controller, hold slack, slow and fast corners, 5% derate | flow | >= 0 ns | 0.073 ns | fast |
-| routed controller, detailed-route violations | flow | 0 | 0 | |
+| checkerboard and inverse, 32 word reads, every transistor bit correct | at least 32 words | 32 words | tt | met on the schematic |
+| checkerboard and inverse written and read back, every corner | at most 0 bits | 0 bits | tt | met on the schematic |
+| read static noise margin, mean minus 3 sigma of 40 mismatch runs, worst process, 1.08 V, 125 C | at least 60 mV | 105.68 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met |
+| sense-amplifier input offset sigma of 40 mismatch runs, untrimmed, worst corner | at most 6 mV | 4.4293 mV | ff, sigma of 40 samples | met on the schematic |
+| wordline edge to valid sense-amplifier output, slow, 1.08 V, -40 C and 125 C | at most 4.5 ns | 2.7435 ns | ss temp=125 vdd=1.08 | met on the schematic |
+| hold leakage per bit, bitlines precharged, fast, 1.32 V, 125 C | at most 40 nA | 48.482 nA | ff | missed on the schematic |
+| analog power, logic excluded, alternating reads and writes at 100 MHz | at most 300 uW | 318.29 uW | tt | missed on the schematic |
+| real-number model against transistors on read access, each corner | at most 15 % | 8.095 % | ff | met on the schematic |
+| read_snm_stretch | at least 90 mV | 105.68 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met (stretch) |
+| hold_leakage_stretch | at most 20 nA | 48.482 nA | ff | missed on the schematic (stretch) |
+| self-checking controller bench around the model | at most 0 checks | 0 checks | tt | met |
+| reset test in Icarus, any unknown output fails | at most 0 outputs | 0 outputs | tt | met |
+| routed controller, setup slack at the slow corner, 5% derate | at least 0 ns | 0.1194 ns | tt | met |
+| routed controller, hold slack at the slow corner, 5% derate | at least 0 ns | 0.1025 ns | tt | met |
+| routed controller, setup slack at the fast corner, 5% derate | at least 0 ns | 0.651 ns | tt | met |
+| routed controller, hold slack at the fast corner, 5% derate | at least 0 ns | 0.0731 ns | tt | met |
+| routed controller, detailed-route violations | at most 0 violations | 0 violations | tt | met |
+| transistor bits compared in the pattern run, so that a sequence that stops early fails | at least 86, at most 86 bits | 86 bits | tt | met on the schematic |
+| reset in the first cycle of a write to word 15, eight other words read back | at most 0 bits | 0 bits | tt | met on the schematic |
+| transistor bits read back after the reset, so that a sequence that stops early fails | at least 20, at most 20 bits | 20 bits | tt | met on the schematic |
+| bitline signal at the sae edge, read of 0 on cell (15,15) with 16 SAs on the shared VREF | at least 400 mV | 986.5 mV | ss temp=125 vdd=1.08 | met on the schematic |
+| write of 1, Q at the loop-closing edge minus the P2/N3 trip point, mean - 3 sigma of 40 runs | at least 30 mV | 113.55 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| sigma of the write-1 margin over 40 runs | at most 30 mV | 25.028 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
+| QB at the loop-closing edge of a write of 1, every one of 40 runs | at most 100 mV | 4.4686 mV | ss temp=-40 vdd=1.08 sample 11 | met on the schematic |
+| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, cold | at least 30 mV | 478.14 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, hot | at least 30 mV | 410.91 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| sigma of the write-0 margin over 40 runs, cold | at most 30 mV | 8.1239 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
+| sigma of the write-0 margin over 40 runs, hot | at most 30 mV | 8.0165 mV | sf temp=125 vdd=1.08, sigma of 40 samples | met on the schematic |
+| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, cold | at most 100 mV | 0.00011692 mV | ss temp=-40 vdd=1.08 sample 32 | met on the schematic |
+| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, hot | at most 100 mV | 0.0069757 mV | fs temp=125 vdd=1.08 sample 1 | met on the schematic |
+| peak of the boosted wordline rail during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6017 V | ss temp=-40 vdd=1.32 | met on the schematic |
+| peak of the selected wordline during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6002 V | ss temp=-40 vdd=1.32 | met on the schematic |
+| settled boosted wordline on a write, 1.08 V, -40 C | at least 1.25 V | 1.2981 V | ss temp=-40 vdd=1.08 | met on the schematic |
+| WLEN to the far end of WL15 | at most 0.4 ns | 0.29483 ns | ss temp=-40 vdd=1.08 | met on the schematic |
+| SAE to valid SA output, smallest budgeted signals: BL at VDD - 50 mV against VREF 36 mV high, BL at VDD - 400 mV against VREF 36 mV low | at most 0.3 ns | 0.41246 ns | ss temp=-40 vdd=1.08 | missed on the schematic |
+| SA energy per decision, its supply over decision and reset and its sae gate charge | at most 65 fJ | 170.63 fJ | tt | missed on the schematic (stretch) |
+| write driver, bitline from 0 V to within 10% of VDD against a cell storing 0 | at most 0.3 ns | 0.27826 ns | ss temp=-40 vdd=1.08 | met (stretch) |
+| largest move of LC or LC_N through a write of 0, so that the loop gate stays closed | at most 100 mV | 15.714 mV | ss temp=-40 vdd=1.08 | met |
+| first read, a 0, with VREF 36 mV lower and 16 SAs on the shared VREF, every one of 40 mismatch runs | at most 0 errors | 0 errors | ss sample 1 | met on the schematic |
+| read of 1 straight after the read of 0, VREF 36 mV higher, 15 zeros leaking, every one of 40 mismatch runs | at most 0 errors | 0 errors | ss sample 1 | met on the schematic |
+| bitline signal at the sae edge, read of 0, mean - 3 sigma of 40 mismatch runs | at least 400 mV | 903.81 mV | ss, 3sigma of 40 samples | met on the schematic |
+| lowest Q of the cell read as 1 during its read, minus its P2/N3 trip point, mean - 3 sigma of 40 mismatch runs | at least 0 mV | 543.29 mV | ss, 3sigma of 40 samples | met on the schematic |
+| Q of the cell read as 1 after its wordline falls, at least 90% of the lowest supply, every one of 40 mismatch runs | at least 972 mV | 1079.9 mV | ss sample 8 | met on the schematic |
+| input offset sigma of 40 mismatch runs, upper amplifier of its own column pair, untrimmed, worst corner | at most 6 mV | 3.9043 mV | ff, sigma of 40 samples | met on the schematic |
+| mean SA input offset of 40 mismatch runs, lower amplifier of its own column pair, which sizes the reference MIM | at least -15, at most 15 mV | -9.7375 mV | ff, mean of 40 samples | met on the schematic (stretch) |
 
-The model's power at tt, 352.7 uW, stands beside the power bench's 346.9 uW
-net and 349.6 uW drawn (model bench and power bench of the same run).
+The hold leakage row failed in that run, because the NMOS dummies of the SA's
+cross pair ran from L and R, which sit at VDD through every hold, to VSS.
+Their outer rows are now on L and R (design notes 7.12), and the figures of
+the benches rerun on that drawing are given below (`signoff sim signoff/twiline.toml leakage power access sa
+offset margin`, working tree of the next revision, fixed seeds). Hold
+leakage is 21.4 nA a bit at ff, offset sigma 4.53 mV (lower) and 3.93 mV
+(upper) at ff, mean offset 1.2 to 11.4 mV, read access 2.77 ns, no read
+error in the margin bench, read-1 hold margin 543.3 mV, and the SA resolves
+in 0.445 ns at ss, -40 C. The dummies' outer rows add diffusion to L and R,
+so the SA takes 185.7 fJ a decision at tt and analog power is 329.3 uW,
+missed and pending.
+
+The power bench writes and reads words 15 and 0 in turn (15 AAAA, 0 AAAA,
+15 5555, 0 5555, each write followed by a read), and both words are
+transistor cells in its netlist. `make power-split` gives its split by block
+(design notes 8.13).
 
 Every sign-off run prints the whole list of rows, with the stretch rows, and
 the items still open are kept in signoff/pending. The drawn blocks have a
 configuration of their own, signoff/tile.toml, which holds DRC, LVS and a
-short bench on each drawn block alone. The areas are signoff's bounding boxes
-from a run of it on the column-pair layout, which replaced the single column
-of revision d9ec214.
+short bench on each drawn block alone. The areas below are signoff's bounding
+boxes from the same run.
 
 | block | area (um2) |
 |---|---|
 | twiline_cell (3.32 x 3.75 um pitch) | 15.3 |
 | twiline_tile_cells (4 x 4 cells) | 222.6 |
-| twiline_sa | 257.3 |
-| twiline_column_pair (two columns) | 662.9 |
-| twiline_periphery_row (eight pairs abutted) | 4990.2 |
-| twiline_tile (4 x 4 cells, columns 14 and 15) | 1595.1 |
+| twiline_precharge | 7.2 |
+| twiline_wdrv | 62.2 |
+| twiline_sa | 317.7 |
+| twiline_column_pair (two columns) | 794.3 |
+| twiline_periphery_row (eight pairs abutted) | 5911.3 |
+| twiline_tile (4 x 4 cells, columns 14 and 15) | 1846.2 |
 
 ## 3 Use
 
@@ -168,15 +210,16 @@ with a message when a tool that apt can't give is missing or too old. The
 Makefile puts NumPy, pytest, klayout and Matplotlib into a virtual
 environment under build/venv on first use.
 
-The whole `.ci/run` of revision 14c96b9 on a clean clone with an empty HOME,
-on a machine with 8 cores, took 25 min 16 s of wall time and 191
-CPU-minutes (user time of `time .ci/run`). Two later runs with the same
-circuits and benches, on revisions 966646d and ecf6375, took 27 min 11 s and
-206 CPU-minutes, and 27 min 49 s and 211 CPU-minutes. The CPU time therefore
-moves by about 10% from run to run and is over the 200 CPU-minute budget in
-two of the three runs. At 211 CPU-minutes, 2 cores would need about 106
-minutes of wall time, under the 120-minute stop; that was not run. Design
-notes 6.7 and 6.8 give the share of each bench.
+The whole `.ci/run` of revision 7a32a7d on a clean clone with an empty HOME,
+pinned to two cores (`taskset -c 0,1 bash .ci/run`, which signoff follows),
+took 60 min 33 s of wall time. It ended with exit 2, because the hold
+leakage row failed (section 2); the revision after it mends that, and was not
+run whole. The last whole run on all eight cores of this machine is that of
+the CI of revision f595737, before this round's benches (write-0 bench,
+longer power program, read-1 checks in the margin bench), at 30 min 58 s. The
+two-core figure against the 80-minute budget is the one that counts, because
+the eight-core user time is inflated by jobs sharing cores. Design notes 6.7
+and 6.8 give the share of each bench.
 
 ## 5 Layout of the repository
 
