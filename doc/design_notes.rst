@@ -3034,7 +3034,8 @@ latch then added 14.6 uW to the SAs, and the heavier bitline (the drawn cell's
 junction on every load cell and the VSS plane under BL in the amplifier) added
 5.1 uW of precharge. The stub-only control lines took 3.3 uW off PRE_N, WE and
 LO. SAE did not move, because its load is almost all SA gates. The row is
-missed by 17.8 uW and stays in signoff/pending. The cross-pair reset of section
+missed by 17.8 uW and stays in signoff/pending. Section 7.12 later moved the
+cross pair's dummies off VSS, which took the row to 329.3 uW. The cross-pair reset of section
 4.16 would take about 16 uW off the SAs once the margin deck converges at ss,
 and the diffusion breaks in place of the NMOS dummies beside L and R might
 save another 3 uW, which would need the offset runs on both seed sets.

@@ -329,7 +329,7 @@ specification was eased.
      - high
      - The loop gate opens only in the columns that write a 1 (LC from a
        NAND of LO and DIN), which took the loop-gate share from 87.0 to
-       42.3 uW. LO and WE drivers sized by logical effort. The common-centroid latch of W5 adds 14.6 uW back, and the cross-pair reset that would remove 16 uW is not kept until the margin deck converges at ss, so the row stands at 317.8 uW, missed and pending.
+       42.3 uW. LO and WE drivers sized by logical effort. The common-centroid latch of W5 adds 14.6 uW back, and the cross-pair reset that would remove 16 uW is not kept until the margin deck converges at ss, so the row stood at 318.3 uW in the sign-off run of revision 7a32a7d. Moving the cross pair's dummies off VSS for hold leakage (design notes 7.12) took it to 329.3 uW, missed and pending.
      - row analog_power (power bench, tt), split by ``make power-split``
        before and after each lever (design notes 3.6 to 3.8, 4.16 and 8.8 to 8.13).
    * - P1

@@ -356,16 +356,16 @@ def slow_clock(text):
                       r".*?slow_bits_checked=(\d+))", text)
     if not runs:
         raise DatasheetError("results/slowclock.txt holds no finished run")
-    revision = re.search(r"revision (\w+)", text)
-    if not revision:
+    revisions = re.findall(r"revision\s+(\w+)", text)
+    if not revisions:
         raise DatasheetError("results/slowclock.txt names no revision")
     rows = [[corner, f"{float(write) * 1e6:g} us", f"{float(read) * 1e6:g} us", errors, checked]
             for write, read, _, corner, errors, checked in runs]
     return ("The first cycle of a write leaves every loop gate of the array open, and the "
             "first cycle of a read leaves the bitline floating, so both are dynamic. make "
             "slowclock stretches them at fs and ff, 125 C, and reads every word back. The "
-            "runs are recorded in results/slowclock.txt, made on the circuits and controller "
-            f"of revision {revision.group(1)} with the extracted cell, column pairs and tile.\n\n"
+            "runs are recorded in results/slowclock.txt, the last ones made on the circuits and "
+            f"controller of revision {revisions[-1]} with the extracted cell, column pairs and tile.\n\n"
             + list_table(["Corner", "Write cycle", "Read cycle", "Bit errors", "Bits checked"], rows,
                          [10, 14, 14, 12, 14])
             + "\nA stretched read cycle of 1 us loses ones at fs, 125 C, where cells storing 0 "
