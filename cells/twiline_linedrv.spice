@@ -43,8 +43,8 @@ XWLEN  WLEN  WLEN_LINE  VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.8u
 * 109 fF, 16 write drivers and the boost, at the optimum of 2.4 um
 * 1.2 um left a slow edge through the write drivers' NAND gates
 XWE    WE    WE_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2.4u
-* 81 fF, 32 loop-gate driver inverters, at the optimum of 2 um
-* 0.8 um left a slow edge through those inverters
+* 81 fF with the former inverters, now 16 loop-gate NAND inputs, optimum 2 um
+* 0.8 um left a slow edge through the loop-gate drivers
 XLO    LO    LO_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2u
 
 * address, 22 fF a line, one inverter and two NAND inputs
