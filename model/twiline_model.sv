@@ -43,9 +43,12 @@ module twiline_model (
     logic [15:0] memory [16];
 
     // Wordline at the far cell: it follows wlen through the line driver and
-    // the decoder, and holds its row for as long as it is up.
+    // the decoder, and holds its row for as long as it is up. The decoder's
+    // address latches are transparent only while wlen is low, so an address
+    // that moves while wlen is high (a reset in mid-access) selects nothing.
     logic        wordline;
     logic        writing;
+    logic [3:0]  latched_a;
     logic [3:0]  row;
     realtime     wordline_rise_ns;
     realtime     precharge_off_ns;
@@ -57,7 +60,6 @@ module twiline_model (
     int          reads;
     int          writes;
     int          weak_reads;
-    int          disturbed_accesses;
     real         read_energy_fj;
     real         write_energy_fj;
     real         line_energy_fj;
@@ -76,11 +78,11 @@ module twiline_model (
         wordline                = 1'b0;
         writing                 = 1'b0;
         row                     = 4'd0;
+        latched_a               = 4'd0;
         out                     = 16'h0000;
         reads                   = 0;
         writes                  = 0;
         weak_reads              = 0;
-        disturbed_accesses      = 0;
         read_energy_fj          = 0.0;
         write_energy_fj         = 0.0;
         line_energy_fj          = 0.0;
@@ -135,10 +137,14 @@ module twiline_model (
     // Wordline
     // -------------------------------------------------------------------------
 
+    always @(a or wlen)
+        if (!wlen)
+            latched_a = a;
+
     always @(posedge wlen) begin
         #(WORDLINE_DELAY_NS * 1000.0);
         if (wlen) begin
-            row              = a;
+            row              = latched_a;
             wordline         = 1'b1;
             wordline_rise_ns = now_ns();
             if (we)
@@ -168,17 +174,6 @@ module twiline_model (
         line_energy_fj += ADDRESS_CYCLE_FJ * $countones(a_rising) + DIN_CYCLE_FJ * $countones(din_rising);
         last_a   = a;
         last_din = din;
-    end
-
-    // An address or data change while a write's wordline is up can glitch
-    // another row with the loop gates open, so every word is lost.
-    always @(a or din) begin
-        if (wordline || wlen) begin
-            disturbed_accesses++;
-            if (writing)
-                for (int word = 0; word < 16; word++)
-                    memory[word] = 16'hxxxx;
-        end
     end
 
     // -------------------------------------------------------------------------

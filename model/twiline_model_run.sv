@@ -93,8 +93,6 @@ module twiline_model_run;
         if (access.host.done && power.host.done) begin
             $display("model_bit_errors = %0d", access.host.bit_errors + power.host.bit_errors);
             $display("model_weak_reads = %0d", access.macro.weak_reads + power.macro.weak_reads);
-            $display("model_disturbed_accesses = %0d",
-                     access.macro.disturbed_accesses + power.macro.disturbed_accesses);
             $display("model_read_access_ns = %.4f", access.macro.worst_access_ns);
             $display("model_read_access_bl_ns = %.4f", access.macro.worst_bitline_access_ns);
             $display("model_smallest_signal_mv = %.2f", access.macro.smallest_signal_mv);

@@ -126,13 +126,13 @@ module twiline_ctrl (
     // -------------------------------------------------------------------------
     // Address and data
     // -------------------------------------------------------------------------
-    // A reset drops wl_en and we at once, so the address and data must not move
-    // in the same step or a wordline can glitch while the loop gates are open.
-    // Their next values are set on the rising edge that takes a request or sees
-    // the reset, and reach the macro on the falling edge after it. rst_n must
-    // therefore be held across one rising and the following falling edge of clk.
+    // Their next values are set on the rising edge that takes a request, and
+    // reach the macro on the falling edge after it. A reset clears them at
+    // once, with the clock running or stopped, so it can move the address
+    // while wl_en is still high at the decoder; the decoder's address latches
+    // hold the selected row until wl_en is low there.
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             addr_next <= 4'd0;
             data_next <= 16'd0;
@@ -143,9 +143,14 @@ module twiline_ctrl (
         end
     end
 
-    always_ff @(negedge clk) begin
-        row_addr <= addr_next;
-        din      <= data_next;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            row_addr <= 4'd0;
+            din      <= 16'd0;
+        end else begin
+            row_addr <= addr_next;
+            din      <= data_next;
+        end
     end
 
 endmodule

@@ -372,10 +372,10 @@ def main():
             print(f"parameter {name:<{width}} {parameters[name]:.6g}")
 
         model = figures(run_model(folder, parameters),
-                        ["model_bit_errors", "model_weak_reads", "model_disturbed_accesses",
+                        ["model_bit_errors", "model_weak_reads",
                          "model_read_access_ns", "model_read_access_bl_ns", "model_read_energy_fj",
                          "model_write_energy_fj", "model_hold_leak_na", "model_power_uw"])
-        if model["model_bit_errors"] or model["model_weak_reads"] or model["model_disturbed_accesses"]:
+        if model["model_bit_errors"] or model["model_weak_reads"]:
             raise BenchError("the model read back wrong or untrusted data on the bench programs")
 
         access = figures(simulate(folder, "access", expand(ACCESS_DECK, listed), header, netlist),

@@ -71,7 +71,6 @@ module twiline_ctrl_tb;
     logic [3:0]  ref_addr_taken = 4'd0;
     logic [15:0] ref_data_taken = 16'd0;
     bit          ref_reset_seen = 1'b0;
-    bit          bus_defined = 1'b0;
     int          lines_printed = 0;
     int          cycles = 0;
     logic [15:0] ref_rdata = 16'd0;
@@ -111,10 +110,8 @@ module twiline_ctrl_tb;
             fail($sformatf("%s is %b, expected %b (phase %0d)", name, got, want, phase));
     endtask
 
-    // row_addr and din are unknown until the first falling edge after a
-    // rising edge in reset.
     task automatic check_outputs();
-        if (bus_defined ? $isunknown(outputs_now) : $isunknown(sequence_outputs)) begin
+        if ($isunknown(outputs_now)) begin
             unknown_outputs++;
             note($sformatf("UNKNOWN at %0t ps: outputs %b", $time, outputs_now));
         end
@@ -134,9 +131,10 @@ module twiline_ctrl_tb;
             fail($sformatf("rdata is %h, expected %h", rdata, ref_rdata));
     endtask
 
-    // row_addr and din keep their values until the reset reaches them
     task automatic reference_reset();
         phase     = 0;
+        ref_addr  = 4'd0;
+        ref_din   = 16'd0;
         ref_write = 1'b0;
         ref_ready = 1'b0;
         ref_load  = 1'b0;
@@ -189,12 +187,11 @@ module twiline_ctrl_tb;
     end
 
     // Address and data move on the falling edge after the rising edge that
-    // took a request or saw the reset.
+    // took a request, and are cleared at once by a reset.
     always @(negedge clk) begin
-        if (ref_reset_seen) begin
-            ref_addr    = 4'd0;
-            ref_din     = 16'd0;
-            bus_defined = 1'b1;
+        if (!rst_n || ref_reset_seen) begin
+            ref_addr = 4'd0;
+            ref_din  = 16'd0;
         end else if (ref_load) begin
             ref_addr = ref_addr_taken;
             if (ref_load_write)
@@ -228,7 +225,7 @@ module twiline_ctrl_tb;
     end
 
     // The sequence outputs may move only just after a rising edge or on
-    // reset, row_addr and din only just after a falling edge.
+    // reset, row_addr and din only just after a falling edge or on reset.
     time last_rise = 0;
     time last_fall = 0;
     always @(posedge clk) last_rise = $time;
@@ -240,13 +237,13 @@ module twiline_ctrl_tb;
     end
 
     always @(bus_outputs) begin
-        if (reset_seen && $time - last_fall > SAMPLE)
+        if (reset_seen && rst_n && $time - last_fall > SAMPLE)
             fail($sformatf("row_addr or din changed %0t ps after the falling edge", $time - last_fall));
     end
 
-    // Address and data may change only while the wordline is off.
+    // Out of reset, address and data may change only while the wordline is off.
     always @(row_addr or din) begin
-        if (reset_seen && (wl_en !== 1'b0 || we !== 1'b0))
+        if (reset_seen && rst_n && (wl_en !== 1'b0 || we !== 1'b0))
             fail("row_addr or din changed while wl_en or we was high");
     end
 
@@ -300,6 +297,21 @@ module twiline_ctrl_tb;
 
     int seed_value;
     int spacing_before;
+
+    twiline_ctrl_reset_case #(.CASE(1)) idle_from_start ();
+    twiline_ctrl_reset_case #(.CASE(2)) after_three_edges ();
+    twiline_ctrl_reset_case #(.CASE(3)) write_from_start ();
+    twiline_ctrl_reset_case #(.CASE(4)) released_on_rise ();
+
+    task automatic add_reset_cases();
+        if (!(idle_from_start.finished && after_three_edges.finished
+              && write_from_start.finished && released_on_rise.finished))
+            fail("a reset case did not finish");
+        failures += idle_from_start.failures + after_three_edges.failures
+                    + write_from_start.failures + released_on_rise.failures;
+        unknown_outputs += idle_from_start.unknown_outputs + after_three_edges.unknown_outputs
+                           + write_from_start.unknown_outputs + released_on_rise.unknown_outputs;
+    endtask
 
     initial begin
         seed_value = 7;
@@ -370,10 +382,196 @@ module twiline_ctrl_tb;
         if (reads_checked < 20)
             fail($sformatf("only %0d reads returned data", reads_checked));
 
+        add_reset_cases();
         report();
         if (failures != 0 || unknown_outputs != 0)
             $fatal(1, "twiline_ctrl bench failed");
         $finish;
+    end
+
+endmodule
+
+// =============================================================================
+// Reset cases
+// =============================================================================
+// Each case starts its own controller at time 0. From the instant reset is
+// asserted every output must be known and at its reset value, with the clock
+// running or stopped, and an access after the release must go through.
+
+module twiline_ctrl_reset_case #(
+    parameter int CASE = 1
+);
+
+    localparam int PERIOD = 2500;
+    localparam int SAMPLE = 200;
+
+    logic        clk = 1'b0;
+    logic        clock_on = 1'b0;
+    logic        rst_n;
+    logic        req;
+    logic        write;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic [15:0] sa_out = 16'h5A3C;
+
+    logic        ready;
+    logic [15:0] rdata;
+    logic        rdata_valid;
+    logic        pre_n;
+    logic        wl_en;
+    logic        we;
+    logic        lo;
+    logic        sae;
+    logic [3:0]  row_addr;
+    logic [15:0] din;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    bit in_reset_check = 1'b0;
+    bit finished = 1'b0;
+
+    twiline_ctrl dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .req         (req),
+        .write       (write),
+        .addr        (addr),
+        .wdata       (wdata),
+        .ready       (ready),
+        .rdata       (rdata),
+        .rdata_valid (rdata_valid),
+        .sa_out      (sa_out),
+        .pre_n       (pre_n),
+        .wl_en       (wl_en),
+        .we          (we),
+        .lo          (lo),
+        .sae         (sae),
+        .row_addr    (row_addr),
+        .din         (din)
+    );
+
+    always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+    wire [40:0] outputs_now = {ready, rdata, rdata_valid, pre_n, wl_en, we, lo, sae, row_addr, din};
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL in reset case %0d at %0t ps: %s", CASE, $time, what);
+    endtask
+
+    // Known everywhere once reset is asserted, and at the reset values
+    // while it is held
+    task automatic check_reset_state();
+        if ($isunknown(outputs_now)) begin
+            unknown_outputs++;
+            $display("UNKNOWN in reset case %0d at %0t ps: outputs %b", CASE, $time, outputs_now);
+        end else if (!rst_n && (ready || rdata_valid || pre_n || wl_en || we || lo || sae
+                                || row_addr != 4'd0 || din != 16'd0 || rdata != 16'd0)) begin
+            fail($sformatf("outputs %b are not the reset values", outputs_now));
+        end
+    endtask
+
+    always @(negedge rst_n) begin
+        in_reset_check = 1'b1;
+        #1;
+        check_reset_state();
+    end
+
+    always @(clk) begin
+        #(SAMPLE);
+        if (in_reset_check && !finished)
+            check_reset_state();
+    end
+
+    // A stopped clock leaves no edge, so the outputs are sampled on a timer too
+    always begin
+        #(PERIOD / 3);
+        if (in_reset_check && !finished)
+            check_reset_state();
+    end
+
+    // One write after the release, taken and run through its four edges
+    task automatic write_after_release();
+        int waited;
+
+        @(negedge clk);
+        req   = 1'b1;
+        write = 1'b1;
+        addr  = 4'd9;
+        wdata = 16'hC3A5;
+        waited = 0;
+        while (ready !== 1'b1 && waited < 8) begin
+            @(negedge clk);
+            waited++;
+        end
+        @(posedge clk);
+        #(SAMPLE);
+        req = 1'b0;
+        @(posedge clk);
+        #(SAMPLE);
+        if (wl_en !== 1'b1 || we !== 1'b1 || lo !== 1'b1 || row_addr !== 4'd9 || din !== 16'hC3A5)
+            fail($sformatf("the write after the reset did not start (wl_en %b, we %b, lo %b, row_addr %h, din %h)",
+                           wl_en, we, lo, row_addr, din));
+        repeat (4) @(posedge clk);
+        #(SAMPLE);
+        if (wl_en !== 1'b0 || we !== 1'b0 || pre_n !== 1'b0 || ready !== 1'b1)
+            fail("the write after the reset did not end");
+    endtask
+
+    initial begin
+        req   = 1'b0;
+        write = 1'b0;
+        addr  = 4'd0;
+        wdata = 16'd0;
+
+        case (CASE)
+            // reset from time 0 with the host idle and the clock stopped
+            1: begin
+                rst_n = 1'b0;
+                #(3 * PERIOD);
+                clock_on = 1'b1;
+                #(3 * PERIOD);
+            end
+
+            // three clock edges before the reset, so the registers start unknown
+            2: begin
+                rst_n = 1'b1;
+                clock_on = 1'b1;
+                repeat (3) @(clk);
+                #(PERIOD / 5);
+                rst_n = 1'b0;
+                #(3 * PERIOD);
+            end
+
+            // reset from time 0 with a write requested
+            3: begin
+                rst_n = 1'b0;
+                req   = 1'b1;
+                write = 1'b1;
+                addr  = 4'hF;
+                wdata = 16'hFFFF;
+                clock_on = 1'b1;
+                #(3 * PERIOD);
+                req = 1'b0;
+            end
+
+            // reset released on a rising edge
+            default: begin
+                rst_n = 1'b0;
+                clock_on = 1'b1;
+                repeat (3) @(posedge clk);
+            end
+        endcase
+
+        if (CASE == 4) begin
+            @(posedge clk);
+            rst_n = 1'b1;
+        end else begin
+            @(negedge clk);
+            rst_n = 1'b1;
+        end
+        write_after_release();
+        finished = 1'b1;
     end
 
 endmodule

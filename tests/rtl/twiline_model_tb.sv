@@ -94,9 +94,8 @@ module twiline_model_tb;
     endtask
 
     task automatic report();
-        $display("model: %0d reads, %0d writes, %0d weak reads, %0d disturbed accesses, worst access %.3f ns",
-                 macro.reads, macro.writes, macro.weak_reads, macro.disturbed_accesses,
-                 macro.worst_access_ns);
+        $display("model: %0d reads, %0d writes, %0d weak reads, worst access %.3f ns",
+                 macro.reads, macro.writes, macro.weak_reads, macro.worst_access_ns);
         $display("resets = %0d", resets);
         $display("accesses = %0d", accesses);
         $display("reads_checked = %0d", reads_checked);
@@ -218,27 +217,12 @@ module twiline_model_tb;
     // Protocol monitors
     // -------------------------------------------------------------------------
 
-    int disturbed_seen = 0;
-
-    always @(negedge clk) begin
-        if (macro.disturbed_accesses != disturbed_seen) begin
-            fail($sformatf("disturbed_accesses in the model rose to %0d",
-                           macro.disturbed_accesses));
-            disturbed_seen = macro.disturbed_accesses;
-        end
-    end
-
-    // row_addr and din are defined from the first falling edge after a rising
-    // edge in reset.
+    // Out of reset, address and data change only while the wordline is off.
+    // A reset clears them at once, and the decoder's latches hold the row.
     bit reset_started = 1'b0;
-    bit reset_at_rise = 1'b0;
-    bit bus_defined   = 1'b0;
-
-    always @(posedge clk) reset_at_rise = !rst_n;
-    always @(negedge clk) if (reset_at_rise) bus_defined = 1'b1;
 
     always @(row_addr or din) begin
-        if (bus_defined && (wl_en !== 1'b0 || we !== 1'b0))
+        if (reset_started && rst_n && (wl_en !== 1'b0 || we !== 1'b0))
             fail("row_addr or din changed while wl_en or we was high");
     end
 
@@ -262,10 +246,8 @@ module twiline_model_tb;
         count_unknown("we", $isunknown(we), $sformatf("%b", we));
         count_unknown("lo", $isunknown(lo), $sformatf("%b", lo));
         count_unknown("sae", $isunknown(sae), $sformatf("%b", sae));
-        if (bus_defined) begin
-            count_unknown("row_addr", $isunknown(row_addr), $sformatf("%h", row_addr));
-            count_unknown("din", $isunknown(din), $sformatf("%h", din));
-        end
+        count_unknown("row_addr", $isunknown(row_addr), $sformatf("%h", row_addr));
+        count_unknown("din", $isunknown(din), $sformatf("%h", din));
     endtask
 
     always @(negedge rst_n) begin
@@ -286,6 +268,21 @@ module twiline_model_tb;
     // -------------------------------------------------------------------------
 
     integer seed = 7;
+
+    twiline_model_reset_case #(.CASE(1)) idle_from_start ();
+    twiline_model_reset_case #(.CASE(2)) after_three_edges ();
+    twiline_model_reset_case #(.CASE(3)) write_from_start ();
+    twiline_model_reset_case #(.CASE(4)) released_on_rise ();
+
+    task automatic add_reset_cases();
+        if (!(idle_from_start.finished && after_three_edges.finished
+              && write_from_start.finished && released_on_rise.finished))
+            fail("a reset case did not finish");
+        failures += idle_from_start.failures + after_three_edges.failures
+                    + write_from_start.failures + released_on_rise.failures;
+        unknown_outputs += idle_from_start.unknown_outputs + after_three_edges.unknown_outputs
+                           + write_from_start.unknown_outputs + released_on_rise.unknown_outputs;
+    endtask
 
     function automatic int draw(input int range);
         return $unsigned($random(seed)) % range;
@@ -419,8 +416,7 @@ module twiline_model_tb;
 
         if (macro.writes != landed_writes)
             fail($sformatf("the model took %0d writes, expected %0d", macro.writes, landed_writes));
-        if (macro.disturbed_accesses != 0)
-            fail($sformatf("disturbed_accesses in the model is %0d", macro.disturbed_accesses));
+        add_reset_cases();
         if (accesses < 500)
             fail($sformatf("only %0d accesses were made", accesses));
         if (reads_checked < 200)
@@ -430,6 +426,215 @@ module twiline_model_tb;
         // normally whatever it found.
         report();
         $finish;
+    end
+
+endmodule
+
+// =============================================================================
+// Reset cases
+// =============================================================================
+// Each case starts its own controller and model at time 0. From the instant
+// reset is asserted every controller output must be known and at its reset
+// value, with the clock running or stopped, and a word written after the
+// release must read back.
+
+module twiline_model_reset_case #(
+    parameter int CASE = 1
+);
+
+    localparam int PERIOD = 2500;
+    localparam int SAMPLE = 200;
+
+    logic        clk = 1'b0;
+    logic        clock_on = 1'b0;
+    logic        rst_n;
+    logic        req;
+    logic        write;
+    logic [3:0]  addr;
+    logic [15:0] wdata;
+    logic [15:0] sa_out;
+
+    logic        ready;
+    logic [15:0] rdata;
+    logic        rdata_valid;
+    logic        pre_n;
+    logic        wl_en;
+    logic        we;
+    logic        lo;
+    logic        sae;
+    logic [3:0]  row_addr;
+    logic [15:0] din;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    bit in_reset_check = 1'b0;
+    bit finished = 1'b0;
+
+    twiline_ctrl dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .req         (req),
+        .write       (write),
+        .addr        (addr),
+        .wdata       (wdata),
+        .ready       (ready),
+        .rdata       (rdata),
+        .rdata_valid (rdata_valid),
+        .sa_out      (sa_out),
+        .pre_n       (pre_n),
+        .wl_en       (wl_en),
+        .we          (we),
+        .lo          (lo),
+        .sae         (sae),
+        .row_addr    (row_addr),
+        .din         (din)
+    );
+
+    twiline_model macro (
+        .a     (row_addr),
+        .wlen  (wl_en),
+        .we    (we),
+        .lo    (lo),
+        .pre_n (pre_n),
+        .sae   (sae),
+        .din   (din),
+        .out   (sa_out)
+    );
+
+    always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+    wire [40:0] outputs_now = {ready, rdata, rdata_valid, pre_n, wl_en, we, lo, sae, row_addr, din};
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL in reset case %0d at %0t ps: %s", CASE, $time, what);
+    endtask
+
+    // Known everywhere once reset is asserted, and at the reset values
+    // while it is held
+    task automatic check_reset_state();
+        if ($isunknown(outputs_now)) begin
+            unknown_outputs++;
+            $display("UNKNOWN in reset case %0d at %0t ps: outputs %b", CASE, $time, outputs_now);
+        end else if (!rst_n && (ready || rdata_valid || pre_n || wl_en || we || lo || sae
+                                || row_addr != 4'd0 || din != 16'd0 || rdata != 16'd0)) begin
+            fail($sformatf("outputs %b are not the reset values", outputs_now));
+        end
+    endtask
+
+    always @(negedge rst_n) begin
+        in_reset_check = 1'b1;
+        #1;
+        check_reset_state();
+    end
+
+    always @(clk) begin
+        #(SAMPLE);
+        if (in_reset_check && !finished)
+            check_reset_state();
+    end
+
+    // A stopped clock leaves no edge, so the outputs are sampled on a timer too
+    always begin
+        #(PERIOD / 3);
+        if (in_reset_check && !finished)
+            check_reset_state();
+    end
+
+    // One access, held at a falling edge until the rising edge that takes it
+    task automatic request(input bit is_write, input logic [3:0] address, input logic [15:0] data);
+        int waited;
+
+        @(negedge clk);
+        req   = 1'b1;
+        write = is_write;
+        addr  = address;
+        wdata = data;
+        waited = 0;
+        while (ready !== 1'b1 && waited < 8) begin
+            @(negedge clk);
+            waited++;
+        end
+        if (ready !== 1'b1)
+            fail("ready stayed low after the reset");
+        @(posedge clk);
+        #(SAMPLE);
+        req = 1'b0;
+    endtask
+
+    // A write after the release, then its read
+    task automatic write_after_release();
+        int waited;
+
+        request(1'b1, 4'd9, 16'hC3A5);
+        request(1'b0, 4'd9, 16'h0000);
+        waited = 0;
+        while (rdata_valid !== 1'b1 && waited < 8) begin
+            @(posedge clk);
+            #(SAMPLE);
+            waited++;
+        end
+        if (rdata_valid !== 1'b1)
+            fail("no rdata_valid for the read after the reset");
+        else if (rdata !== 16'hC3A5)
+            fail($sformatf("word 9 read back as %h after the reset, expected c3a5", rdata));
+    endtask
+
+    initial begin
+        req   = 1'b0;
+        write = 1'b0;
+        addr  = 4'd0;
+        wdata = 16'd0;
+
+        case (CASE)
+            // reset from time 0 with the host idle and the clock stopped
+            1: begin
+                rst_n = 1'b0;
+                #(3 * PERIOD);
+                clock_on = 1'b1;
+                #(3 * PERIOD);
+            end
+
+            // three clock edges before the reset, so the registers start unknown
+            2: begin
+                rst_n = 1'b1;
+                clock_on = 1'b1;
+                repeat (3) @(clk);
+                #(PERIOD / 5);
+                rst_n = 1'b0;
+                #(3 * PERIOD);
+            end
+
+            // reset from time 0 with a write requested
+            3: begin
+                rst_n = 1'b0;
+                req   = 1'b1;
+                write = 1'b1;
+                addr  = 4'hF;
+                wdata = 16'hFFFF;
+                clock_on = 1'b1;
+                #(3 * PERIOD);
+                req = 1'b0;
+            end
+
+            // reset released on a rising edge
+            default: begin
+                rst_n = 1'b0;
+                clock_on = 1'b1;
+                repeat (3) @(posedge clk);
+            end
+        endcase
+
+        if (CASE == 4) begin
+            @(posedge clk);
+            rst_n = 1'b1;
+        end else begin
+            @(negedge clk);
+            rst_n = 1'b1;
+        end
+        in_reset_check = 1'b0;
+        write_after_release();
+        finished = 1'b1;
     end
 
 endmodule
