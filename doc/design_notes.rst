@@ -1497,6 +1497,30 @@ ctrl_bench and ctrl_reset hold. The bench around the model ends normally
 whatever it found, so that its figures reach the rows, while the controller
 bench, which runs in ``make test``, stops with an error.
 
+5.9 Outputs unknown in reset
+----------------------------
+
+With the half-cycle copy of note 5.7, row_addr and din stayed unknown from the
+instant reset was asserted until a rising and then a falling clock edge had
+passed, and both logic benches excused them until then. The address and data
+registers now have the asynchronous reset of the sequence registers, so every
+output is known from the reset instant with the clock running or stopped. Both
+logic benches check all outputs from that instant with no exemption, and each
+adds four cases that start their own controller at time 0: reset with the host
+idle and the clock stopped for three cycles, reset after three clock edges
+with the registers still unknown, reset from time 0 with a write requested,
+and reset released on a rising edge. While reset is held every output must be
+at its reset value, and after the release a write (and in the bench around the
+model its read) must go through.
+
+The controller of revision eca55be, run once in the new benches, gave 31
+unknown outputs and 12 failures in the controller bench and 33 unknown outputs
+in the bench around the model. The repaired one gives none (``make sequence``,
+``make logic``). A reset can now move the address while WLEN is still high at
+the decoder, which note 2.5 answers with address latches. The flow bench gives
+0.052 ns of setup slack and 0.136 ns of hold slack at the slow corner, and
+0.106 and 0.085 ns at the fast corner (routed and extracted, 5% derate).
+
 6. Benches
 ==========
 

@@ -206,9 +206,12 @@ def timing(values):
     access_hot = value(values, "read_access", "ss temp=125")
     text = ("The controller's four edges are listed below, counted from edge 1 of an "
             "access. The address and data move on the falling edge after a request is "
-            "taken, so they never change while a wordline is up, also when rst_n falls "
-            "during an access. rst_n must be held low across one rising and the "
-            "following falling edge of the clock.\n\n"
+            "taken, so in normal operation they never change while a wordline is up. "
+            "Once rst_n is low every controller output is known, with the clock running "
+            "or stopped (precharge on, wordline, write, loop and sense off, address and "
+            "data at 0). A reset in mid-access can therefore move the address while WLEN "
+            "is still high, and the decoder's address latches, transparent only while "
+            "WLEN is low, keep every other wordline off.\n\n"
             + list_table(["Edge", "Time", "Action"], edges, [8, 8, 70]))
     text += ("\nRead access is the time from the wordline's midpoint to a valid SA "
              "output. It is set by the clocked sae edge, so the bitline-limited access "
