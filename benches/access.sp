@@ -31,7 +31,7 @@ VSEL0 sel0_src 0 PWL(0 0 89.9n 0 89.95n {vdd} 91.9n {vdd} 91.95n 0 93.9n 0 93.95
 * The tile is simulated from its extracted layout, whose inner nets are flat
 * (xpair_14_xsa_b_vr for xpair_14.xsa_b.vr).
 .control
-save v(report) v(xmacro.wl15) v(xmacro.bl15) v(xmacro.sae_line) v(out15) v(vref)
+save v(report) v(wlen) v(sae) v(xmacro.wl15) v(xmacro.bl15) v(xmacro.sae_line) v(out15) v(vref)
 + v(xmacro.xtile.xpair_14_xsa_b_vr) v(xmacro.xtile.xpair_14_xsa_b_outb)
 * ngspice drops trtol from 7 to 1 when XSPICE devices are present, which
 * nearly doubles the time points. xtrtol keeps the usual 7.
@@ -74,6 +74,9 @@ end
 let access_ns = vector(4)
 let bl_mv     = vector(2)
 let bitline_ns = vector(2)
+let wordline_ns  = vector(4)
+let discharge_ns = vector(2)
+let sense_ns     = vector(4)
 let vr_min    = vector(4)
 let line_min  = vector(4)
 let stored    = vector(4) * 0
@@ -85,7 +88,9 @@ while n < 4
   let edge3  = start + 5e-9
   let rises  = 2 * n + 2
   let t_wl     = -1
+  let t_wlen   = -1
   let t_sae    = -1
+  let t_pin    = -1
   let t_out    = -1
   let out_end  = -1
   let out_hi   = -1
@@ -93,7 +98,9 @@ while n < 4
   let vr_low   = -1
   let line_low = -1
   meas tran t_wl  when v(xmacro.wl15)=$&half rise=$&rises
+  meas tran t_wlen when v(wlen)=$&half rise=1 td=$&start
   meas tran t_sae when v(xmacro.sae_line)=$&half rise=1 td=$&start
+  meas tran t_pin when v(sae)=$&half rise=1 td=$&start
   meas tran out_end find v(out15) at=$&edge3
   meas tran vr_low min v(xmacro.xtile.xpair_14_xsa_b_vr) from=$&t_sae to=$&edge3
   meas tran line_low min v(vref) from=$&t_sae to=$&edge3
@@ -122,16 +129,19 @@ while n < 4
     meas tran t_cross when bl_gap=0 fall=1 td=$&t_wl
     if t_cross > t_wl & t_cross < t_sae & t_wl > 0 & t_out > t_sae
       let bitline_ns[n] = (t_cross - t_wl + t_out - t_sae) * 1e9
+      let discharge_ns[n] = (t_cross - t_wl) * 1e9
     else
       echo "Error: BL15 did not reach VR - 36 mV before sae in read $&n"
       let valid = 0
     end
   end
 
-  if t_wl < 0 | t_sae < 0 | t_out < 0
+  if t_wl < 0 | t_sae < 0 | t_out < 0 | t_wlen < 0 | t_pin < 0 | t_wl < t_wlen
     let valid = 0
   end
-  let access_ns[n] = (t_out - t_wl) * 1e9
+  let access_ns[n]   = (t_out - t_wl) * 1e9
+  let wordline_ns[n] = (t_wl - t_wlen) * 1e9
+  let sense_ns[n]    = (t_out - t_pin) * 1e9
   let this_access  = access_ns[n]
   let this_stored  = stored[n]
   echo "read $&n of $&this_stored: $&this_access ns"
@@ -144,12 +154,20 @@ end
 
 let worst_access = vecmax(access_ns)
 let worst_bitline = vecmax(bitline_ns)
+* Stages for the model bench: the WLEN pin to WL15, WL15 to BL15 at VR - 36 mV
+* in a read of 0, and the sae pin to valid output.
+let worst_wordline  = vecmax(wordline_ns)
+let worst_discharge = vecmax(discharge_ns)
+let worst_sense     = vecmax(sense_ns)
 let worst_bl     = vecmin(bl_mv)
 let worst_vr     = vecmin(vr_min)
 let worst_line   = vecmin(line_min)
 if valid = 1
   echo "read_access_ns = $&worst_access"
   echo "read_access_bl_ns = $&worst_bitline"
+  echo "wordline_delay_ns = $&worst_wordline"
+  echo "bitline_discharge_ns = $&worst_discharge"
+  echo "sense_path_ns = $&worst_sense"
   echo "bl_at_sae_mv = $&worst_bl"
   echo "vref_min_v = $&worst_vr"
   echo "vref_line_min_v = $&worst_line"

@@ -50,8 +50,12 @@ module twiline_model (
     logic        writing;
     logic [3:0]  latched_a;
     logic [3:0]  row;
+    realtime     wlen_rise_ns;
     realtime     wordline_rise_ns;
     realtime     precharge_off_ns;
+
+    // Precharge held on while a write driver pulls its bitline low
+    logic [15:0] precharge_fight;
 
     // -------------------------------------------------------------------------
     // Figures
@@ -71,6 +75,10 @@ module twiline_model (
     real         worst_access_ns;
     real         worst_bitline_access_ns;
     real         smallest_signal_mv;
+    real         smallest_read0_signal_mv;
+    real         worst_wordline_ns;
+    real         worst_discharge_ns;
+    real         worst_sense_ns;
 
     initial begin
         for (int word = 0; word < 16; word++)
@@ -91,8 +99,14 @@ module twiline_model (
         worst_access_ns         = 0.0;
         worst_bitline_access_ns = 0.0;
         smallest_signal_mv      = 1.0e6;
+        smallest_read0_signal_mv = 1.0e6;
+        worst_wordline_ns       = 0.0;
+        worst_discharge_ns      = 0.0;
+        worst_sense_ns          = 0.0;
+        wlen_rise_ns            = 0.0;
         wordline_rise_ns        = 0.0;
         precharge_off_ns        = 0.0;
+        precharge_fight         = 16'h0000;
     end
 
     function automatic real now_ns();
@@ -104,13 +118,19 @@ module twiline_model (
     // -------------------------------------------------------------------------
 
     // Read-0 signal on the bitline: the cell current discharges the bitline
-    // capacitance from the wordline edge, down to the stored 0 at most.
-    function automatic real read0_drop_mv(input real open_ns);
+    // capacitance, down to the stored 0 at most.
+    function automatic real read0_drop_mv(input real discharge_ns);
         real drop_mv;
-        real discharge_ns;
-        discharge_ns = open_ns - DISCHARGE_START_NS;
         drop_mv = 1000.0 * BITLINE_SLEW_V_PER_NS * (discharge_ns > 0.0 ? discharge_ns : 0.0);
         return drop_mv < 1000.0 * VDD_V ? drop_mv : 1000.0 * VDD_V;
+    endfunction
+
+    // The precharge device holds the bitline at VDD, so a read of 0 starts to
+    // discharge it only once the wordline is up and pre_n is high.
+    function automatic real discharge_start_ns();
+        real start_ns;
+        start_ns = wordline_rise_ns + DISCHARGE_START_NS;
+        return precharge_off_ns > start_ns ? precharge_off_ns : start_ns;
     endfunction
 
     // Read-1 droop: the column's other cells that store 0 leak from the
@@ -142,11 +162,14 @@ module twiline_model (
             latched_a = a;
 
     always @(posedge wlen) begin
+        wlen_rise_ns = now_ns();
         #(WORDLINE_DELAY_NS * 1000.0);
         if (wlen) begin
             row              = latched_a;
             wordline         = 1'b1;
             wordline_rise_ns = now_ns();
+            if (wordline_rise_ns - wlen_rise_ns > worst_wordline_ns)
+                worst_wordline_ns = wordline_rise_ns - wlen_rise_ns;
             if (we)
                 write_energy_fj += line_energy_fj;
             else
@@ -183,11 +206,26 @@ module twiline_model (
     // A write whose we falls with lo, as in a reset, leaves its word unknown.
     // The check waits 1 fs so that both edges of one step are seen.
 
-    always @(posedge we)
-        writing = 1'b1;
+    always @(posedge we) begin
+        writing         = 1'b1;
+        precharge_fight = 16'h0000;
+    end
 
-    always @(negedge wordline)
+    // Precharge on while the driver holds a bitline low leaves that bit
+    // unknown, whichever side wins.
+    always @(wordline or we or pre_n or din) begin
+        #0.001;
+        if (wordline && we && pre_n === 1'b0)
+            precharge_fight = precharge_fight | ~din;
+    end
+
+    always @(negedge wordline) begin
+        if (writing)
+            for (int column = 0; column < 16; column++)
+                if (precharge_fight[column])
+                    memory[row][column] = 1'bx;
         writing = 1'b0;
+    end
 
     always @(negedge lo) begin
         #0.001;
@@ -209,8 +247,11 @@ module twiline_model (
     // -------------------------------------------------------------------------
 
     always @(posedge sae) begin
+        real         sae_pin_ns;
         real         sae_ns;
-        real         open_ns;
+        real         start_ns;
+        real         float_ns;
+        real         drop_mv;
         real         signal_mv;
         real         resolve_ns;
         real         worst_resolve_ns;
@@ -220,9 +261,20 @@ module twiline_model (
         logic [15:0] value;
         int          zeros;
 
+        sae_pin_ns = now_ns();
         #(SAE_LINE_DELAY_NS * 1000.0);
         sae_ns           = now_ns();
-        open_ns          = sae_ns - wordline_rise_ns;
+        start_ns         = discharge_start_ns();
+
+        // A precharge that is on again at sae has restored the bitline.
+        if (pre_n === 1'b1) begin
+            drop_mv  = read0_drop_mv(sae_ns - start_ns);
+            float_ns = sae_ns - precharge_off_ns;
+        end else begin
+            drop_mv  = 0.0;
+            float_ns = 0.0;
+        end
+
         word             = wordline ? memory[row] : 16'hxxxx;
         value            = word;
         worst_resolve_ns = 0.0;
@@ -237,10 +289,12 @@ module twiline_model (
                     zeros++;
 
             if (word[column] === 1'b0) begin
-                signal_mv = read0_drop_mv(open_ns) - VREF_BELOW_VDD_MV;
+                signal_mv = drop_mv - VREF_BELOW_VDD_MV;
                 read_energy_fj += COLUMN_READ0_FJ;
+                if (signal_mv < smallest_read0_signal_mv)
+                    smallest_read0_signal_mv = signal_mv;
             end else begin
-                signal_mv = VREF_BELOW_VDD_MV - read1_droop_mv(zeros, sae_ns - precharge_off_ns);
+                signal_mv = VREF_BELOW_VDD_MV - read1_droop_mv(zeros, float_ns);
                 read_energy_fj += COLUMN_READ1_FJ;
             end
 
@@ -259,7 +313,10 @@ module twiline_model (
             // Bitline-limited access of a read of 0: the wordline edge to the
             // bitline at the reference less six sigma, plus this decision.
             if (word[column] === 1'b0) begin
-                cross_ns = DISCHARGE_START_NS + SENSE_THRESHOLD_MV / (1000.0 * BITLINE_SLEW_V_PER_NS);
+                cross_ns = start_ns - wordline_rise_ns
+                           + SENSE_THRESHOLD_MV / (1000.0 * BITLINE_SLEW_V_PER_NS);
+                if (cross_ns > worst_discharge_ns)
+                    worst_discharge_ns = cross_ns;
                 if (cross_ns + resolve_ns > bitline_ns)
                     bitline_ns = cross_ns + resolve_ns;
             end
@@ -275,6 +332,8 @@ module twiline_model (
                 worst_access_ns = last_access_ns;
             if (bitline_ns > worst_bitline_access_ns)
                 worst_bitline_access_ns = bitline_ns;
+            if (now_ns() - sae_pin_ns > worst_sense_ns)
+                worst_sense_ns = now_ns() - sae_pin_ns;
         end
     end
 

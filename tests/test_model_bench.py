@@ -75,6 +75,82 @@ def test_error_bad_input_fails(model, transistor):
 
 
 # ------------------------------------------------------------------------------
+# Stage errors
+# ------------------------------------------------------------------------------
+
+def stage_figures(wordline, discharge, sense, prefix):
+    names = ("model_wordline_ns", "model_discharge_ns", "model_sense_ns") if prefix else \
+            ("wordline_delay_ns", "bitline_discharge_ns", "sense_path_ns")
+    return dict(zip(names, (wordline, discharge, sense)))
+
+
+def test_stage_error_known_answer():
+    assert model_bench.stage_error_pct(0.55, 0.5) == pytest.approx(10.0)
+    assert model_bench.stage_error_pct(0.45, 0.5) == pytest.approx(10.0)
+
+
+def test_stage_error_floor():
+    # 21 ps on a 0.129 ns wordline is 7% of the 0.3 ns floor
+    assert model_bench.stage_error_pct(0.150, 0.129) == pytest.approx(7.0)
+    assert model_bench.stage_error_pct(0.108, 0.129) == pytest.approx(7.0)
+
+
+def test_stage_error_catches_factor_two():
+    assert model_bench.stage_error_pct(1.0, 0.5) == pytest.approx(100.0)
+    assert model_bench.stage_error_pct(0.25, 0.5) == pytest.approx(50.0)
+    assert model_bench.stage_error_pct(0.2, 0.1) == pytest.approx(33.333, rel=1e-4)
+
+
+@pytest.mark.parametrize("model, transistor", [(-0.5, 0.5), (0.5, -0.5), (0.0, 0.5), (math.nan, 0.5),
+                                               (0.5, math.inf)])
+def test_stage_error_bad_input_fails(model, transistor):
+    with pytest.raises(BenchError):
+        model_bench.stage_error_pct(model, transistor)
+
+
+def test_largest_stage_error_in_both_orders():
+    transistor = stage_figures(0.5, 0.4, 0.8, prefix=False)
+    # wordline 20 %, sense 2.5 %
+    model = stage_figures(0.6, 0.4, 0.82, prefix=True)
+    assert model_bench.largest_stage_error(model, transistor) == pytest.approx(20.0)
+    # wordline 2 %, sense 20 %
+    model = stage_figures(0.51, 0.4, 0.96, prefix=True)
+    assert model_bench.largest_stage_error(model, transistor) == pytest.approx(20.0)
+    # discharge alone, 25 %
+    model = stage_figures(0.5, 0.3, 0.8, prefix=True)
+    assert model_bench.largest_stage_error(model, transistor) == pytest.approx(25.0)
+
+
+def test_stage_errors_from_runs_known_answer():
+    text = (CASES / "stage_run.log").read_text()
+    model = model_bench.figures(text, ["model_wordline_ns", "model_discharge_ns", "model_sense_ns"])
+    transistor = model_bench.figures(text, ["wordline_delay_ns", "bitline_discharge_ns",
+                                            "sense_path_ns"])
+    errors = model_bench.stage_errors(model, transistor)
+    assert errors["wordline"] == pytest.approx(5.188, abs=1e-3)
+    assert errors["discharge"] == pytest.approx(4.817, abs=1e-3)
+    assert errors["sense"] == pytest.approx(3.744, abs=1e-3)
+    assert model_bench.largest_stage_error(model, transistor) == pytest.approx(5.188, abs=1e-3)
+
+
+def test_stage_error_missing_figure_fails():
+    transistor = stage_figures(0.5, 0.4, 0.8, prefix=False)
+    del transistor["sense_path_ns"]
+    with pytest.raises(BenchError, match="sense"):
+        model_bench.largest_stage_error(stage_figures(0.5, 0.4, 0.8, prefix=True), transistor)
+
+
+def test_stage_figure_garbled_fails():
+    text = (CASES / "stage_run_garbled.log").read_text()
+    with pytest.raises(BenchError, match="not a number"):
+        model_bench.figures(text, ["bitline_discharge_ns"])
+    with pytest.raises(BenchError, match="not finite"):
+        model_bench.figures(text, ["sense_path_ns"])
+    with pytest.raises(BenchError, match="printed 0 times"):
+        model_bench.figures(text, ["wordline_delay_ns"])
+
+
+# ------------------------------------------------------------------------------
 # SA fit
 # ------------------------------------------------------------------------------
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 """Runs the model's block decks at the corner that signoff gives, writes the
 model's parameters, runs the model and the transistor read access, and prints
-access_error_pct.
+access_error_pct and model_stage_error_pct.
 
 Usage: python3 -m twiline.model_bench   (as a signoff command bench)
 """
@@ -28,10 +28,23 @@ VREF_BELOW_VDD_MV = 150.0
 SA_OFFSET_6SIGMA_MV = 36.0
 SA_REFERENCE_MV = 100.0
 
-# Input signals of the SA run (model/decks/sa.sp), smaller one first
+# Input signals of the SA run (model/decks/sa.sp), smaller one first. The
+# larger read-0 signal is replaced by the model's own read-0 signal at sae
+# once a first model run has given it.
 SA_READ0_SIGNALS_MV = (100.0, 400.0)
 SA_READ1_SIGNALS_MV = (40.0, 140.0)
 PAIRS = 8
+
+# Stage errors are taken over the larger of the transistor figure and this
+# floor, so that 20 ps on a 0.13 ns wordline does not read as 15%.
+STAGE_FLOOR_NS = 0.3
+
+# (model figure, transistor figure) of each stage
+STAGES = {
+    "wordline": ("model_wordline_ns", "wordline_delay_ns"),
+    "discharge": ("model_discharge_ns", "bitline_discharge_ns"),
+    "sense": ("model_sense_ns", "sense_path_ns"),
+}
 
 TIMEOUT_S = 1800
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -74,6 +87,31 @@ def access_error(model_clocked, transistor_clocked, model_bitline, transistor_bi
     """The larger of the errors on the clocked and the bitline-limited access."""
     return max(error_pct(model_clocked, transistor_clocked),
                error_pct(model_bitline, transistor_bitline))
+
+
+def stage_error_pct(model, transistor, floor_ns=STAGE_FLOOR_NS):
+    """Error of one stage delay, over the larger of the transistor figure and
+    the floor, in percent."""
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise BenchError("a stage delay is not finite")
+    if transistor <= 0 or model <= 0:
+        raise BenchError(f"stage delays must be positive (model {model}, transistors {transistor})")
+    return 100.0 * abs(model - transistor) / max(transistor, floor_ns)
+
+
+def stage_errors(model, transistor):
+    """Each stage's error by name, from the model's and the transistors' figures."""
+    errors = {}
+    for stage, (model_name, transistor_name) in STAGES.items():
+        if model_name not in model or transistor_name not in transistor:
+            raise BenchError(f"the {stage} stage has no model or transistor figure")
+        errors[stage] = stage_error_pct(model[model_name], transistor[transistor_name])
+    return errors
+
+
+def largest_stage_error(model, transistor):
+    """The largest of the stage errors, in percent."""
+    return max(stage_errors(model, transistor).values())
 
 
 def sa_fit(t_small, t_large, small_mv, large_mv, reference_mv):
@@ -208,9 +246,9 @@ def simulate(folder, name, deck, header, netlist):
     return text
 
 
-def run_model(folder, parameters):
+def run_model(folder, parameters, name="model"):
     """Compile and run the model on the access and power programs."""
-    run = folder / "model"
+    run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "twiline_model_params.svh").write_text(parameter_file(parameters))
     for source in MODEL_SOURCES:
@@ -307,23 +345,14 @@ def block_parameters(folder, header, netlist):
         "STORED_ZEROS": zeros}), header, netlist),
         ["column_write0_fj", "column_read0_fj", "column_write1_fj", "column_read1_fj"])
 
-    # sense amplifier decisions
-    sa = figures(simulate(folder, "sa", fill((DECKS / "sa.sp").read_text(), {
-        "BITLINE_CAP_FF": bitline["bitline_cap_ff"],
-        "SAE_EDGE_NS": control["sae_line_rise_ns"] / 0.8,
-        "READ0_SMALL_V": SA_READ0_SIGNALS_MV[0] / 1000, "READ0_LARGE_V": SA_READ0_SIGNALS_MV[1] / 1000,
-        "READ1_SMALL_V": SA_READ1_SIGNALS_MV[0] / 1000, "READ1_LARGE_V": SA_READ1_SIGNALS_MV[1] / 1000}),
-        header, netlist),
-        ["sa_read0_small_ns", "sa_read0_large_ns", "sa_read1_small_ns", "sa_read1_large_ns"])
-    read0_ns, read0_tau = sa_fit(sa["sa_read0_small_ns"], sa["sa_read0_large_ns"],
-                                 *SA_READ0_SIGNALS_MV, SA_REFERENCE_MV)
-    read1_ns, read1_tau = sa_fit(sa["sa_read1_small_ns"], sa["sa_read1_large_ns"],
-                                 *SA_READ1_SIGNALS_MV, SA_REFERENCE_MV)
+    sae_edge_ns = control["sae_line_rise_ns"] / 0.8
+    sa = sense_amplifier(folder, "sa", header, netlist, bitline["bitline_cap_ff"], sae_edge_ns,
+                         SA_READ0_SIGNALS_MV[1])
 
     hold = figures(simulate(folder, "hold", (DECKS / "hold.sp").read_text(), header, netlist),
                    ["cell_hold_na", "column_hold_na"])
 
-    return {
+    parameters = {
         "VDD_V": vdd,
         "WORDLINE_DELAY_NS": control["wordline_delay_ns"],
         "WORDLINE_RISE_NS": control["wordline_rise_ns"],
@@ -335,12 +364,6 @@ def block_parameters(folder, header, netlist):
         "VREF_BELOW_VDD_MV": VREF_BELOW_VDD_MV,
         "SA_OFFSET_6SIGMA_MV": SA_OFFSET_6SIGMA_MV,
         "SA_REFERENCE_MV": SA_REFERENCE_MV,
-        "SA_READ0_NS": read0_ns,
-        "SA_READ0_TAU_NS": read0_tau,
-        "SA_READ0_SIGNAL_MAX_MV": SA_READ0_SIGNALS_MV[1],
-        "SA_READ1_NS": read1_ns,
-        "SA_READ1_TAU_NS": read1_tau,
-        "SA_READ1_SIGNAL_MAX_MV": SA_READ1_SIGNALS_MV[1],
         "CONTROL_READ_FJ": control["control_read_fj"],
         "CONTROL_WRITE_FJ": control["control_write_fj"],
         "DIN_CYCLE_FJ": control["din_cycle_fj"],
@@ -352,6 +375,35 @@ def block_parameters(folder, header, netlist):
         "CELL_HOLD_NA": hold["cell_hold_na"],
         "COLUMN_HOLD_NA": hold["column_hold_na"],
         "CONTROL_HOLD_NA": control["control_hold_na"],
+    }
+    parameters.update(sa)
+    return parameters, sae_edge_ns
+
+
+def sense_amplifier(folder, name, header, netlist, bitline_cap_ff, sae_edge_ns, read0_large_mv):
+    """SA parameters from decisions at two signals of each polarity, the
+    larger read-0 signal given."""
+    if not read0_large_mv > SA_READ0_SIGNALS_MV[0]:
+        raise BenchError(f"a read-0 signal of {read0_large_mv} mV is below the SA run's "
+                         f"{SA_READ0_SIGNALS_MV[0]} mV")
+    sa = figures(simulate(folder, name, fill((DECKS / "sa.sp").read_text(), {
+        "BITLINE_CAP_FF": bitline_cap_ff,
+        "SAE_EDGE_NS": sae_edge_ns,
+        "READ0_SMALL_V": SA_READ0_SIGNALS_MV[0] / 1000, "READ0_LARGE_V": read0_large_mv / 1000,
+        "READ1_SMALL_V": SA_READ1_SIGNALS_MV[0] / 1000, "READ1_LARGE_V": SA_READ1_SIGNALS_MV[1] / 1000}),
+        header, netlist),
+        ["sa_read0_small_ns", "sa_read0_large_ns", "sa_read1_small_ns", "sa_read1_large_ns"])
+    read0_ns, read0_tau = sa_fit(sa["sa_read0_small_ns"], sa["sa_read0_large_ns"],
+                                 SA_READ0_SIGNALS_MV[0], read0_large_mv, SA_REFERENCE_MV)
+    read1_ns, read1_tau = sa_fit(sa["sa_read1_small_ns"], sa["sa_read1_large_ns"],
+                                 *SA_READ1_SIGNALS_MV, SA_REFERENCE_MV)
+    return {
+        "SA_READ0_NS": read0_ns,
+        "SA_READ0_TAU_NS": read0_tau,
+        "SA_READ0_SIGNAL_MAX_MV": read0_large_mv,
+        "SA_READ1_NS": read1_ns,
+        "SA_READ1_TAU_NS": read1_tau,
+        "SA_READ1_SIGNAL_MAX_MV": SA_READ1_SIGNALS_MV[1],
     }
 
 
@@ -366,7 +418,14 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         listed = subckt_names(netlist.read_text())
 
-        parameters = block_parameters(folder, header, netlist)
+        parameters, sae_edge_ns = block_parameters(folder, header, netlist)
+
+        # SA decisions again at the read-0 signal that the model gives at sae
+        first = figures(run_model(folder, parameters, "model_signal"), ["model_read0_signal_mv"])
+        parameters.update(sense_amplifier(folder, "sa_signal", header, netlist,
+                                          parameters["BITLINE_CAP_FF"], sae_edge_ns,
+                                          first["model_read0_signal_mv"]))
+
         width = max(len(name) for name in PARAMETER_ORDER)
         for name in PARAMETER_ORDER:
             print(f"parameter {name:<{width}} {parameters[name]:.6g}")
@@ -374,26 +433,36 @@ def main():
         model = figures(run_model(folder, parameters),
                         ["model_bit_errors", "model_weak_reads",
                          "model_read_access_ns", "model_read_access_bl_ns", "model_read_energy_fj",
-                         "model_write_energy_fj", "model_hold_leak_na", "model_power_uw"])
+                         "model_write_energy_fj", "model_hold_leak_na", "model_power_uw",
+                         "model_read0_signal_mv", "model_wordline_ns", "model_discharge_ns",
+                         "model_sense_ns"])
         if model["model_bit_errors"] or model["model_weak_reads"]:
             raise BenchError("the model read back wrong or untrusted data on the bench programs")
 
         access = figures(simulate(folder, "access", expand(ACCESS_DECK, listed), header, netlist),
-                         ["read_access_ns", "read_access_bl_ns"])
+                         ["read_access_ns", "read_access_bl_ns", "wordline_delay_ns",
+                          "bitline_discharge_ns", "sense_path_ns"])
         clocked = error_pct(model["model_read_access_ns"], access["read_access_ns"])
         bitline = error_pct(model["model_read_access_bl_ns"], access["read_access_bl_ns"])
+        stages = stage_errors(model, access)
+        largest = largest_stage_error(model, access)
     except (BenchError, KeyError, OSError) as error:
         print(f"Error: {error}")
         return 1
 
-    print(f"transistor_read_access_ns = {access['read_access_ns']:.4f}")
-    print(f"transistor_read_access_bl_ns = {access['read_access_bl_ns']:.4f}")
-    for name in ("model_read_access_ns", "model_read_access_bl_ns", "model_read_energy_fj",
+    for name in ("read_access_ns", "read_access_bl_ns", "wordline_delay_ns", "bitline_discharge_ns",
+                 "sense_path_ns"):
+        print(f"transistor_{name} = {access[name]:.4f}")
+    for name in ("model_read_access_ns", "model_read_access_bl_ns", "model_wordline_ns",
+                 "model_discharge_ns", "model_sense_ns", "model_read0_signal_mv", "model_read_energy_fj",
                  "model_write_energy_fj", "model_hold_leak_na", "model_power_uw"):
         print(f"{name} = {model[name]:.6g}")
     print(f"clocked_error_pct = {clocked:.3f}")
     print(f"bitline_error_pct = {bitline:.3f}")
     print(f"access_error_pct = {max(clocked, bitline):.3f}")
+    for stage, error in stages.items():
+        print(f"{stage}_error_pct = {error:.3f}")
+    print(f"model_stage_error_pct = {largest:.3f}")
     return 0
 
 
