@@ -3171,3 +3171,135 @@ their initial conditions (26 uA against a settled -1.4 uA at 1.8 ns and
 falling). The hold window of the column and control runs now lies after the
 last access, and the bitline run's windows start 4 ns later.
 
+
+10.5 Stage delays against the transistors
+-----------------------------------------
+
+The model rows judged the clocked read access and the bitline-limited access
+alone, and most of the clocked access is the fixed time from edge 1 to sae,
+so a model whose sae line delay was twice its value still agreed within 10%
+at ss. The model bench now also compares three stages of the read with the
+transistor read access at the same corner: the wordline delay (WLEN pin to
+WL15 at VDD/2), the bitline discharge (WL15 at VDD/2 to BL15 at VR - 36 mV in
+a read of 0) and the sense path (sae pin to valid output, the worse of the
+reads of 0 and of 1). The access deck measures the transistor figures in the
+run it already makes, so the bench adds no transistor run. Each error is
+taken over the larger of the transistor figure and 0.3 ns, because the
+wordline delay at ff is about 0.25 ns and a few tens of picoseconds would
+otherwise read as 15%. The largest of the three is the figure of the project
+row model_stages (at most 15% at every corner), beside model_access.
+
+The table gives the stages at ss, 1.08 V, -40 C and ff, 1.32 V, 125 C (model
+bench on revision f8e94aa, model against the extracted cell, column pairs and
+tile with the decoder, boost and line drivers on their schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ss, transistors (ns)
+     - ss, model (ns)
+     - ss, error (%)
+     - ff, transistors (ns)
+     - ff, model (ns)
+     - ff, error (%)
+   * - Wordline delay
+     - 0.5378
+     - 0.5099
+     - 5.19
+     - 0.2456
+     - 0.2288
+     - 5.61
+   * - Bitline discharge
+     - 0.3799
+     - 0.3616
+     - 4.82
+     - 0.1472
+     - 0.1528
+     - 1.88
+   * - Sense path
+     - 0.7693
+     - 0.7405
+     - 3.75
+     - 0.3777
+     - 0.3314
+     - 12.26
+
+The sense path at ff is the closest to the limit. The transistors take 75 ps
+longer over a read of 1 than over a read of 0 (2.6321 against 2.5575 ns of
+read access), while the model's decisions differ by 23 ps. The model takes the
+read-1 signal as 150 mV less the leakage droop, and the local reference after
+a read of 0 and the kick on the shared VREF likely leave the transistors less,
+which was not measured here. At tt, 1.2 V, 27 C the largest error is also on
+the sense path, 10.99% (0.4403 against 0.4947 ns, make model on the same
+revision). The sf and fs corners were not run with this revision.
+
+10.6 Planted model errors
+-------------------------
+
+Two model errors were planted in scratch copies of the model bench, each
+scaling one parameter after the block runs, and the bench was run at ss with
+each. Nothing of them is in the tree. The table gives the rows' figures
+(model bench at ss, 1.08 V, -40 C on revision f8e94aa with the one change,
+model against the same transistors as in section 10.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted error
+     - access_error_pct
+     - model_stage_error_pct
+     - Largest stage
+   * - None
+     - 3.136
+     - 5.186
+     - Wordline delay
+   * - sae line delay doubled
+     - 9.201
+     - 31.124
+     - Sense path
+   * - Cell read current times 1.5
+     - 15.475
+     - 32.774
+     - Bitline discharge
+
+The doubled sae line delay passes model_access and fails model_stages. The
+larger cell current fails both, model_access by 0.5% on the bitline-limited
+access, which is 3.1% short on the clean model since section 10.8.
+
+10.7 Bitline held by the precharge
+----------------------------------
+
+The model's read-0 bitline started to fall at the wordline edge whatever pre_n
+did, so a controller whose precharge ended at edge 2 passed the bench around
+the model (make logic on revision be0aab8 with the fault below gave 0
+failures). The bitline now stays at VDD while pre_n is low. A read of 0
+discharges it from the later of the discharge start and the rise of pre_n,
+and a precharge that is on again when sae reaches the amplifiers has restored
+it, so the read-0 signal is lost and the bit is x. A write leaves x in every
+bit whose driver holds the bitline low while pre_n is low with the wordline
+up, because the driver fights the precharge device. The planted fault
+precharge_late raises pre_n at edge 2 in place of edge 1. On a scratch copy
+with it, make logic gave 419 failures and 5420 unknown outputs, and on the
+clean controller 0 and 0, and make sequence passed.
+
+A pre_n that falls at edge 3 in place of edge 4 still passes make logic. The
+amplifier has decided by then and the write driver lets go of the bitline at
+the same edge, so the model sees neither a lost signal nor a fight.
+
+10.8 SA decision time at the model's own signal
+-----------------------------------------------
+
+The model held the read-0 decision time at its value for 400 mV, the larger
+signal of the SA run, while its own read-0 signal at sae is the whole bitline
+swing less the 150 mV of VREF (930 mV at ss, 1170 mV at ff). The bench now
+runs the model once for its read-0 signal at sae, runs the SA deck again with
+that signal in place of 400 mV, and fits the decision time through 100 mV and
+that signal, so the model's decision at its own signal is the SA run's. At ss
+the decision took 0.4845 ns at 400 mV and 0.4721 ns at 930 mV (SA deck,
+signals of 405 and 935 mV as measured at the sae edge), and the error on the
+bitline-limited access went from 1.70% to 3.14% (model bench at ss with the
+former fit and on revision f8e94aa). The second SA run and model run cost a
+few seconds, and the model bench took 202 s before and 188 s after at ss on
+one core. The typical parameters that the logic bench takes were made again
+by make model on the same revision.

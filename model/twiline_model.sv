@@ -83,30 +83,30 @@ module twiline_model (
     initial begin
         for (int word = 0; word < 16; word++)
             memory[word] = 16'hxxxx;
-        wordline                = 1'b0;
-        writing                 = 1'b0;
-        row                     = 4'd0;
-        latched_a               = 4'd0;
-        out                     = 16'h0000;
-        reads                   = 0;
-        writes                  = 0;
-        weak_reads              = 0;
-        read_energy_fj          = 0.0;
-        write_energy_fj         = 0.0;
-        line_energy_fj          = 0.0;
-        last_a                  = 4'd0;
-        last_din                = 16'd0;
-        worst_access_ns         = 0.0;
-        worst_bitline_access_ns = 0.0;
-        smallest_signal_mv      = 1.0e6;
+        wordline                 = 1'b0;
+        writing                  = 1'b0;
+        row                      = 4'd0;
+        latched_a                = 4'd0;
+        out                      = 16'h0000;
+        reads                    = 0;
+        writes                   = 0;
+        weak_reads               = 0;
+        read_energy_fj           = 0.0;
+        write_energy_fj          = 0.0;
+        line_energy_fj           = 0.0;
+        last_a                   = 4'd0;
+        last_din                 = 16'd0;
+        worst_access_ns          = 0.0;
+        worst_bitline_access_ns  = 0.0;
+        smallest_signal_mv       = 1.0e6;
         smallest_read0_signal_mv = 1.0e6;
-        worst_wordline_ns       = 0.0;
-        worst_discharge_ns      = 0.0;
-        worst_sense_ns          = 0.0;
-        wlen_rise_ns            = 0.0;
-        wordline_rise_ns        = 0.0;
-        precharge_off_ns        = 0.0;
-        precharge_fight         = 16'h0000;
+        worst_wordline_ns        = 0.0;
+        worst_discharge_ns       = 0.0;
+        worst_sense_ns           = 0.0;
+        wlen_rise_ns             = 0.0;
+        wordline_rise_ns         = 0.0;
+        precharge_off_ns         = 0.0;
+        precharge_fight          = 16'h0000;
     end
 
     function automatic real now_ns();

@@ -174,7 +174,9 @@ block on a supply of its own, and prints the split (design notes 8.11).
 The real-number model runs its block decks at a corner, derives its
 parameters, runs the model and the transistor read access at the same corner,
 and prints the parameters, the read access and the bitline-limited access of
-both, the energy per read and per write and the hold leakage per bit. CORNER,
+both, their wordline delay, bitline discharge and sense path with the errors
+of the model on each, the energy per read and per write and the hold leakage
+per bit. CORNER,
 VDD and TEMP are as for the pattern run. The parameters go to
 model/params/CORNER, and the logic bench takes the typical set.
 
