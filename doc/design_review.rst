@@ -300,7 +300,9 @@ specification was eased.
 The drawn and extracted macro was reviewed again with its power split by
 supply, its SA layout and offsets on both amplifiers and both seed sets, and a
 fresh clone used as a new user would. The findings changed the plan to open
-the loop gate only where a 1 is written. Each finding gives the failing case,
+the loop gate only where a 1 is written. The controller's reset and the
+real-number model were then reviewed case by case (W1 to W3, W7, X3 and X4),
+which brought the address latches at the decoder and the model's stage row. Each finding gives the failing case,
 its severity, the fix and the row or run that covers it. No limit of the
 specification was eased.
 
@@ -412,6 +414,44 @@ specification was eased.
      - medium
      - Each new bench was timed at its corner before it entered CI.
      - README, wall time of ``.ci/run`` pinned to two cores.
+   * - W1
+     - row_addr and din were unknown from the instant reset was asserted
+       until a rising and a falling clock edge, and both logic benches
+       excused them until then.
+     - high
+     - The address and data registers take the asynchronous reset, so every
+       output is known from the reset instant with the clock running or
+       stopped. Both logic benches check every output with no exemption and
+       add four reset cases (idle with the clock stopped, three edges before
+       the reset, a write requested from time 0, release on a rising edge).
+     - rows ctrl_reset and ctrl_bench (``make logic``) and ``make sequence``;
+       the earlier controller gave 31 and 33 unknown outputs in the two
+       benches (design notes 5.9).
+   * - W2, X4
+     - The model row saw the read access and the bitline-limited access
+       alone, so a doubled sae line delay and a cell current 1.5 times its
+       value could pass it.
+     - high
+     - The model bench prints the wordline delay, bitline discharge and
+       sense path of the model and of the transistor read access, and the
+       largest stage error over the larger of the transistor figure and
+       0.3 ns.
+     - project row model_stages, at most 15% at every corner (model bench).
+       The two planted errors gave 31.1% and 32.8% at ss (design notes 10.5
+       and 10.6).
+   * - W3
+     - The model's read-0 bitline ignored pre_n, so a controller whose
+       precharge left its slot passed the bench around the model.
+     - medium
+     - The model's bitline follows pre_n, and a write of 0 against the
+       precharge leaves an unknown bit.
+     - planted fault precharge_late, row ctrl_bench (design notes 10.7).
+   * - W7
+     - The model held the SA decision time at the SA run's 400 mV input.
+     - low
+     - The model bench runs the SA deck again at the model's own read-0
+       signal and fits through it.
+     - model bench, rows model_access and model_stages (design notes 10.8).
 
 6. Planted faults
 =================
@@ -441,6 +481,11 @@ failing one. The table lists them with the row that catches each.
      - The controller latches rdata on edge 2, before the SA has decided.
      - row ctrl_bench (bench around the model, 415 failures in a run on a
        patched copy).
+   * - precharge_late
+     - The controller raises pre_n at edge 2 with sae in place of edge 1,
+       so the bitline is held at VDD while the wordline is up.
+     - row ctrl_bench (bench around the model, 419 failures and 5420
+       unknown outputs on a patched copy, design notes 10.7).
    * - sa_bitline_via_dropped
      - The via that joins the input pair's BL gate contact to the bitline
        track is left out of the sense amplifier, so the BL gates float.
