@@ -38,7 +38,8 @@ XSAE   SAE   SAE_LINE   VDD VSS twiline_linedrv_buf wfirst=0.8u wlast=4u
 * precharge, wordline enable, write enable and loop control
 * 39 fF, 16 precharge gates, 1 um is near the optimum of 1.4 um at less charge
 XPRE_N PRE_N PRE_N_LINE VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=1u
-* 25 fF, four NAND3 enable inputs, 0.8 um is near the optimum of 1.1 um
+* 28 fF, four NAND3 enable inputs and the decoder latch clock
+* 0.8 um is near the optimum of about 1.2 um
 XWLEN  WLEN  WLEN_LINE  VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.8u
 * 109 fF, 16 write drivers and the boost, at the optimum of 2.4 um
 * 1.2 um left a slow edge through the write drivers' NAND gates
@@ -47,8 +48,8 @@ XWE    WE    WE_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2.4u
 * 0.8 um left a slow edge through the loop-gate drivers
 XLO    LO    LO_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=2u
 
-* address, 22 fF a line, one inverter and two NAND inputs
-* 0.4 um against an optimum of 1 um, the address settles half a cycle ahead
+* address, about 15 fF a line, the wire and one decoder latch
+* 0.4 um, the address settles half a cycle ahead
 XA0    A0    A0_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 XA1    A1    A1_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u
 XA2    A2    A2_LINE    VDD VSS twiline_linedrv_buf wfirst=0.3u wlast=0.4u

@@ -3,15 +3,6 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Address inverter
-* ------------------------------------------------------------------------------
-.subckt twiline_rowdec_inv A Y VDD VSS
-* drives two predecoder gates, not on the wordline path
-XN Y A VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-.ends twiline_rowdec_inv
-
-* ------------------------------------------------------------------------------
 * Predecoder gates
 * ------------------------------------------------------------------------------
 .subckt twiline_rowdec_nand2 A B Y VDD VSS
@@ -59,28 +50,86 @@ XNDRV WL DRV_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 .ends twiline_rowdec_row
 
 * ------------------------------------------------------------------------------
+* Address latch
+* ------------------------------------------------------------------------------
+* A reset clears the address while WLEN may still be high, so the predecoders
+* take the address from latches. WLEN cuts the input stage directly on the PMOS
+* side and through one inverter on the NMOS side, ahead of PB_N falling. HOLD
+* and HOLD_N open it again only once PB_N is back at VDD.
+.subckt twiline_rowdec_latch D WLEN WLEN_N HOLD HOLD_N Q Q_N VDD VSS
+* input stage
+* 0.3 um stacks settle Q_N long before WLEN, the address leads it by half a cycle
+XPD P1  D      VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.34u
+XPH P2  HOLD   P1  VDD sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.34u pd=0.34u
+XPE Q_N WLEN   P2  VDD sg13_lv_pmos w=0.3u l=0.13u as=0.051p ad=0.102p ps=0.34u pd=1.28u
+* 0.2 um keeps WLEN_N light, so the NMOS side is cut before PB_N falls at ff
+XNE Q_N WLEN_N N2  VSS sg13_lv_nmos w=0.2u l=0.13u as=0.034p ad=0.068p ps=0.34u pd=1.08u
+XNH N2  HOLD_N N1  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.051p ad=0.051p ps=0.34u pd=0.34u
+XND N1  D      VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.051p ps=1.28u pd=0.34u
+
+* output, two predecoder gates as the former address inverter
+XNO Q Q_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XPO Q Q_N VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* keeper, minimum, off while the input stage drives Q_N
+XPK P3  Q      VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0255p ps=0.98u pd=0.34u
+XPG Q_N HOLD_N P3  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0255p ad=0.051p ps=0.34u pd=0.98u
+XNG Q_N HOLD   N3  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0255p ad=0.051p ps=0.34u pd=0.98u
+XNK N3  Q      VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0255p ps=0.98u pd=0.34u
+.ends twiline_rowdec_latch
+
+* ------------------------------------------------------------------------------
+* Latch clock
+* ------------------------------------------------------------------------------
+* HOLD_N falls three stages after WLEN rises but rises only through a long PMOS
+* after WLEN falls, so the latches stay shut while PB_N returns to VDD.
+.subckt twiline_rowdec_hold WLEN WLEN_N HOLD HOLD_N VDD VSS
+* 0.6 um pulls WLEN_N below 0.4 V before PB_N falls to VDD - 0.4 V
+XN1 WLEN_N WLEN   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP1 WLEN_N WLEN   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* minimum, it keeps the long gate below off WLEN_N
+XN2 WLEN_D WLEN_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP2 WLEN_D WLEN_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* 1 um PMOS holds HOLD_N below 0.4 V for at least twice the PB_N rise time
+XN3 HOLD_N WLEN_D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP3 HOLD_N WLEN_D VDD VDD sg13_lv_pmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* minimum, HOLD only follows HOLD_N
+XN4 HOLD   HOLD_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP4 HOLD   HOLD_N VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends twiline_rowdec_hold
+
+* ------------------------------------------------------------------------------
 * Decoder
 * ------------------------------------------------------------------------------
 .subckt twiline_rowdec A0 A1 A2 A3 WLEN WE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
 + WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
-* address complements
-XI0 A0 A0_N VDD VSS twiline_rowdec_inv
-XI1 A1 A1_N VDD VSS twiline_rowdec_inv
-XI2 A2 A2_N VDD VSS twiline_rowdec_inv
-XI3 A3 A3_N VDD VSS twiline_rowdec_inv
+* address latches
+XHOLD WLEN WLEN_N HOLD HOLD_N VDD VSS twiline_rowdec_hold
+XL0 A0 WLEN WLEN_N HOLD HOLD_N A0_L A0_N VDD VSS twiline_rowdec_latch
+XL1 A1 WLEN WLEN_N HOLD HOLD_N A1_L A1_N VDD VSS twiline_rowdec_latch
+XL2 A2 WLEN WLEN_N HOLD HOLD_N A2_L A2_N VDD VSS twiline_rowdec_latch
+XL3 A3 WLEN WLEN_N HOLD HOLD_N A3_L A3_N VDD VSS twiline_rowdec_latch
+
+* latch clock wire estimates, each line passes four latches
+CWN WLEN_N VSS 1f
+CH  HOLD   VSS 1f
+CHN HOLD_N VSS 1f
 
 * low predecode, PA_N<i> low for A1 A0 = i
 XPA0 A0_N A1_N PA_N0 VDD VSS twiline_rowdec_nand2
-XPA1 A0   A1_N PA_N1 VDD VSS twiline_rowdec_nand2
-XPA2 A0_N A1   PA_N2 VDD VSS twiline_rowdec_nand2
-XPA3 A0   A1   PA_N3 VDD VSS twiline_rowdec_nand2
+XPA1 A0_L A1_N PA_N1 VDD VSS twiline_rowdec_nand2
+XPA2 A0_N A1_L PA_N2 VDD VSS twiline_rowdec_nand2
+XPA3 A0_L A1_L PA_N3 VDD VSS twiline_rowdec_nand2
 
 * high predecode gated by WLEN, PB_N<j> low for A3 A2 = j
 XPB0 A2_N A3_N WLEN PB_N0 VDD VSS twiline_rowdec_nand3
-XPB1 A2   A3_N WLEN PB_N1 VDD VSS twiline_rowdec_nand3
-XPB2 A2_N A3   WLEN PB_N2 VDD VSS twiline_rowdec_nand3
-XPB3 A2   A3   WLEN PB_N3 VDD VSS twiline_rowdec_nand3
+XPB1 A2_L A3_N WLEN PB_N1 VDD VSS twiline_rowdec_nand3
+XPB2 A2_N A3_L WLEN PB_N2 VDD VSS twiline_rowdec_nand3
+XPB3 A2_L A3_L WLEN PB_N3 VDD VSS twiline_rowdec_nand3
 
 * predecode wire estimates, PA lines span all rows, PB lines four rows
 CPA0 PA_N0 VSS 8f
