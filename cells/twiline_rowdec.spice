@@ -96,7 +96,7 @@ XP2 WLEN_D WLEN_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 XN3 HOLD_N WLEN_D VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP3 HOLD_N WLEN_D VDD VDD sg13_lv_pmos w=0.15u l=1u    as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* minimum, HOLD only follows HOLD_N
+* small, HOLD only follows HOLD_N
 XN4 HOLD   HOLD_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP4 HOLD   HOLD_N VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends twiline_rowdec_hold

@@ -287,6 +287,142 @@ The lowest wordline level over a whole write included the ordinary undershoot
 of about -32 mV as the driver switches. The window of that measure now starts
 when WE falls, where the rail's return to VDD is what is checked.
 
+2.5 Address moved under a raised wordline
+-----------------------------------------
+
+The controller clears row_addr as soon as reset is asserted, so a reset during
+an access can move the address while WLEN is still high at the decoder. If the
+new address reaches the predecoders before the WLEN-gated NAND3 has turned
+off, a row that shares a predecode line with the selected one sees a boosted
+wordline glitch. With the loop gate closed on a write of 0, the write driver
+can then pull that row's stored 1s down.
+
+The reset bench was first run with this controller and the decoder without
+latches (revision be0aab8, schematic decoder, boost and line drivers,
+extracted cell, column pairs and tile). It read all 20 bits back at tt, ss and
+ff. Copies of the ss and ff runs that saved every wordline showed no glitch.
+The unselected wordlines stayed at or below 4.84 mV at ss and 10.05 mV at ff,
+because WLEN crossed 0.6 V at the decoder 28 ps (ss) and 18 ps (ff) ahead of
+the A0 line. That decoder was safe only through the relative speed of two
+line drivers, which nothing holds.
+
+Each address bit now passes a latch at the decoder, and the predecoders take
+the latch outputs. WLEN cuts the latch's input stage directly on the PMOS side
+and through one inverter (WLEN_N) on the NMOS side. The latch opens again only
+when HOLD_N has risen through a 0.15/1 um PMOS and HOLD has fallen, after PB_N
+is back at VDD. The table gives these edges in a copy of the rowdec bench in
+which the address moves from 15 to 0 as WLEN falls (decoder alone, schematic,
+revision fd6a185). Times are counted from WLEN crossing VDD/2, on its rise for
+the first two columns and on its fall for the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - WLEN_N below 0.4 V (ps)
+     - PB_N below VDD - 0.4 V (ps)
+     - PB_N above 0.9 VDD (ps)
+     - HOLD_N above 0.4 V (ps)
+     - HOLD below VDD - 0.4 V (ps)
+   * - ss, 1.08 V, -40 C
+     - 42
+     - 60
+     - 286
+     - 606
+     - 1041
+   * - tt, 1.2 V, 27 C
+     - 32
+     - 39
+     - 206
+     - 457
+     - 750
+   * - ff, 1.32 V, -40 C
+     - 26
+     - 29
+     - 138
+     - 278
+     - 462
+   * - ff, 1.32 V, 125 C
+     - 26
+     - 30
+     - 153
+     - 402
+     - 666
+
+The NMOS side is cut 3 to 18 ps before PB_N falls to VDD - 0.4 V, and the
+PMOS side at WLEN's own edge. The latch stays shut for at least twice the time
+PB_N takes to return, and no unselected wordline rose above 3.8 mV in these
+runs. With the address 1.25 ns ahead of WLEN, as in an access, the far end
+of the selected wordline rose 306 ps after the WLEN source's edge at ss,
+against 296 ps for the decoder without latches.
+
+With the latches the reset bench read all 20 bits back at tt, ss and ff
+(revision fd6a185, same netlists as above), in 2 min 10 s, 2 min 2 s and
+2 min 0 s of wall time on one core, and the rows reset_disturb and
+reset_coverage now run at those three corners. The address lines now carry
+only the latch inputs, so in the run at ss the A0 line crossed 0.6 V 9 ps
+before WLEN did. The other benches on the same revision gave a wordline delay of
+0.294 ns at ss, 1.08 V, -40 C (rowdec bench, 0.295 ns in the sign-off run of
+revision 7a32a7d), a read access of 2.734 ns and 1004.6 mV of bitline signal
+at ss, 1.08 V, -40 C (access bench), and 32 words correct with no bit error
+and 86 bits checked at tt (pattern bench, 11 min 40 s).
+
+2.6 Latch clock slips
+---------------------
+
+Two slips were tried in copies of the reset runs at ss and ff of revision
+fd6a185, with every wordline and the 20 stored nodes saved. With the latch
+clocks swapped (WLEN_N and HOLD_N in place of WLEN and HOLD, and the reverse)
+the latches are transparent while WLEN is high. The bench then failed
+reset_disturb with 5 bit errors and 6 words correct at both corners. No
+stored bit flipped (the lowest Q of the 20 bits was 0.93 V at ff). Each access
+began on the previous access's row until the latch passed the new address,
+and during the read of word 0 row 15 rose to 1.37 V at ff.
+
+With the latches reopened by WLEN and WLEN_N alone, without the delay, the
+bench read all 20 bits back at ss and ff, and no other wordline rose above
+10.4 mV. The path through the latch and the NAND2 predecoder is slower than
+the return of PB_N in this bench, so it does not catch a missing delay, and
+the delay's margin rests on the decoder runs of section 2.5.
+
+2.7 Power of the address latches
+--------------------------------
+
+The power bench at tt gave 332.4 uW net and 334.3 uW drawn with the latches
+(``make power-split``, revision fd6a185, extracted cell, column pairs and
+tile). A copy of the split run with the decoder of revision be0aab8 gave
+329.3 uW, and a copy with the latches and their clock on a supply of their own
+put 4.94 uW there. The table gives the parts that moved by more than 0.2 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Without latches (uW)
+     - With latches (uW)
+   * - Address latches and their clock
+     - 0
+     - 4.94
+   * - Rest of the decoder, boost and wordlines
+     - 18.59
+     - 17.60
+   * - Address line drivers and lines
+     - 3.94
+     - 2.82
+   * - WLEN line driver and line
+     - 5.03
+     - 5.49
+   * - Total
+     - 329.29
+     - 332.45
+
+The address inverters are gone and the address lines drive only the latch
+inputs, so the net cost is 3.2 uW. Most of it is the latch clock, which takes
+22 fJ an access with the address held (copy of the rowdec bench at tt), about
+2.2 uW at 100 MHz. A minimum PMOS in the HOLD inverter saved 0.07 uW and a
+0.3/0.6 um latch output stage 0.2 uW in the same copy, so neither was kept.
+The analog power row stays missed.
+
 3. Write driver
 ===============
 
@@ -2415,7 +2551,7 @@ along 16 rows at 2.6 um, each with about 10 um of stub, at 0.2 fF/um.
      - 12
      - 1/2
    * - WLEN
-     - 4 NAND3 enable inputs
+     - 4 NAND3 enable inputs and the address latch clock
      - 10
      - 0.8/1.6
    * - WE
@@ -2427,7 +2563,7 @@ along 16 rows at 2.6 um, each with about 10 um of stub, at 0.2 fF/um.
      - 12
      - 2/4
    * - A0 to A3
-     - one inverter and two NAND2 inputs
+     - one address latch
      - 10
      - 0.4/0.8
    * - DIN0 to DIN15

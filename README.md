@@ -17,9 +17,9 @@ in four cycles of a 400 MHz clock.
      |      |     |                    |       |   |    |     |         |
   +--v------v-----v--------+   +-------v-------v---v----v-----v---------v---+
   | twiline_rowdec         |   | 8 x twiline_column_pair                    |
-  |  NAND3/NAND2 predecode |   |  precharge, write driver, StrongARM SA     |
-  |  NOR2, drivers on      |   |  columns 14 and 15 sit in twiline_tile     |
-  |  twiline_wlboost rail  |   +------^------------------------------|------+
+  |  address latches, NAND |   |  precharge, write driver, StrongARM SA     |
+  |  predecode, NOR2, WL   |   |  columns 14 and 15 sit in twiline_tile     |
+  |  drivers, boost rail   |   +------^------------------------------|------+
   +----------|-------------+          | BL, LC, LC_N [15:0]          | OUT[15:0]
              | WL[15:0]    +----------+-------------------+          v
              +-----------> | twiline_array + twiline_tile |    twiline_ctrl
