@@ -357,7 +357,7 @@ of the selected wordline rose 306 ps after the WLEN source's edge at ss,
 against 296 ps for the decoder without latches.
 
 With the latches the reset bench read all 20 bits back at tt, ss and ff
-(revision fd6a185, same netlists as above), in 2 min 10 s, 2 min 2 s and
+(revision fd6a185, netlists as in the former runs), in 2 min 10 s, 2 min 2 s and
 2 min 0 s of wall time on one core, and the rows reset_disturb and
 reset_coverage now run at those three corners. The address lines now carry
 only the latch inputs, so in the run at ss the A0 line crossed 0.6 V 9 ps
@@ -381,9 +381,8 @@ and during the read of word 0 row 15 rose to 1.37 V at ff.
 
 With the latches reopened by WLEN and WLEN_N alone, without the delay, the
 bench read all 20 bits back at ss and ff, and no other wordline rose above
-10.4 mV. The path through the latch and the NAND2 predecoder is slower than
-the return of PB_N in this bench, so it does not catch a missing delay, and
-the delay's margin rests on the decoder runs of section 2.5.
+10.4 mV. The bench therefore does not catch a missing delay, and the delay's
+margin rests on the decoder runs of section 2.5.
 
 2.7 Power of the address latches
 --------------------------------
