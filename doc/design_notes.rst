@@ -1619,6 +1619,10 @@ change under a raised write wordline makes every word unknown. With the first
 controller the model counted one such access and read the eight words as
 unknown, and with the repaired one it counts none.
 
+The half-cycle copy left row_addr and din unknown in reset until the clock
+had run, and note 5.9 replaced it with a reset at the instant rst_n falls and
+address latches at the decoder (note 2.5).
+
 5.8 Bounded waits in the logic benches
 --------------------------------------
 
