@@ -87,7 +87,18 @@ Xbuf   outbuf out vdd 0 sg13g2_buf_1
 Xbufa  outbufa outa vdd 0 sg13g2_buf_1
 Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
-.ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
+
+* The stored data is set by 100 Ohm pulls that fade out from 0.4 to 0.5 ns,
+* before the first wordline. An .ic on Q and QB pinned their rows in the
+* operating point, and with the amplifiers' X nodes on subthreshold currents
+* that solve failed for some draws at ss (samples 12 and 18). The pulls are
+* off in the trip-point sweep, which takes VPRESET's dc value.
+VPRESET preset 0  dc 0  PWL(0 1  0.4n 1  0.5n 0)
+BQ14    q14  0    I = 10m * V(preset) * V(q14)
+BQB14   vdd  qb14 I = 10m * V(preset) * V(vdd, qb14)
+BQ15    vdd  q15  I = 10m * V(preset) * V(vdd, q15)
+BQB15   qb15 0    I = 10m * V(preset) * V(qb15)
+
 XNA0   bla wl14 vdd 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNA1   bla wl15 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -163,6 +174,32 @@ Xcol11 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol12 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol13 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* X1, X2 and TAIL of an amplifier in reset are held by subthreshold currents
+* alone. From the default guess the solve failed for some draws at ss, in the
+* transient's operating point (samples 13, 22 and 33) and in the trip-point
+* sweep (samples 1, 14, 25, 28 and 37). Each node starts at its value in
+* sample 13 at ss. A nodeset is released once the solve has started, so the
+* operating point is still the circuit's own.
+.nodeset v(xpair.xsa_a.x1)={vdd-0.17} v(xpair.xsa_a.x2)={vdd-0.15} v(xpair.xsa_a.tail)={vdd-0.19}
+.nodeset v(xpair.xsa_b.x1)={vdd-0.17} v(xpair.xsa_b.x2)={vdd-0.15} v(xpair.xsa_b.tail)={vdd-0.19}
+.nodeset v(xcol1.xsa.x1)={vdd-0.17}   v(xcol1.xsa.x2)={vdd-0.15}   v(xcol1.xsa.tail)={vdd-0.19}
+.nodeset v(xcol2.xsa.x1)={vdd-0.17}   v(xcol2.xsa.x2)={vdd-0.15}   v(xcol2.xsa.tail)={vdd-0.19}
+.nodeset v(xcol3.xsa.x1)={vdd-0.17}   v(xcol3.xsa.x2)={vdd-0.15}   v(xcol3.xsa.tail)={vdd-0.19}
+.nodeset v(xcol4.xsa.x1)={vdd-0.17}   v(xcol4.xsa.x2)={vdd-0.15}   v(xcol4.xsa.tail)={vdd-0.19}
+.nodeset v(xcol5.xsa.x1)={vdd-0.17}   v(xcol5.xsa.x2)={vdd-0.15}   v(xcol5.xsa.tail)={vdd-0.19}
+.nodeset v(xcol6.xsa.x1)={vdd-0.17}   v(xcol6.xsa.x2)={vdd-0.15}   v(xcol6.xsa.tail)={vdd-0.19}
+.nodeset v(xcol7.xsa.x1)={vdd-0.17}   v(xcol7.xsa.x2)={vdd-0.15}   v(xcol7.xsa.tail)={vdd-0.19}
+.nodeset v(xcol8.xsa.x1)={vdd-0.17}   v(xcol8.xsa.x2)={vdd-0.15}   v(xcol8.xsa.tail)={vdd-0.19}
+.nodeset v(xcol9.xsa.x1)={vdd-0.17}   v(xcol9.xsa.x2)={vdd-0.15}   v(xcol9.xsa.tail)={vdd-0.19}
+.nodeset v(xcol10.xsa.x1)={vdd-0.17}  v(xcol10.xsa.x2)={vdd-0.15}  v(xcol10.xsa.tail)={vdd-0.19}
+.nodeset v(xcol11.xsa.x1)={vdd-0.17}  v(xcol11.xsa.x2)={vdd-0.15}  v(xcol11.xsa.tail)={vdd-0.19}
+.nodeset v(xcol12.xsa.x1)={vdd-0.17}  v(xcol12.xsa.x2)={vdd-0.15}  v(xcol12.xsa.tail)={vdd-0.19}
+.nodeset v(xcol13.xsa.x1)={vdd-0.17}  v(xcol13.xsa.x2)={vdd-0.15}  v(xcol13.xsa.tail)={vdd-0.19}
+.nodeset v(xcol14.xsa.x1)={vdd-0.17}  v(xcol14.xsa.x2)={vdd-0.15}  v(xcol14.xsa.tail)={vdd-0.19}
 
 * ------------------------------------------------------------------------------
 * Measures
