@@ -88,11 +88,12 @@ Xbufa  outbufa outa vdd 0 sg13g2_buf_1
 Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
 
-* The stored data is set by 100 Ohm pulls that fade out from 0.4 to 0.5 ns,
-* before the first wordline. An .ic on Q and QB pinned their rows in the
-* operating point, and with the amplifiers' X nodes on subthreshold currents
-* that solve failed for some draws at ss (samples 12 and 18). The pulls are
-* off in the trip-point sweep, which takes VPRESET's dc value.
+* The data of the two read cells is written by 100 Ohm pulls in the first
+* 0.4 ns, which fade out by 0.5 ns, before the first wordline. The operating
+* point takes VPRESET's dc value of 0, so the cells start free there, as in the
+* trip-point sweep. An .ic on Q and QB pinned their rows in the operating
+* point, and with the amplifiers' X nodes on subthreshold currents that solve
+* failed for some draws at ss (samples 12 and 18).
 VPRESET preset 0  dc 0  PWL(0 1  0.4n 1  0.5n 0)
 BQ14    q14  0    I = 10m * V(preset) * V(q14)
 BQB14   vdd  qb14 I = 10m * V(preset) * V(vdd, qb14)
@@ -224,6 +225,10 @@ RQF   qfs  q15 1e12
 * operating point fails (sample 29). 1 TOhm from every node to ground is a
 * 1 pA/V leak, far below any device current the figures depend on.
 .option rshunt=1e12
+
+* The amplifiers' X nodes and tails converge slowly on those currents, so the
+* operating point gets 1000 Newton iterations in place of 100 (sample 11 at ss).
+.option itl1=1000
 
 .control
 save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr) v(q15) v(qb15)
