@@ -1389,6 +1389,176 @@ The change would save 21.0 fJ a decision, about 16 uW at the power bench's
 rate of decisions, more than the 18.7 fJ of the common-centroid latch. It can
 be kept once the margin deck finds the operating point of every sample at ss.
 
+4.17 Cross-pair reset with the read cells written at the start
+--------------------------------------------------------------
+
+X1 and X2 now reset through the cross pair, as in section 4.16, on the SA of
+section 7.12. XR3 and XR4 are removed from the schematic and the drawing
+(section 7.13), and every other device keeps its size and place, the
+dummies of section 7.12 included. Each figure below comes from the extracted
+SA and column pair, with the decoder, line drivers and load cells as
+schematics, in runs on the working tree that became revision c34e5b7.
+
+The margin deck with the rshunt and gmin options of section 6.10 and no
+nodeset lost 8 of its 40 samples at ss (``signoff sim signoff/twiline.toml
+margin --corner ss -j 2``, sign-off seeds, 18.3 min of wall time). Samples
+13, 22 and 33
+found no operating point before the transient, and samples 1, 14, 25, 28
+and 37 none at the first point of the trip-point sweep. A nodeset on X1, X2
+and TAIL of the 16 amplifiers, at their values in sample 13 (0.17, 0.15 and
+0.19 V below VDD, from a hand run of its operating point), left samples 12
+and 18, both before the transient (22.0 min).
+
+Hand runs of sample 12's deck to 0.1 ns showed the .ic on Q and QB of the
+two read cells to be the trigger. With it the operating point failed, and
+with the same four values given as a nodeset in its place the first gmin
+stepping found it. A nodeset cannot hold the data, though. In a whole run of
+sample 1 with it, source stepping left a 0 in the cell meant to hold 1, and
+the read of 1 failed. The deck now writes the two cells through 100 Ohm
+behavioural pulls that fade out between 0.4 and 0.5 ns, before the first
+wordline. ngspice solves the operating point with the pull source at its dc
+value of 0, so the cells start free, and the trip-point sweep sees no pull.
+The nodeset stays, because the trip-point sweep, which never saw the .ic,
+failed without it. With pulls and
+nodeset, sample 11 still failed before the transient, and it converged with
+1000 Newton iterations for the operating point in place of 100 (``.option
+itl1=1000``). With that option and the .ic, sample 12 still failed.
+
+With the three changes the margin bench gave every figure of its 120 samples
+and no read error (``signoff sim signoff/twiline.toml margin --corner
+ss,ff,fs -j 2``, sign-off seeds, 29.7 min of wall time). Three samples (9 and
+31 at ss, 4 at fs) reached their operating point only by source stepping.
+The 32 samples at ss that also ran in the first deck give the same figures
+within 0.04 mV. The table gives the bench's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss
+     - ff
+     - fs
+   * - Read errors in 40 samples
+     - 0
+     - 0
+     - 0
+   * - Read-0 signal, mean - 3 sigma (mV)
+     - 927.5
+     - 1312.2
+     - 1026.7
+   * - Read-1 hold margin, mean - 3 sigma (mV)
+     - 547.3
+     - 716.9
+     - 613.8
+   * - Q of the cell read as 1 after its read, lowest sample (mV)
+     - 1079.9
+     - 1320.0
+     - 1080.0
+
+The table compares the other figures with those of section 7.12 on the SA
+with XR3 and XR4. The sa bench ran at tt and ss (``--corner tt,ss -j 1``,
+47 s), the tile configuration at ss with 64 mV of input (``signoff run
+signoff/tile.toml``, 20 s), the leakage bench at ff (2.7 min), the access
+bench at ss (2.7 min) and the power bench at tt (``signoff sim signoff/twiline.toml
+power --corner tt -j 1`` followed by the split of ``make power-split`` on
+its run folder, 5.3 min).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Section 7.12
+     - Cross-pair reset
+   * - Energy per decision at tt (fJ)
+     - 185.7
+     - 163.4
+   * - sa_read_ns at ss, 1.08 V, -40 C (ns)
+     - 0.445
+     - 0.401
+   * - sa_read_ns at ss, 1.08 V, 125 C (ns)
+     - not run
+     - 0.400
+   * - SAE to OUT with 64 mV of input at ss (ns)
+     - 0.350
+     - 0.335
+   * - Hold leakage at ff, 1.32 V, 125 C (nA a bit)
+     - 21.4
+     - 21.4
+   * - Read access at ss, worst of -40 C and 125 C (ns)
+     - 2.77
+     - 2.72
+   * - Analog power at tt (uW)
+     - 329.3
+     - 317.5
+
+The power bench's split puts 127.5 uW in the SAs, 42.3 uW in the loop-gate
+drivers and lines, 62.4 uW in precharge, 11.2 uW in the write drivers,
+49.1 uW in the line drivers and lines (SAE 15.7 uW), 18.6 uW in the decoder,
+boost and wordlines and 6.5 uW in the cells. The split of section 7.12's
+drawing was not run. The analog power row stays missed by 17.5 uW.
+
+The offset bench ran with 40 samples at the five corners on the sign-off
+seeds and on ``--seed 2`` (16.0 and 15.9 min on one core). The table gives
+the sigma of the lower and upper amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sign-off seeds (mV)
+     - Seed 2 (mV)
+   * - tt
+     - 2.59 / 3.46
+     - 3.48 / 3.11
+   * - ss
+     - 2.38 / 3.23
+     - 3.28 / 2.81
+   * - ff
+     - 3.24 / 4.00
+     - 4.17 / 3.76
+   * - sf
+     - 2.69 / 3.58
+     - 3.61 / 3.22
+   * - fs
+     - 2.93 / 3.71
+     - 3.86 / 3.46
+
+The worst sigma is 4.17 mV (lower amplifier, ff, seed 2), so both amplifiers
+keep 30% to the 6 mV row on both seed sets. At ff on the sign-off seeds,
+the one corner that section 7.12 gives, the lower amplifier fell from 4.53
+to 3.24 mV and the upper one rose from 3.93 to 4.00 mV. The table gives the
+mean offset of the lower and upper amplifier from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sign-off seeds (mV)
+     - Seed 2 (mV)
+   * - tt
+     - 5.5 / 5.7
+     - 6.7 / 5.3
+   * - ss
+     - 10.2 / 11.1
+     - 11.3 / 10.8
+   * - ff
+     - 3.0 / 1.5
+     - 4.2 / 0.9
+   * - sf
+     - 4.0 / 4.0
+     - 5.3 / 3.6
+   * - fs
+     - 6.8 / 6.3
+     - 8.1 / 5.8
+
+The lower amplifier's mean on the sign-off seeds runs from 3.0 mV (ff) to
+10.2 mV (ss), against 1.2 to 11.4 mV in the reruns of section 7.12, inside
+the 15 mV of the sa_offset_mean row. The reference MIM was not sized again.
+
+The change is kept. It takes 22.3 fJ off a decision and 11.8 uW off the
+analog power, and brings sa_read_ns at ss from 0.445 to 0.401 ns, which is
+still over the 0.3 ns budget.
+
 5. Controller and co-simulation
 ===============================
 
@@ -1694,7 +1864,8 @@ conditions. An ``option gmin=1e-10`` given after the transient, before the
 sweep, let it run (489.8 mV trip point). Reversing the sweep or 200 gmin and
 source steps did not. Neither option touches the transient's figures by more
 than a leak of tens of picoamperes. The cross-pair reset of section 4.16 was
-not run again with these options.
+not run again with these options. Section 4.17 gives the further changes that
+let the deck run it.
 
 7. Layout
 =========
@@ -2385,6 +2556,18 @@ seeds) give 21.4 nA a bit of hold leakage at ff, offset sigma 4.53 and
 170.6 fJ, and 329.3 uW of analog power against 318.3 uW. The power row stays
 missed and pending.
 
+7.13 Reset devices on L and R alone
+-----------------------------------
+
+With X1 and X2 reset through the cross pair (section 4.17), XR3 and XR4 and
+their X1 and X2 rows are gone from the drawing. XR1 and XR2 keep their place
+on the VDD track, one pitch higher than before, so the upper SAE line and the
+top tie stay where they were. The X1 and X2 tracks now end at the upper X
+row of the cross pair. The amplifier keeps its 6.64 by 44.62 um and the
+column pair its 110.09 um. ``signoff run signoff/tile.toml`` on revision
+71ab840 gave DRC clean and LVS match on every block, with 26 devices in the
+amplifier.
+
 8. Line drivers and analog power
 ================================
 
@@ -3039,6 +3222,7 @@ cross pair's dummies off VSS, which took the row to 329.3 uW. The cross-pair res
 4.16 would take about 16 uW off the SAs once the margin deck converges at ss,
 and the diffusion breaks in place of the NMOS dummies beside L and R might
 save another 3 uW, which would need the offset runs on both seed sets.
+Section 4.17 keeps the cross-pair reset, at 317.5 uW.
 
 9. Crossings and slow clock
 ===========================
