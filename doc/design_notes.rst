@@ -2,9 +2,9 @@
 .. design_notes.rst  Design failures, causes and fixes
 .. ==============================================================================
 
-=====================
+====================
 Twiline design notes
-=====================
+====================
 
 Each note records a design failure met while the first cut was built, with its
 cause and its fix. Figures come from schematic runs of the named bench with
@@ -2002,7 +2002,7 @@ which is the figure of the model_access row there, and 3.1% longer than the
 reference.
 
 6.9 One corner from a repeated option
---------------------------------------
+-------------------------------------
 
 ``signoff sim`` with ``--corner sf --corner fs`` ran fs alone, because the
 last option replaced the first, and printed rows whose figures looked like a
@@ -3300,7 +3300,7 @@ counted twice. By C V^2 f at the lines' rates that is about 3.8 uW. It was
 left in the count.
 
 8.13 Column control lines and the power of this round
-----------------------------------------------------
+-----------------------------------------------------
 
 The column control lines carried 13 fF of estimated wire each, for a crossing
 of the 16 columns and a 10 um stub from the driver. The crossing is drawn in
