@@ -415,6 +415,11 @@ put 4.94 uW there. The table gives the parts that moved by more than 0.2 uW.
      - 329.29
      - 332.45
 
+With the cross-pair reset of note 4.17 the power bench gives 320.5 uW net and
+322.6 uW drawn at tt (``make power-split``, revision 0b0ab79, extracted cell,
+column pairs and tile), and the decoder with its latches, the boost and the
+wordlines take 22.5 uW of it.
+
 The address inverters are gone and the address lines drive only the latch
 inputs, so the net cost is 3.2 uW. Most of it is the latch clock, which takes
 22 fJ an access with the address held (copy of the rowdec bench at tt), about
