@@ -300,9 +300,9 @@ specification was eased.
 The drawn and extracted macro was reviewed again with its power split by
 supply, its SA layout and offsets on both amplifiers and both seed sets, and a
 fresh clone used as a new user would. The findings changed the plan to open
-the loop gate only where a 1 is written. The controller's reset and the
-real-number model were then reviewed case by case (W1 to W3, W7, X3 and X4),
-which brought the address latches at the decoder and the model's stage row. Each finding gives the failing case,
+the loop gate only where a 1 is written. Cases run on the controller's reset
+and on the real-number model then gave W1 to W3, W7, X3 and X4, which brought
+the address latches at the decoder and the model's stage row. Each finding gives the failing case,
 its severity, the fix and the row or run that covers it. No limit of the
 specification was eased.
 
@@ -427,6 +427,19 @@ specification was eased.
      - rows ctrl_reset and ctrl_bench (``make logic``) and ``make sequence``;
        the earlier controller gave 31 and 33 unknown outputs in the two
        benches (design notes 5.9).
+   * - X3
+     - With W1 a reset can move the address while WLEN is still high at the
+       decoder, and nothing ordered the two edges there. With the loop closed
+       on writes of 0, a wordline glitch on a row that shares a predecode
+       line can flip its stored 1s.
+     - high
+     - Address latches at the decoder, shut by WLEN and opened again through
+       a slow HOLD edge only after the WLEN-gated predecode lines are back
+       at VDD. Analog power rises by about 3 uW.
+     - rows reset_disturb and reset_coverage at tt, ss and ff (reset bench).
+       The decoder without latches also read every bit back there, and
+       latches whose clocks were swapped gave 5 bit errors at ss and ff
+       (design notes 2.5 and 2.6).
    * - W2, X4
      - The model row saw the read access and the bitline-limited access
        alone, so a doubled sae line delay and a cell current 1.5 times its
