@@ -227,8 +227,11 @@ RQF   qfs  q15 1e12
 .option rshunt=1e12
 
 * The amplifiers' X nodes and tails converge slowly on those currents, so the
-* operating point gets 1000 Newton iterations in place of 100 (sample 11 at ss).
-.option itl1=1000
+* operating point gets 1000 Newton iterations in place of 100 (sample 11 at ss),
+* and each point of the trip-point sweep 200 in place of 50. With 50 the sweep
+* fell back to gmin and source stepping at most points and took 42 s of a 76 s
+* sample, and sample 31 at ss found no operating point with the latched decoder.
+.option itl1=1000 itl2=200
 
 .control
 save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr) v(q15) v(qb15)
