@@ -87,19 +87,7 @@ Xbuf   outbuf out vdd 0 sg13g2_buf_1
 Xbufa  outbufa outa vdd 0 sg13g2_buf_1
 Xzero  bl wl14 lc lcn q14 qb14 vdd 0 twiline_cell
 Xone   bl wl15 lc lcn q15 qb15 vdd 0 twiline_cell
-
-* The data of the two read cells is written by 100 Ohm pulls in the first
-* 0.4 ns, which fade out by 0.5 ns, before the first wordline. The operating
-* point takes VPRESET's dc value of 0, so the cells start free there, as in the
-* trip-point sweep. An .ic on Q and QB pinned their rows in the operating
-* point, and with the amplifiers' X nodes on subthreshold currents that solve
-* failed for some draws at ss (samples 12 and 18).
-VPRESET preset 0  dc 0  PWL(0 1  0.4n 1  0.5n 0)
-BQ14    q14  0    I = 10m * V(preset) * V(q14)
-BQB14   vdd  qb14 I = 10m * V(preset) * V(vdd, qb14)
-BQ15    vdd  q15  I = 10m * V(preset) * V(vdd, q15)
-BQB15   qb15 0    I = 10m * V(preset) * V(qb15)
-
+.ic v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
 XNA0   bla wl14 vdd 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNA1   bla wl15 0 0 sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -177,32 +165,6 @@ Xcol13 wl14 wl15 pre_n sae vref vdd 0 margin_column
 Xcol14 wl14 wl15 pre_n sae vref vdd 0 margin_column
 
 * ------------------------------------------------------------------------------
-* Operating point
-* ------------------------------------------------------------------------------
-* X1, X2 and TAIL of an amplifier in reset are held by subthreshold currents
-* alone. From the default guess the solve failed for some draws at ss, in the
-* transient's operating point (samples 13, 22 and 33) and in the trip-point
-* sweep (samples 1, 14, 25, 28 and 37). Each node starts at its value in
-* sample 13 at ss. A nodeset is released once the solve has started, so the
-* operating point is still the circuit's own.
-.nodeset v(xpair.xsa_a.x1)={vdd-0.17} v(xpair.xsa_a.x2)={vdd-0.15} v(xpair.xsa_a.tail)={vdd-0.19}
-.nodeset v(xpair.xsa_b.x1)={vdd-0.17} v(xpair.xsa_b.x2)={vdd-0.15} v(xpair.xsa_b.tail)={vdd-0.19}
-.nodeset v(xcol1.xsa.x1)={vdd-0.17}   v(xcol1.xsa.x2)={vdd-0.15}   v(xcol1.xsa.tail)={vdd-0.19}
-.nodeset v(xcol2.xsa.x1)={vdd-0.17}   v(xcol2.xsa.x2)={vdd-0.15}   v(xcol2.xsa.tail)={vdd-0.19}
-.nodeset v(xcol3.xsa.x1)={vdd-0.17}   v(xcol3.xsa.x2)={vdd-0.15}   v(xcol3.xsa.tail)={vdd-0.19}
-.nodeset v(xcol4.xsa.x1)={vdd-0.17}   v(xcol4.xsa.x2)={vdd-0.15}   v(xcol4.xsa.tail)={vdd-0.19}
-.nodeset v(xcol5.xsa.x1)={vdd-0.17}   v(xcol5.xsa.x2)={vdd-0.15}   v(xcol5.xsa.tail)={vdd-0.19}
-.nodeset v(xcol6.xsa.x1)={vdd-0.17}   v(xcol6.xsa.x2)={vdd-0.15}   v(xcol6.xsa.tail)={vdd-0.19}
-.nodeset v(xcol7.xsa.x1)={vdd-0.17}   v(xcol7.xsa.x2)={vdd-0.15}   v(xcol7.xsa.tail)={vdd-0.19}
-.nodeset v(xcol8.xsa.x1)={vdd-0.17}   v(xcol8.xsa.x2)={vdd-0.15}   v(xcol8.xsa.tail)={vdd-0.19}
-.nodeset v(xcol9.xsa.x1)={vdd-0.17}   v(xcol9.xsa.x2)={vdd-0.15}   v(xcol9.xsa.tail)={vdd-0.19}
-.nodeset v(xcol10.xsa.x1)={vdd-0.17}  v(xcol10.xsa.x2)={vdd-0.15}  v(xcol10.xsa.tail)={vdd-0.19}
-.nodeset v(xcol11.xsa.x1)={vdd-0.17}  v(xcol11.xsa.x2)={vdd-0.15}  v(xcol11.xsa.tail)={vdd-0.19}
-.nodeset v(xcol12.xsa.x1)={vdd-0.17}  v(xcol12.xsa.x2)={vdd-0.15}  v(xcol12.xsa.tail)={vdd-0.19}
-.nodeset v(xcol13.xsa.x1)={vdd-0.17}  v(xcol13.xsa.x2)={vdd-0.15}  v(xcol13.xsa.tail)={vdd-0.19}
-.nodeset v(xcol14.xsa.x1)={vdd-0.17}  v(xcol14.xsa.x2)={vdd-0.15}  v(xcol14.xsa.tail)={vdd-0.19}
-
-* ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
 * Outputs are sampled 0.2 ns before edge 3, where the data is latched. A read
@@ -225,13 +187,6 @@ RQF   qfs  q15 1e12
 * operating point fails (sample 29). 1 TOhm from every node to ground is a
 * 1 pA/V leak, far below any device current the figures depend on.
 .option rshunt=1e12
-
-* The amplifiers' X nodes and tails converge slowly on those currents, so the
-* operating point gets 1000 Newton iterations in place of 100 (sample 11 at ss),
-* and each point of the trip-point sweep 200 in place of 50. With 50 the sweep
-* fell back to gmin and source stepping at most points and took 42 s of a 76 s
-* sample, and sample 31 at ss found no operating point with the latched decoder.
-.option itl1=1000 itl2=200
 
 .control
 save v(bl) v(sae) v(out) v(xpair.xsa_b.outb) v(xpair.xsa_b.vr) v(q15) v(qb15)

@@ -70,13 +70,11 @@ XDP4 L  VDD VDD VDD sg13_lv_pmos w=1.5u l=0.25u as=0.285p ad=0.285p ps=1.88u pd=
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
-* minimum devices restore L and R within the 2.5 ns reset phase
+* minimum devices restore all four nodes within the 2.5 ns reset phase
 XR1 L  SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XR2 R  SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* X1 and X2 have no reset devices of their own. They rise through M3 and M4 to
-* about a threshold below VDD, so they swing less at each decision. In reset
-* they and TAIL are held by subthreshold currents alone, so a deck with many
-* amplifiers may need a nodeset on them to find its operating point.
+XR3 X1 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XR4 X2 SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Output

@@ -419,6 +419,7 @@ With the cross-pair reset of note 4.17 the power bench gives 320.5 uW net and
 322.6 uW drawn at tt (``make power-split``, revision 0b0ab79, extracted cell,
 column pairs and tile), and the decoder with its latches, the boost and the
 wordlines take 22.5 uW of it.
+That change was taken back (section 4.18), and the row stands at 332.4 uW.
 
 The address inverters are gone and the address lines drive only the latch
 inputs, so the net cost is 3.2 uW. Most of it is the latch clock, which takes
@@ -1532,8 +1533,8 @@ be kept once the margin deck finds the operating point of every sample at ss.
 4.17 Cross-pair reset with the read cells written at the start
 --------------------------------------------------------------
 
-X1 and X2 now reset through the cross pair, as in section 4.16, on the SA of
-section 7.12. XR3 and XR4 are removed from the schematic and the drawing
+X1 and X2 were reset through the cross pair, as in section 4.16, on the SA of
+section 7.12, and section 4.18 tells why the change was taken back. XR3 and XR4 are removed from the schematic and the drawing
 (section 7.13), and every other device keeps its size and place, the
 dummies of section 7.12 included. Each figure below comes from the extracted
 SA and column pair, with the decoder, line drivers and load cells as
@@ -1698,6 +1699,30 @@ the 15 mV of the sa_offset_mean row. The reference MIM was not sized again.
 The change is kept. It takes 22.3 fJ off a decision and 11.8 uW off the
 analog power, and brings sa_read_ns at ss from 0.445 to 0.401 ns, which is
 still over the 0.3 ns budget.
+
+4.18 Cross-pair reset taken back
+--------------------------------
+
+The sign-off run of revision f47299f, the first with the cross-pair reset of
+section 4.17 and the address latches of section 2.5 together, failed two rows
+(``.ci/run`` on a clean clone pinned to two cores). The pattern bench read 2
+bits wrong at tt (31 words correct) and 4 bits at ff (30 words), while ss, sf
+and fs read every bit. The margin bench found no operating point for samples
+14 and 31 at ss ("timestep too small" at the transient's operating point),
+although the same deck had run all 120 samples on the revision without the
+latches. The same run gave the trip-point sweep as the slow part of a margin
+sample. With 50 Newton iterations a point it fell back to gmin and source
+stepping at most points (42 s of a 76 s sample at ss, sample 12), and 200
+iterations a point took the sample to 25 s with the same figures to 0.01 mV
+and gave sample 31 its figures (hand runs of the samples' decks).
+
+The cause of the pattern errors was not found in the time left. The SA with
+its own X-node reset devices (XR3 and XR4, section 4.15) and the margin deck of
+section 6.10 are therefore back, and analog power stands at 332.4 uW with the
+latches (section 2.7). The pattern at tt and ff and the margin bench at ss, ff
+and fs were run again on that tree (section 6.11). The cross-pair reset stays
+the largest lever left on the SAs, and a pattern run at tt and ff must be part
+of its checks.
 
 5. Controller and co-simulation
 ===============================
@@ -2728,7 +2753,8 @@ missed and pending.
 -----------------------------------
 
 With X1 and X2 reset through the cross pair (section 4.17), XR3 and XR4 and
-their X1 and X2 rows are gone from the drawing. XR1 and XR2 keep their place
+their X1 and X2 rows were gone from the drawing, which section 4.18 took back
+to that of section 7.12. XR1 and XR2 keep their place
 on the VDD track, one pitch higher than before, so the upper SAE line and the
 top tie stay where they were. The X1 and X2 tracks now end at the upper X
 row of the cross pair. The amplifier keeps its 6.64 by 44.62 um and the

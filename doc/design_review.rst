@@ -331,9 +331,9 @@ specification was eased.
      - high
      - The loop gate opens only in the columns that write a 1 (LC from a
        NAND of LO and DIN), which took the loop-gate share from 87.0 to
-       42.3 uW. LO and WE drivers sized by logical effort. The common-centroid latch of W5 adds 14.6 uW back, and the cross-pair reset that would remove 16 uW is not kept until the margin deck converges at ss, so the row stood at 318.3 uW in the sign-off run of revision 7a32a7d. Moving the cross pair's dummies off VSS for hold leakage (design notes 7.12) took it to 329.3 uW, missed and pending.
+       42.3 uW. LO and WE drivers sized by logical effort. The common-centroid latch of W5 adds 14.6 uW back, and the cross-pair reset that would remove 16 uW is not kept until the margin deck converges at ss, so the row stood at 318.3 uW in the sign-off run of revision 7a32a7d. Moving the cross pair's dummies off VSS for hold leakage (design notes 7.12) took it to 329.3 uW and the address latches of X3 to 332.4 uW, missed and pending. The cross-pair reset was tried once more with a margin deck that ran whole (317.5 uW), and taken back because the pattern bench then read bits wrongly at tt and ff (design notes 4.17 and 4.18).
      - row analog_power (power bench, tt), split by ``make power-split``
-       before and after each lever (design notes 3.6 to 3.8, 4.16 and 8.8 to 8.13).
+       before and after each lever (design notes 2.7, 3.6 to 3.8, 4.16 to 4.18 and 8.8 to 8.13).
    * - P1
      - VREF's generator is outside the count.
      - low

@@ -756,17 +756,15 @@ def draw_sa(layout):
             s.jog(y, track, min(pull.contacts, key=lambda c: abs(c - track)))
             s.drop(track, y)
 
-    # L and R reset, each side mirrored. X1 and X2 reset through the cross
-    # pair. The device sits one pitch above the pull-ups, so the amplifier
-    # keeps its height and the column pair its drawing.
+    # reset, each side mirrored
     for side, own, latch in ((0, "X1", "L"), (1, "X2", "R")):
         def x(value):
             return mx(side, value)
 
-        reset = mirrored(side, vdd_track - RESET_WIDTH / 2, RESET_WIDTH, snap(pull.top + 0.21 + LENGTH + 0.38),
-                         ["VDD", latch], "L", pmos=True, left=0.94)
+        reset = mirrored(side, vdd_track - RESET_WIDTH / 2, RESET_WIDTH, pull.top + 0.21,
+                         [own, "VDD", latch], "LL", pmos=True, left=0.94)
         top_channel = snap(reset.top + 0.40)
-        for stack, net, track in ((reset, "VDD", vdd_track), (reset, latch, l_track)):
+        for stack, net, track in ((reset, own, x1_track), (reset, "VDD", vdd_track), (reset, latch, l_track)):
             for y in stack.rows(net):
                 nearest = min(stack.contacts, key=lambda c: abs(c - x(track)))
                 s.jog(y, x(track), nearest)
@@ -778,8 +776,8 @@ def draw_sa(layout):
         s.jog(top_channel, x(0.94), x(0.40))
         s.up(x(0.40), top_channel)
 
-        s.track(x(x1_track), pair.n[1], cross.rows(own)[-1])
-        s.track(x(l_track), cross.n[0] if latch == "L" else cross.n[1], reset.n[1])
+        s.track(x(x1_track), pair.n[1], reset.n[0])
+        s.track(x(l_track), cross.n[0] if latch == "L" else cross.n[1], reset.n[2])
         s.track(x(vdd_track), load.n[1], top_channel + 0.80 + 0.16)
 
     # one implant over every PMOS, because the stacks' own lie too close

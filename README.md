@@ -101,10 +101,12 @@ leakage is 21.4 nA a bit at ff, offset sigma 4.53 mV (lower) and 3.93 mV
 error in the margin bench, read-1 hold margin 543.3 mV, and the SA resolves
 in 0.445 ns at ss, -40 C. The dummies' outer rows add diffusion to L and R,
 so the SA took 185.7 fJ a decision at tt and analog power was 329.3 uW.
-With X1 and X2 now reset through the cross pair (design notes 4.17, same
-benches on revision c34e5b7) the SA takes 163.4 fJ and resolves in 0.401 ns,
-the margin bench reads every bit of its 120 samples, and analog power is
-317.5 uW, still missed and pending.
+With X1 and X2 reset through the cross pair (design notes 4.17, same
+benches on revision c34e5b7) the SA took 163.4 fJ and resolved in 0.401 ns,
+and analog power was 317.5 uW. That change was taken back after the sign-off
+run of revision f47299f read bits wrongly in the pattern bench at tt and ff
+(design notes 4.18). With the decoder's address latches analog power is
+332.4 uW at tt (design notes 2.7), missed and pending.
 
 The power bench writes and reads words 15 and 0 in turn (15 AAAA, 0 AAAA,
 15 5555, 0 5555, each write followed by a read), and both words are
