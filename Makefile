@@ -81,14 +81,15 @@ $(BUILD)/rtl/%_seq.vvp: benches/%_seq.sv $(SEQ_SOURCES) $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL_SOURCES) $(SEQ_SOURCES) $<
 
-$(BUILD)/rtl/twiline_ctrl_tb.vvp: tests/rtl/twiline_ctrl_tb.sv $(RTL_SOURCES)
+$(BUILD)/rtl/twiline_ctrl_tb.vvp: tests/rtl/twiline_ctrl_tb.sv tests/rtl/twiline_reset_case.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(RTL_SOURCES) $<
+	iverilog -g2012 -o $@ $(RTL_SOURCES) tests/rtl/twiline_reset_case.sv $<
 
-$(BUILD)/rtl/twiline_model_tb.vvp: tests/rtl/twiline_model_tb.sv $(RTL_SOURCES) model/twiline_model.sv \
-                                   model/params/tt/twiline_model_params.svh
+$(BUILD)/rtl/twiline_model_tb.vvp: tests/rtl/twiline_model_tb.sv tests/rtl/twiline_reset_case.sv $(RTL_SOURCES) \
+                                   model/twiline_model.sv model/params/tt/twiline_model_params.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -I model/params/tt -o $@ $(RTL_SOURCES) model/twiline_model.sv $<
+	iverilog -g2012 -I model/params/tt -o $@ $(RTL_SOURCES) model/twiline_model.sv \
+	  tests/rtl/twiline_reset_case.sv $<
 
 sequence: $(BUILD)/rtl/twiline_ctrl_tb.vvp
 	@vvp -n $<

@@ -1719,8 +1719,8 @@ and gave sample 31 its figures (hand runs of the samples' decks).
 The cause of the pattern errors was not found in the time left. The SA with
 its own X-node reset devices (XR3 and XR4, section 4.15) and the margin deck of
 section 6.10 are therefore back, and analog power stands at 332.4 uW with the
-latches (section 2.7). The pattern at tt and ff and the margin bench at ss, ff
-and fs were run again on that tree (section 6.11). The cross-pair reset stays
+latches (section 2.7). The whole sign-off of that tree was run again on eight cores (README), and
+section 6.11 gives the run time. The cross-pair reset stays
 the largest lever left on the SAs, and a pattern run at tt and ff must be part
 of its checks.
 
@@ -2059,6 +2059,21 @@ source steps did not. Neither option touches the transient's figures by more
 than a leak of tens of picoamperes. The cross-pair reset of section 4.16 was
 not run again with these options. Section 4.17 gives the further changes that
 let the deck run it.
+
+6.11 Two-core run time with the cross-pair reset
+------------------------------------------------
+
+The whole ``.ci/run`` of revision f47299f on a clean clone with an empty HOME,
+pinned to two cores (``taskset -c 0,1``), took 105 min 44 s and ended with
+exit 2 (section 4.18). The margin bench took 42.7 minutes of it (19.7 at ss,
+10.3 at ff, 12.8 at fs), or 59 s of one core a sample at ss against 31 s at
+ff, because the trip-point sweep fell back to gmin and source stepping at ss
+(section 4.18). The reset bench
+at its two new corners took about 4 minutes and the planted faults 46 s. The
+other benches together took 61.5 minutes, so even with the margin deck of the
+SA with its own X-node reset the run stays above the budget of about 80
+minutes. The revision after it, with that SA and deck back, was run whole on
+eight cores only (README).
 
 7. Layout
 =========
