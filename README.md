@@ -32,81 +32,74 @@ in four cycles of a 400 MHz clock.
 ## 2 Results
 
 The table gives every row of the sign-off run that `.ci/run` made on a clean
-clone of revision 7a32a7d (`signoff run signoff/twiline.toml`, fixed seeds),
-copied from its spec/table.md. The cell, the precharge device, the write
-driver, the SA, the column pairs and the 4 by 4 tile with the periphery of
-columns 14 and 15 are simulated from their extracted layouts (capacitance
-only). The decoder, the boost, the line drivers and the cells outside the
-tile are simulated from their schematics with estimated wire, which is why
-signoff labels most rows "on the schematic". The model rows compare the
-real-number model with the same transistors. "Where" names the corner of the
-worst figure, and rows marked missed are listed in signoff/pending with their
-attempts. doc/datasheet.rst is built from the same run.
+clone of revision 187e31b on eight cores (`signoff run signoff/twiline.toml`,
+fixed seeds), copied from its spec/table.md. The cell, the precharge device,
+the write driver, the SA, the column pairs and the 4 by 4 tile with the
+periphery of columns 14 and 15 are simulated from their extracted layouts
+(capacitance only). The decoder with its address latches, the boost, the line
+drivers and the cells outside the tile are simulated from their schematics
+with estimated wire, which is why signoff labels most rows "on the
+schematic". The model rows compare the real-number model with the same
+transistors. "Where" names the corner of the worst figure, and rows marked
+missed are listed in signoff/pending with their attempts. doc/datasheet.rst
+is built from the same run. The revision after it changes only the logic
+benches' layout (one shared reset-case module) and the documents.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | checkerboard and inverse, 32 word reads, every transistor bit correct | at least 32 words | 32 words | tt | met on the schematic |
 | checkerboard and inverse written and read back, every corner | at most 0 bits | 0 bits | tt | met on the schematic |
 | read static noise margin, mean minus 3 sigma of 40 mismatch runs, worst process, 1.08 V, 125 C | at least 60 mV | 105.68 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met |
-| sense-amplifier input offset sigma of 40 mismatch runs, untrimmed, worst corner | at most 6 mV | 4.4293 mV | ff, sigma of 40 samples | met on the schematic |
-| wordline edge to valid sense-amplifier output, slow, 1.08 V, -40 C and 125 C | at most 4.5 ns | 2.7435 ns | ss temp=125 vdd=1.08 | met on the schematic |
-| hold leakage per bit, bitlines precharged, fast, 1.32 V, 125 C | at most 40 nA | 48.482 nA | ff | missed on the schematic |
-| analog power, logic excluded, alternating reads and writes at 100 MHz | at most 300 uW | 318.29 uW | tt | missed on the schematic |
-| real-number model against transistors on read access, each corner | at most 15 % | 8.095 % | ff | met on the schematic |
+| sense-amplifier input offset sigma of 40 mismatch runs, untrimmed, worst corner | at most 6 mV | 4.531 mV | ff, sigma of 40 samples | met on the schematic |
+| wordline edge to valid sense-amplifier output, slow, 1.08 V, -40 C and 125 C | at most 4.5 ns | 2.7638 ns | ss temp=125 vdd=1.08 | met on the schematic |
+| hold leakage per bit, bitlines precharged, fast, 1.32 V, 125 C | at most 40 nA | 21.637 nA | ff | met on the schematic |
+| analog power, logic excluded, alternating reads and writes at 100 MHz | at most 300 uW | 332.44 uW | tt | missed on the schematic |
+| real-number model against transistors on read access, each corner | at most 15 % | 3.392 % | ss | met on the schematic |
 | read_snm_stretch | at least 90 mV | 105.68 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met (stretch) |
-| hold_leakage_stretch | at most 20 nA | 48.482 nA | ff | missed on the schematic (stretch) |
+| hold_leakage_stretch | at most 20 nA | 21.637 nA | ff | missed on the schematic (stretch) |
 | self-checking controller bench around the model | at most 0 checks | 0 checks | tt | met |
 | reset test in Icarus, any unknown output fails | at most 0 outputs | 0 outputs | tt | met |
-| routed controller, setup slack at the slow corner, 5% derate | at least 0 ns | 0.1194 ns | tt | met |
-| routed controller, hold slack at the slow corner, 5% derate | at least 0 ns | 0.1025 ns | tt | met |
-| routed controller, setup slack at the fast corner, 5% derate | at least 0 ns | 0.651 ns | tt | met |
-| routed controller, hold slack at the fast corner, 5% derate | at least 0 ns | 0.0731 ns | tt | met |
+| routed controller, setup slack at the slow corner, 5% derate | at least 0 ns | 0.0521 ns | tt | met |
+| routed controller, hold slack at the slow corner, 5% derate | at least 0 ns | 0.1363 ns | tt | met |
+| routed controller, setup slack at the fast corner, 5% derate | at least 0 ns | 0.1059 ns | tt | met |
+| routed controller, hold slack at the fast corner, 5% derate | at least 0 ns | 0.0854 ns | tt | met |
 | routed controller, detailed-route violations | at most 0 violations | 0 violations | tt | met |
 | transistor bits compared in the pattern run, so that a sequence that stops early fails | at least 86, at most 86 bits | 86 bits | tt | met on the schematic |
 | reset in the first cycle of a write to word 15, eight other words read back | at most 0 bits | 0 bits | tt | met on the schematic |
 | transistor bits read back after the reset, so that a sequence that stops early fails | at least 20, at most 20 bits | 20 bits | tt | met on the schematic |
-| bitline signal at the sae edge, read of 0 on cell (15,15) with 16 SAs on the shared VREF | at least 400 mV | 986.5 mV | ss temp=125 vdd=1.08 | met on the schematic |
-| write of 1, Q at the loop-closing edge minus the P2/N3 trip point, mean - 3 sigma of 40 runs | at least 30 mV | 113.55 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
-| sigma of the write-1 margin over 40 runs | at most 30 mV | 25.028 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
-| QB at the loop-closing edge of a write of 1, every one of 40 runs | at most 100 mV | 4.4686 mV | ss temp=-40 vdd=1.08 sample 11 | met on the schematic |
-| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, cold | at least 30 mV | 478.14 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
-| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, hot | at least 30 mV | 410.91 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met on the schematic |
-| sigma of the write-0 margin over 40 runs, cold | at most 30 mV | 8.1239 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
-| sigma of the write-0 margin over 40 runs, hot | at most 30 mV | 8.0165 mV | sf temp=125 vdd=1.08, sigma of 40 samples | met on the schematic |
-| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, cold | at most 100 mV | 0.00011692 mV | ss temp=-40 vdd=1.08 sample 32 | met on the schematic |
-| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, hot | at most 100 mV | 0.0069757 mV | fs temp=125 vdd=1.08 sample 1 | met on the schematic |
-| peak of the boosted wordline rail during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6017 V | ss temp=-40 vdd=1.32 | met on the schematic |
-| peak of the selected wordline during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6002 V | ss temp=-40 vdd=1.32 | met on the schematic |
+| bitline signal at the sae edge, read of 0 on cell (15,15) with 16 SAs on the shared VREF | at least 400 mV | 984.15 mV | ss temp=125 vdd=1.08 | met on the schematic |
+| write of 1, Q at the loop-closing edge minus the P2/N3 trip point, mean - 3 sigma of 40 runs | at least 30 mV | 107.49 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| sigma of the write-1 margin over 40 runs | at most 30 mV | 28.064 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
+| QB at the loop-closing edge of a write of 1, every one of 40 runs | at most 100 mV | 12.559 mV | ss temp=-40 vdd=1.08 sample 14 | met on the schematic |
+| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, cold | at least 30 mV | 473.56 mV | ss temp=-40 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| write of 0 with the loop closed, P2/N3 trip point minus Q at the loop-closing edge, mean - 3 sigma of 40 runs, hot | at least 30 mV | 405.65 mV | fs temp=125 vdd=1.08, 3sigma of 40 samples | met on the schematic |
+| sigma of the write-0 margin over 40 runs, cold | at most 30 mV | 9.3457 mV | ss temp=-40 vdd=1.08, sigma of 40 samples | met on the schematic |
+| sigma of the write-0 margin over 40 runs, hot | at most 30 mV | 9.3093 mV | sf temp=125 vdd=1.08, sigma of 40 samples | met on the schematic |
+| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, cold | at most 100 mV | 0.00010888 mV | ss temp=-40 vdd=1.08 sample 11 | met on the schematic |
+| Q after the wordline falls and the precharge returns, write of 0, every one of 40 runs, hot | at most 100 mV | 0.009892 mV | fs temp=125 vdd=1.08 sample 13 | met on the schematic |
+| peak of the boosted wordline rail during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6014 V | ss temp=-40 vdd=1.32 | met on the schematic |
+| peak of the selected wordline during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6001 V | ss temp=-40 vdd=1.32 | met on the schematic |
 | settled boosted wordline on a write, 1.08 V, -40 C | at least 1.25 V | 1.2981 V | ss temp=-40 vdd=1.08 | met on the schematic |
-| WLEN to the far end of WL15 | at most 0.4 ns | 0.29483 ns | ss temp=-40 vdd=1.08 | met on the schematic |
-| SAE to valid SA output, smallest budgeted signals: BL at VDD - 50 mV against VREF 36 mV high, BL at VDD - 400 mV against VREF 36 mV low | at most 0.3 ns | 0.41246 ns | ss temp=-40 vdd=1.08 | missed on the schematic |
-| SA energy per decision, its supply over decision and reset and its sae gate charge | at most 65 fJ | 170.63 fJ | tt | missed on the schematic (stretch) |
-| write driver, bitline from 0 V to within 10% of VDD against a cell storing 0 | at most 0.3 ns | 0.27826 ns | ss temp=-40 vdd=1.08 | met (stretch) |
+| WLEN to the far end of WL15 | at most 0.4 ns | 0.29405 ns | ss temp=-40 vdd=1.08 | met on the schematic |
+| SAE to valid SA output, smallest budgeted signals: BL at VDD - 50 mV against VREF 36 mV high, BL at VDD - 400 mV against VREF 36 mV low | at most 0.3 ns | 0.44503 ns | ss temp=-40 vdd=1.08 | missed on the schematic |
+| SA energy per decision, its supply over decision and reset and its sae gate charge | at most 65 fJ | 185.72 fJ | tt | missed on the schematic (stretch) |
+| write driver, bitline from 0 V to within 10% of VDD against a cell storing 0 | at most 0.3 ns | 0.27837 ns | ss temp=-40 vdd=1.08 | met (stretch) |
 | largest move of LC or LC_N through a write of 0, so that the loop gate stays closed | at most 100 mV | 15.714 mV | ss temp=-40 vdd=1.08 | met |
 | first read, a 0, with VREF 36 mV lower and 16 SAs on the shared VREF, every one of 40 mismatch runs | at most 0 errors | 0 errors | ss sample 1 | met on the schematic |
 | read of 1 straight after the read of 0, VREF 36 mV higher, 15 zeros leaking, every one of 40 mismatch runs | at most 0 errors | 0 errors | ss sample 1 | met on the schematic |
-| bitline signal at the sae edge, read of 0, mean - 3 sigma of 40 mismatch runs | at least 400 mV | 903.81 mV | ss, 3sigma of 40 samples | met on the schematic |
-| lowest Q of the cell read as 1 during its read, minus its P2/N3 trip point, mean - 3 sigma of 40 mismatch runs | at least 0 mV | 543.29 mV | ss, 3sigma of 40 samples | met on the schematic |
-| Q of the cell read as 1 after its wordline falls, at least 90% of the lowest supply, every one of 40 mismatch runs | at least 972 mV | 1079.9 mV | ss sample 8 | met on the schematic |
-| input offset sigma of 40 mismatch runs, upper amplifier of its own column pair, untrimmed, worst corner | at most 6 mV | 3.9043 mV | ff, sigma of 40 samples | met on the schematic |
-| mean SA input offset of 40 mismatch runs, lower amplifier of its own column pair, which sizes the reference MIM | at least -15, at most 15 mV | -9.7375 mV | ff, mean of 40 samples | met on the schematic (stretch) |
+| bitline signal at the sae edge, read of 0, mean - 3 sigma of 40 mismatch runs | at least 400 mV | 925.76 mV | ss, 3sigma of 40 samples | met on the schematic |
+| lowest Q of the cell read as 1 during its read, minus its P2/N3 trip point, mean - 3 sigma of 40 mismatch runs | at least 0 mV | 554.09 mV | ss, 3sigma of 40 samples | met on the schematic |
+| Q of the cell read as 1 after its wordline falls, at least 90% of the lowest supply, every one of 40 mismatch runs | at least 972 mV | 1079.9 mV | ss sample 18 | met on the schematic |
+| input offset sigma of 40 mismatch runs, upper amplifier of its own column pair, untrimmed, worst corner | at most 6 mV | 3.9301 mV | ff, sigma of 40 samples | met on the schematic |
+| mean SA input offset of 40 mismatch runs, lower amplifier of its own column pair, which sizes the reference MIM | at least -15, at most 15 mV | 11.375 mV | ss, mean of 40 samples | met on the schematic (stretch) |
+| real-number model against transistors on the wordline delay, bitline discharge and sense path, each corner | at most 15 % | 12.268 % | ff | met on the schematic |
 
-The hold leakage row failed in that run, because the NMOS dummies of the SA's
-cross pair ran from L and R, which sit at VDD through every hold, to VSS.
-Their outer rows are now on L and R (design notes 7.12), and the figures of
-the benches rerun on that drawing are given below (`signoff sim signoff/twiline.toml leakage power access sa
-offset margin`, working tree of the next revision, fixed seeds). Hold
-leakage is 21.4 nA a bit at ff, offset sigma 4.53 mV (lower) and 3.93 mV
-(upper) at ff, mean offset 1.2 to 11.4 mV, read access 2.77 ns, no read
-error in the margin bench, read-1 hold margin 543.3 mV, and the SA resolves
-in 0.445 ns at ss, -40 C. The dummies' outer rows add diffusion to L and R,
-so the SA took 185.7 fJ a decision at tt and analog power was 329.3 uW.
-With X1 and X2 reset through the cross pair (design notes 4.17, same
-benches on revision c34e5b7) the SA took 163.4 fJ and resolved in 0.401 ns,
-and analog power was 317.5 uW. That change was taken back after the sign-off
-run of revision f47299f read bits wrongly in the pattern bench at tt and ff
-(design notes 4.18). With the decoder's address latches analog power is
-332.4 uW at tt (design notes 2.7), missed and pending.
+Analog power is 332.4 uW at tt, 3.2 uW more than before the decoder's address
+latches (design notes 2.7), and stays missed and pending with its split and
+attempts. X1 and X2 reset through the cross pair took it to 320.5 uW with the
+latches, and the SA to 163.4 fJ a decision, but the sign-off run of revision
+f47299f with that SA read 2 bits wrongly in the pattern bench at tt and 4 at
+ff, so the change was taken back (design notes 4.17 and 4.18).
 
 The power bench writes and reads words 15 and 0 in turn (15 AAAA, 0 AAAA,
 15 5555, 0 5555, each write followed by a read), and both words are
@@ -217,16 +210,18 @@ with a message when a tool that apt can't give is missing or too old. The
 Makefile puts NumPy, pytest, klayout and Matplotlib into a virtual
 environment under build/venv on first use.
 
-The whole `.ci/run` of revision 7a32a7d on a clean clone with an empty HOME,
-pinned to two cores (`taskset -c 0,1 bash .ci/run`, which signoff follows),
-took 60 min 33 s of wall time. It ended with exit 2, because the hold
-leakage row failed (section 2); the revision after it mends that, and was not
-run whole. The last whole run on all eight cores of this machine is that of
-the CI of revision f595737, before this round's benches (write-0 bench,
-longer power program, read-1 checks in the margin bench), at 30 min 58 s. The
-two-core figure against the 80-minute budget is the one that counts, because
-the eight-core user time is inflated by jobs sharing cores. Design notes 6.7
-and 6.8 give the share of each bench.
+The whole `.ci/run` of revision 187e31b on a clean clone with an empty HOME,
+on all eight cores of this machine with nothing else running, took 22 min 19 s
+and ended green. The last whole run pinned to two cores (`taskset -c 0,1 bash
+.ci/run`, which signoff follows) was made on revision f47299f, with the SA
+whose X nodes reset through the cross pair, and took 105 min 44 s, ending with
+exit 2 on the pattern and margin rows. The margin bench took 42.7 minutes of
+it and the other benches 61.5 minutes (design notes 6.11). The revision after
+it went back to the earlier SA and margin deck and was not run whole on two
+cores, so the budget of about 80 minutes on two cores is not shown to hold and
+stays open. The two-core figure is the one that counts, because the
+eight-core user time is inflated by jobs sharing cores. Design notes 6.7, 6.8
+and 6.11 give the share of each bench.
 
 ## 5 Layout of the repository
 
