@@ -260,9 +260,10 @@ held: its lowest Q was 765.8 mV, 264.9 mV above its trip point.
 
 A 4.6 um square pump capacitor lifted the rail to only 1.14 x VDD, because the
 rail carries about 200 fF of driver and switch junctions, wire and the selected
-wordline. A 5.8 um capacitor reached 1.634 V at ss, 1.32 V, -40 C, too close to
-the 1.65 V limit. 5.2 um gives 1.28 V at 1.08 V and a peak below 1.65 V at
-1.32 V (section 2.3).
+wordline. A 5.8 um capacitor reached 1.634 V at ss, 1.32 V, -40 C, above the
+1.6 V maximum that the kit's sg13_lv models set and close to the 1.65 V limit
+of the project's boost rows, which is not the kit's rating. 5.2 um gives
+1.28 V at 1.08 V and 1.602 V at 1.32 V (section 2.3).
 
 2.2 Boost too late
 ------------------
@@ -277,8 +278,9 @@ at ss.
 The boost bench first loaded each wordline with 25 fF of wire, more than the
 11 fF estimate of the array netlist. A lighter wordline takes less of the pump
 charge and lets the rail peak higher. With the array's estimate the rail peaks
-at 1.602 V at ss, 1.32 V, -40 C (48 mV below the limit), against 1.580 V with
-the heavier load. The bench now uses the array's estimate.
+at 1.602 V at ss, 1.32 V, -40 C, against 1.580 V with the heavier load. That
+is 48 mV below the project's 1.65 V row limit and at the kit's 1.6 V model
+maximum. The bench now uses the array's estimate.
 
 2.4 Undershoot taken for a rail fault
 -------------------------------------

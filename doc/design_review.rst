@@ -116,7 +116,8 @@ was run on the first-cut circuits as stated.
      - Fixed. The pump starts from a delay chain after the wordline has reached
        VDD, and its capacitor is sized so that the rail peaks at 1.602 V at
        ss, 1.32 V, -40 C (the heaviest capacitor corner), 48 mV below the
-       limit.
+       project's own 1.65 V row limit. The kit's sg13_lv models set a 1.6 V
+       maximum, which the peak reaches.
      - rows boost_rail_peak and boost_wordline_peak at every corner, 1.32 V, -40 and 125 C. Row boost_write_level holds the boosted level at 1.08 V.
    * - S3
      - No row holds the bitline signal, so reads can pass nominally and fail
@@ -465,6 +466,12 @@ specification was eased.
      - The model bench runs the SA deck again at the model's own read-0
        signal and fits through it.
      - model bench, rows model_access and model_stages (design notes 10.8).
+   * - D1
+     - The datasheet called 1.65 V the kit's gate limit, timed WLEN from an
+       ideal edge and named no logic supply.
+     - medium
+     - Words corrected, no circuit changed.
+     - datasheet sections 2, 3, 4 and 14.
 
 6. Planted faults
 =================

@@ -153,8 +153,11 @@ def block_diagram():
 The macro holds the row decoder with its write boost, the 16 x 16 array, eight
 column pairs (precharge, write driver and sense amplifier for two columns),
 and the line drivers of its control, address and data pins. The controller
-and the logic buffers in front of the pins run on the logic supply and are
-not part of the macro.
+and the logic buffers in front of the pins are not part of the macro. The
+buffers that drive the pins run from the macro's VDD. A pin held high by a
+buffer on a lower supply leaves the PMOS of its line driver's first inverter
+partly on, and that current adds to the hold leakage of section 8, which is
+taken with every pin low.
 
 ::
 
@@ -166,8 +169,8 @@ not part of the macro.
                  |           +------^---------------------|-----------+
           +------v------+           | bl, lc, lc_n        | out[15:0]
           | row decoder |  wl  +----+--------------+      v
-          | write boost |----->| 16 x 16 7T array  |   controller
-          +-------------+      +-------------------+   (logic supply)
+          | write boost |----->| 16 x 16 7T array  |   controller and
+          +-------------+      +-------------------+   pin buffers
 
 The plots of section 13 show a read of 0 and of 1, the read butterfly, the
 spread of SNM and offset, the fit surface and the drawn tile.
@@ -185,7 +188,7 @@ def pins():
         ["din[15:0]", "in", "write data, stable while we is high"],
         ["out[15:0]", "out", "SA outputs, valid a decision time after sae, low while sae is low"],
         ["vref", "in", "read reference, VDD - 150 mV through 1 kOhm from outside the macro"],
-        ["vdd", "supply", "macro supply, 1.08 to 1.32 V"],
+        ["vdd", "supply", "macro supply, 1.08 to 1.32 V, also the supply of the logic buffers that drive the pins"],
         ["vss", "supply", "ground"],
     ]
     return ("The macro's pins are listed below. Every logic input is one inverter of the "
@@ -223,10 +226,13 @@ def timing(values):
         ["Read access, ss, 1.08 V, 125 C", f"{access_hot:.3f} ns", "4.5 ns at most"],
         ["Bitline signal at sae, read of 0, ss, 1.08 V",
          f"{worst(values, 'bl_at_sae', min)[1]:.0f} mV", "400 mV at least"],
-        ["WLEN to the far wordline, ss, 1.08 V", f"{worst(values, 'wordline_delay')[1]:.3f} ns",
-         "0.4 ns at most"],
+        ["WLEN at the decoder input (50 ps edge) to the far wordline, ss, 1.08 V",
+         f"{worst(values, 'wordline_delay')[1]:.3f} ns", "0.4 ns at most"],
     ]
-    return text + list_table(["Figure", "Value", "Limit"], rows, [50, 15, 20])
+    return (text + list_table(["Figure", "Value", "Limit"], rows, [50, 15, 20])
+            + "\nThe wordline delay is timed from WLEN at the decoder's input, driven through "
+            "300 Ohm by a 50 ps edge (rowdec bench), and the macro's WLEN line driver and the "
+            "logic buffer in front of the wlen pin add their own delay to it.\n")
 
 
 def electrical(table):
@@ -277,7 +283,7 @@ def power(values, model, power_drawn):
             "words 15 and 0 in turn (15 AAAA, 0 AAAA, 15 5555, 0 5555, each write "
             "followed by a read), so every address line switches, every cell written "
             "flips and every read returns eight zeros. Both words are transistor cells "
-            "in its netlist. The logic supply of the controller and the pin buffers is "
+            "in its netlist. The current of the controller and the pin buffers is "
             "excluded, and the macro's own line drivers are included. VREF is a bench "
             "reference whose generator is outside the macro. Its pin takes no net "
             "current over an access, because each SA's reference filter only "
@@ -377,18 +383,22 @@ def slow_clock(text):
             "clock at 10 MHz. Clocks between 1 and 10 MHz were not run.\n")
 
 
-def changes(fit_text):
+def changes(values, fit_text):
     drive = re.search(r"^\s*wdrv\s*=\s*([\d.]+) um", fit_text, re.M)
     load = re.search(r"^\s*wload\s*=\s*([\d.]+) um", fit_text, re.M)
     if not (drive and load):
         raise DatasheetError("results/fit_125C.txt names no chosen pair")
     chosen = f"{float(drive.group(1)):.2f} and {float(load.group(1)):.2f} um"
+    rail = value(values, "boost_rail_peak", "ss temp=-40")
     rows = [
         ["Dual-threshold assignment", "SG13G2 has one threshold voltage per device type, so power is "
          "traded against SNM by width alone."],
         ["Write boost", "The sg13_lv NMOS threshold is too high for one access device to write a 1 past "
-         "the first inverter at 1.08 V, -40 C, so a write raises the selected wordline to about 1.25 x VDD "
-         "from a MIM capacitor, below the kit's 1.65 V gate limit."],
+         "the first inverter at 1.08 V, -40 C, so a write raises the selected wordline to about 1.2 x VDD "
+         f"from a MIM capacitor. At 1.32 V the boosted rail peaks at {rail:.2f} V (ss, -40 C), at the "
+         "1.6 V maximum that the kit's sg13_lv models set. "
+         "The 1.65 V limit of the rows boost_rail_peak and boost_wordline_peak is the project's own "
+         "and not the kit's rating."],
         ["Loop gate", "The transmission gate is at least twice the access width, because a read of 0 "
          "flows through the access device and the gate in series."],
         ["Reference filter", "Each SA has its own reference node, a MIM behind a poly resistor matched to "
@@ -469,7 +479,7 @@ def build(run, revision):
         ("Lowest clock", slow_clock(slow)),
         ("Open items", open_items(pending)),
         ("Plots", plots()),
-        ("Changes from the 45 nm design", changes(fit_text)),
+        ("Changes from the 45 nm design", changes(values, fit_text)),
     ]
     for number, (name, body) in enumerate(parts, 1):
         text.append(section(number, name, body))

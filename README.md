@@ -80,7 +80,7 @@ benches' layout (one shared reset-case module) and the documents.
 | peak of the boosted wordline rail during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6014 V | ss temp=-40 vdd=1.32 | met on the schematic |
 | peak of the selected wordline during a write, 1.32 V, both temperature ends | at most 1.65 V | 1.6001 V | ss temp=-40 vdd=1.32 | met on the schematic |
 | settled boosted wordline on a write, 1.08 V, -40 C | at least 1.25 V | 1.2981 V | ss temp=-40 vdd=1.08 | met on the schematic |
-| WLEN to the far end of WL15 | at most 0.4 ns | 0.29405 ns | ss temp=-40 vdd=1.08 | met on the schematic |
+| WLEN at the decoder input (50 ps edge) to the far end of WL15 | at most 0.4 ns | 0.29405 ns | ss temp=-40 vdd=1.08 | met on the schematic |
 | SAE to valid SA output, smallest budgeted signals: BL at VDD - 50 mV against VREF 36 mV high, BL at VDD - 400 mV against VREF 36 mV low | at most 0.3 ns | 0.44503 ns | ss temp=-40 vdd=1.08 | missed on the schematic |
 | SA energy per decision, its supply over decision and reset and its sae gate charge | at most 65 fJ | 185.72 fJ | tt | missed on the schematic (stretch) |
 | write driver, bitline from 0 V to within 10% of VDD against a cell storing 0 | at most 0.3 ns | 0.27837 ns | ss temp=-40 vdd=1.08 | met (stretch) |
