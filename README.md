@@ -32,8 +32,10 @@ in four cycles of a 400 MHz clock.
 ## 2 Results
 
 The table gives every row of the sign-off run that `.ci/run` made on a clean
-clone of revision 187e31b on eight cores (`signoff run signoff/twiline.toml`,
-fixed seeds), copied from its spec/table.md. The cell, the precharge device,
+clone of revision 677342b pinned to two cores (`signoff run
+signoff/twiline.toml`, fixed seeds), copied from its spec/table.md. Every
+worst figure in it equals that of the run of revision 187e31b, the last
+revision with a circuit or bench change. The cell, the precharge device,
 the write driver, the SA, the column pairs and the 4 by 4 tile with the
 periphery of columns 14 and 15 are simulated from their extracted layouts
 (capacitance only). The decoder with its address latches, the boost, the line
@@ -42,8 +44,8 @@ with estimated wire, which is why signoff labels most rows "on the
 schematic". The model rows compare the real-number model with the same
 transistors. "Where" names the corner of the worst figure, and rows marked
 missed are listed in signoff/pending with their attempts. doc/datasheet.rst
-is built from the same run. The revision after it changes only the logic
-benches' layout (one shared reset-case module) and the documents.
+is built from the same run. The revision after it changes only the
+documents.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -212,16 +214,14 @@ environment under build/venv on first use.
 
 The whole `.ci/run` of revision 187e31b on a clean clone with an empty HOME,
 on all eight cores of this machine with nothing else running, took 22 min 19 s
-and ended green. The last whole run pinned to two cores (`taskset -c 0,1 bash
-.ci/run`, which signoff follows) was made on revision f47299f, with the SA
-whose X nodes reset through the cross pair, and took 105 min 44 s, ending with
-exit 2 on the pattern and margin rows. The margin bench took 42.7 minutes of
-it and the other benches 61.5 minutes (design notes 6.11). The revision after
-it went back to the earlier SA and margin deck and was not run whole on two
-cores, so the budget of about 80 minutes on two cores is not shown to hold and
-stays open. The two-core figure is the one that counts, because the
-eight-core user time is inflated by jobs sharing cores. Design notes 6.7, 6.8
-and 6.11 give the share of each bench.
+and ended green. The whole run of revision 677342b on a clean clone with an
+empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`, which signoff
+follows), took 132 min 25 s and ended with exit 0, with the spec stage of
+signoff/twiline.toml taking 129.8 minutes of it. That is above the budget of
+about 80 minutes and the 120-minute stop of a two-core CI machine, so the
+budget is not met and stays open. The two-core figure is the one that counts,
+because the eight-core user time is inflated by jobs sharing cores. Design
+notes 6.7, 6.8 and 6.11 give the share of each bench.
 
 ## 5 Layout of the repository
 
