@@ -156,8 +156,9 @@ and the line drivers of its control, address and data pins. The controller
 and the logic buffers in front of the pins are not part of the macro. The
 buffers that drive the pins run from the macro's VDD. A pin held high by a
 buffer on a lower supply leaves the PMOS of its line driver's first inverter
-partly on, and that current adds to the hold leakage of section 8, which is
-taken with every pin low.
+partly on, and that current adds to the hold leakage of section 8. That
+figure is taken with every pin low, and no run here covers a lower logic
+supply.
 
 ::
 
